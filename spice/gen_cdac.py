@@ -15,7 +15,9 @@ UNIT_L = 1.5
 # Bottom-plate switches of the MSB, scaled down by weight to a floor
 INPUT_N_MSB = 12.0  # nfet_01v8_lvt, L 0.15
 INPUT_P_MSB = 20.0  # pfet_01v8_lvt, L 0.35
-REF_P_MSB = 32.0  # pfet_01v8 to VREF, L 0.15
+# The pfet has only VREF of gate drive, so at ss_cold it sets the settling of a trial.
+# 80 um settles the bit-8 plate within 10 ns of the MSB reject (32 um left 3 mV at the latch edge).
+REF_P_MSB = 80.0  # pfet_01v8 to VREF, L 0.15
 # 6 um in two fingers picks an ff bin of nfet_01v8 with negative mobility at 85 C,
 # so the nfet to VSS stays at 8 um in 4 um fingers.
 REF_N_MSB = 8.0  # nfet_01v8 to VSS, L 0.15
@@ -129,7 +131,7 @@ def cdac_netlist(loads):
                 lines.append(line)
             else:
                 high_gate, low_gate = (f"HIB{bit}", f"LO{bit}") if side == "p" else (f"LOB{bit}", f"HI{bit}")
-                tag = "MSB 465 ohm at ss_cold" if bit == BITS - 1 else (
+                tag = "MSB 196 ohm at ss_cold" if bit == BITS - 1 else (
                     "scaled by weight" if ref_p > W_MIN else "minimum width")
                 line, width = mos(f"xr{side}{bit}p", node, high_gate, "VREF", "VDD", PFET, ref_p, 0.15,
                                   f"to VREF, {tag}")
