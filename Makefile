@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl netlists sim plots sampling test check clean
+.PHONY: all tools rtl netlists sim plots sampling crossings mismatch test check clean
 
 all: netlists rtl
 
@@ -53,6 +53,30 @@ plots: netlists rtl
 sampling: netlists rtl
 	$(SIGNOFF) sim signoff/borsar.toml sampling --corner tt
 	$(SIGNOFF) sim signoff/borsar.toml sampling --corner ss_cold
+
+# CROSSINGS, OUTSIDE CI
+# Each run has its own folder under build/crossings, so they may run side by side.
+CROSSING_RUNS := \
+  ss_cold:ss_cold \
+  ff_hot_1v62:ff_hot:--at vdd=1.62 \
+  ss_hot_1v62:ss_cold:--at temp=85 \
+  ss_passives_low:ss_passives_low \
+  ff_passives_high:ff_passives_high
+COMPARATOR_RUNS := sf_cold:sf_cold sf_hot:sf_hot fs_cold:fs_cold fs_hot:fs_hot
+JOBS ?= 4
+
+crossings: netlists rtl
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@{ for run in $(CROSSING_RUNS); do for bench in comparator array sampling dc; do echo "$$bench:$$run"; done; done; \
+	   for run in $(COMPARATOR_RUNS); do echo "comparator:$$run"; done; } | \
+	  xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo "{}" | tr ":" " "); bench=$$1; name=$$2; corner=$$3; shift 3; \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner "$$@" --out $(BUILD)/crossings/$$bench.$$name \
+	    > $(BUILD)/crossings/$$bench.$$name.log 2>&1; echo "$$bench $$name: $$(tail -n 2 $(BUILD)/crossings/$$bench.$$name.log | head -n 1)"'
+
+# WHOLE-CONVERTER MISMATCH, OUTSIDE CI
+mismatch: netlists rtl
+	$(SIGNOFF) sim signoff/borsar.toml dc --corner tt --samples 5 --out $(BUILD)/mismatch.tt
+	$(SIGNOFF) sim signoff/borsar.toml dc --corner ss_cold --samples 5 --out $(BUILD)/mismatch.ss_cold
 
 # TESTS
 test: netlists rtl

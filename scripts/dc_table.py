@@ -4,7 +4,7 @@
 import re
 import sys
 
-FRAME = re.compile(r"^dc frame (\d+) input_mv (\S+) ideal (\d+) code (\S+)$")
+FRAME = re.compile(r"^frame (\d+) input_mv (\S+) ideal (\d+) code (\S+)$")
 ERROR = re.compile(r"^error_lsb = (\S+)$")
 FRAMES = 8
 

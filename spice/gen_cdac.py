@@ -265,7 +265,7 @@ def main():
     cdac = cdac_netlist(loads)
     # top_switch gates, kept equal to spice/top_switch.spice
     loads["ST"] = loads.get("ST", 0.0) + 3 * gate_ff(4.0, 0.15)
-    loads["STB"] = loads.get("STB", 0.0) + 3 * gate_ff(16.0, 0.15)
+    loads["STB"] = loads.get("STB", 0.0) + 3 * gate_ff(48.0, 0.15)
     driver = driver_netlist(loads)
     with open(os.path.join(here, "cdac.spice"), "w") as handle:
         handle.write("\n".join(cdac) + "\n")

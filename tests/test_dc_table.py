@@ -13,7 +13,7 @@ def log(codes, errors=None):
     for frame, (ideal, code) in enumerate(zip(IDEAL, codes), start=1):
         error = abs(code - ideal) if errors is None else errors[frame - 1]
         input_mv = (-1.2 + (ideal + 0.5) * 2.4 / 1024) * 1000
-        lines.append(f"dc frame {frame} input_mv {input_mv:.4f} ideal {ideal} code {code}")
+        lines.append(f"frame {frame} input_mv {input_mv:.4f} ideal {ideal} code {code}")
         lines.append(f"error_lsb = {error}")
     return lines
 
