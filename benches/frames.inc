@@ -4,6 +4,7 @@
 .control
 set num_threads=1
 save v(code) v(vdd) v(vinp_source) v(vinn_source) v(vref_source) v(xadc.decision) v(xadc.st) v(xadc.pre_p) v(xadc.pre_n)
+save v(xadc.topp) v(xadc.topn) v(xadc.xcdac.bp9) v(xadc.xcdac.bn9) v(xadc.xcdac.bp8) v(xadc.xcdac.bn8)
 let t0 = 120n
 let t_end = t0 + (frames + 1)*800n + 40n
 tran 0.5n $&t_end
@@ -64,4 +65,22 @@ if overshoot_mv lt 0
   let overshoot_mv = 0
 end
 echo "preamp_overshoot_mv = $&overshoot_mv"
+
+* EXTREME NODE VOLTAGES
+* A top plate above VDD or below VSS, or a bottom plate below VSS, forward-biases
+* a switch junction, so the extremes over all frames are printed.
+meas tran top_p_max max v(xadc.topp) from=$&t0 to=$&t_end
+meas tran top_n_max max v(xadc.topn) from=$&t0 to=$&t_end
+meas tran top_p_min min v(xadc.topp) from=$&t0 to=$&t_end
+meas tran top_n_min min v(xadc.topn) from=$&t0 to=$&t_end
+let top_max = max(top_p_max, top_n_max)
+let top_min = min(top_p_min, top_n_min)
+echo "top_plate_max_v = $&top_max"
+echo "top_plate_min_v = $&top_min"
+meas tran bottom_p9 min v(xadc.xcdac.bp9) from=$&t0 to=$&t_end
+meas tran bottom_n9 min v(xadc.xcdac.bn9) from=$&t0 to=$&t_end
+meas tran bottom_p8 min v(xadc.xcdac.bp8) from=$&t0 to=$&t_end
+meas tran bottom_n8 min v(xadc.xcdac.bn8) from=$&t0 to=$&t_end
+let bottom_min = min(min(bottom_p9, bottom_n9), min(bottom_p8, bottom_n8))
+echo "bottom_plate_min_v = $&bottom_min"
 .endc

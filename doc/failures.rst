@@ -83,3 +83,30 @@ has low-threshold cascodes with their gates on VDD. The outputs now peak 47 to
 59 mV above VDD over the three corners. The offset sigma rose from 0.240 to
 0.273 LSB, within the 0.3 LSB budget. The dc bench prints the overshoot and the
 project row preamp_overshoot holds it to 100 mV at every corner.
+
+Top-plate charge lost at ff, 85 C and 1.62 V
+--------------------------------------------
+
+At ff, 85 C and 1.62 V the dc bench converted 988 to 986 and 37 to 39, and the
+centres of codes 1023 and 0 came out as 1019 and 4. ff_hot at 1.98 V was exact.
+Near full scale the first trials lift a top plate to 1.75 V, above the 1.62 V
+gates of the off top-plate and shorting pfets. A standard 16/0.15 pfet then
+leaks 0.2 uA to VREF and 0.67 uA across to the other plate at 85 C, which is
+about 3 LSB of charge in one clock. The three pfets of `top_switch` are now
+`pfet_01v8_hvt` of 48/0.15, which leak 2.6 and 4.9 nA in the same state and
+keep 940 ohm at ss_cold. The `fullscale` bench (codes 1023 and 0 after
+full-scale steps) converts exactly at that crossing, and with the old switches
+it reads 4 LSB off. Its row `fullscale_fast_hot_low` holds the case.
+
+Late settling of the reference pfets at ss_cold
+-----------------------------------------------
+
+At ss_cold the centre of code 255 converted to 256. When the MSB is rejected,
+bit 9 falls through its fast nfet and bit 8 rises through its pfet, whose
+gate drive is only VREF. The floating bit-8 plate was first dragged to
+-0.54 V and then reached only 1.1973 V when the latch fired, 3 mV short, which
+put the bit-8 decision 0.5 LSB early. The top plates also dipped to 0.4 V and
+cut off the preamplifier tail, so its output lagged the plates. The reference
+pfets are now 80 um at the MSB (196 ohm at ss_cold), scaled by weight. The bit-8
+plate settles within 10 ns, its dip is -0.35 V, and the `carries` bench converts
+every carry of bits 7, 8 and 9 exactly.
