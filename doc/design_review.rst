@@ -154,3 +154,53 @@ The transfer function and its sign, the constant top-plate common mode, both
 droop with 20 pF behind 10 ohm, latch regeneration at ss_cold, the noise sum,
 the MSB DNL from mismatch, top-plate leakage at ff_hot and the ripple paths at
 mid-scale.
+
+Faults found in the first build
+-------------------------------
+
+Runs of the whole converter on the schematic at the review of the first build,
+with inputs and crossings that the benches did not use, found two faults, and
+a reading of the latch found a third risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - A
+     - At ff, 85 C and 1.62 V, 988 converted to 986 and 37 to 39, and the
+       centres of codes 1023 and 0 to 1019 and 4. Near full scale the first
+       trials lift a top plate to 1.75 V, above the VDD gates of the off
+       top-plate and shorting pfets, which leaked 0.2 and 0.67 uA each at
+       85 C and bled the sampled charge.
+     - serious
+     - The three pfets of ``top_switch`` are ``pfet_01v8_hvt`` of 48/0.15
+       (2.6 and 4.9 nA in the same state, 940 ohm at ss_cold). The top-plate
+       common mode, the preamplifier and the switching scheme are unchanged,
+       so the architecture did not change.
+     - The ``fullscale`` bench converts the centres of codes 1023, 0 and
+       1023 after full-scale steps. Row ``fullscale`` at every corner and row
+       ``fullscale_fast_hot_low`` at ff, 85 C, 1.62 V (``signoff run``). The
+       old switches read 4 LSB off there (``signoff sim signoff/borsar.toml
+       fullscale --corner ff_hot --at vdd=1.62`` on a copy with the old
+       ``top_switch``). The planted fault ``shorting_pfet_standard`` puts
+       one standard pfet back and is caught by this row (10 LSB).
+   * - B
+     - At ss_cold the centre of code 255 converted to 256. After the MSB is
+       rejected, bit 9 falls through its nfet and bit 8 rises through its
+       pfet, whose gate drive is only VREF. The bit-8 plate was dragged to
+       -0.54 V, reached only 1.1973 V when the latch fired, and the top
+       plates dipped to 0.4 V and cut off the preamplifier tail.
+     - serious
+     - The reference pfets are 80 um at the MSB (196 ohm at ss_cold), scaled
+       by weight, and their drivers are sized for the larger gates. The
+       bit-8 plate now settles within 10 ns and dips to -0.35 V.
+     - The ``carries`` bench converts the centres on both sides of the
+       carries of bits 7, 8 and 9 in both halves of the range (127, 128,
+       255, 256, 511, 512, 767, 768, 895, 896). Row ``carries`` holds every
+       centre to its own code at every corner (``signoff run``). With the old
+       32 um pfets the bench reads 255 as 256 at ss_cold.
