@@ -25,11 +25,6 @@ FINGER_MAX = 4.0
 # Gate capacitance estimates for the driver loads (fF per um of width)
 GATE_FF_PER_UM = {0.15: 1.75, 0.35: 3.4}
 
-# Wire load estimates
-UNIT_WIRE_FF = 0.2  # Metal3 plate and strap to substrate, per unit
-BIT_ROUTE_FF = 5.0  # about 100 um of Metal3 from the array edge to the switches
-TOP_WIRE_FF = 60.0  # Metal4 top-plate straps over 1024 units and the run to the preamp
-
 # Driver final stage: fF of load per um of nmos, pmos three times the nmos
 DRIVE_FF_PER_UM = 75.0
 P_RATIO = 3.0
@@ -141,20 +136,6 @@ def cdac_netlist(loads):
                                   f"to VSS, {tag}")
                 lines.append(line)
                 add_load(low_gate, width, 0.15)
-
-            wire = UNIT_WIRE_FF * weight + BIT_ROUTE_FF
-            lines.append(
-                f"cwire_{node} {node} VSS {fmt(wire)}f $ estimate: {fmt(UNIT_WIRE_FF)} fF a unit of "
-                f"Metal3 plate and strap, {fmt(BIT_ROUTE_FF)} fF of route to the switches"
-            )
-
-    lines.append("")
-    lines.append("* TOP PLATES")
-    for top in ("TOPP", "TOPN"):
-        lines.append(
-            f"cwire_{top.lower()} {top} VSS {fmt(TOP_WIRE_FF)}f $ estimate: Metal4 straps over "
-            "1024 units and the run to the preamp"
-        )
     lines.append(".ends cdac")
     return lines
 
