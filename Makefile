@@ -2,10 +2,12 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 PYTHON ?= python3
+MAGIC ?= magic
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl netlists sim plots sampling test check clean
+.PHONY: all tools rtl netlists layout layout-plot sim plots sampling test check clean
 
 all: netlists rtl
 
@@ -30,6 +32,18 @@ netlists: | tools
 	cmp spice/driver.spice $(BUILD)/generated/spice/driver.spice
 	$(PYTHON) benches/gen_ripple.py > $(BUILD)/generated/benches/ripple_supply.inc
 	cmp benches/ripple_supply.inc $(BUILD)/generated/benches/ripple_supply.inc
+
+# LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is removed first and must reappear.
+layout: | tools
+	@command -v $(MAGIC) >/dev/null || { echo "missing: magic"; exit 1; }
+	@rm -f $(BUILD)/layout/cdac.gds && mkdir -p $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl \
+	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/cdac.gds || { tail -n 20 $(BUILD)/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/cdac.gds doc/plots/cdac_layout.png
 
 # CONTROL
 rtl: $(BUILD)/rtl/control.vvp
@@ -59,7 +73,7 @@ test: netlists rtl
 	bash tests/run_control.sh
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1; \
 	  code=$$?; cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
