@@ -22,10 +22,11 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Metal1 lane up to a bottom plate or a trunk
+# Metal1 lane up to a bottom plate or a trunk, kept 0.32 um tall to fit the lane pitch
 proc lane_via {x y} {
-    via1_at $x $y
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     via2_at $x $y
 }
 
@@ -55,21 +56,22 @@ while {[gets $handle line] >= 0} {
 close $handle
 
 # UNIT CAPACITOR
-# A wide bottom plate keeps the top plate 1 um from the gaps between units, where the Metal1
-# lanes below are covered by grounded Metal2. The generator's own contact to the bottom plate is
-# erased, because the lanes reach the plate from below.
-set plate_half 1.75
-set unit_pitch_x 3.9
-set unit_pitch_y 3.9
+# The bottom plate surrounds the top plate by 0.6 um, which leaves room for six lanes under it
+# and keeps the top plate clear of the gaps, where grounded Metal2 covers the Metal1 lanes.
+# The generator's own contact to the bottom plate is erased, because the lanes reach the plate
+# from below.
+set plate_half 1.35
+set unit_pitch_x 3.5
+set unit_pitch_y 3.5
 set centre_gap 1.8  ;# room for the top-plate bus, symmetric about the centre
-set lane_pitch 0.42
-set lane_top 1.495
-set via_x 1.25
+set lane_pitch 0.38
+set lane_top 0.95
+set via_x 1.0
 set pad_half 0.555
 
 load cdac_unit -silent
 box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw {w 1.5 l 1.5 nx 1 ny 1 bconnect 0 tconnect 0 bot_surround 1.0}
+sky130::sky130_fd_pr__cap_mim_m3_1_draw {w 1.5 l 1.5 nx 1 ny 1 bconnect 0 tconnect 0 bot_surround 0.6}
 box values -4000 -4000 4000 4000
 select area mimcap
 set cap_centre [expr {([lindex [select bbox] 0] + [lindex [select bbox] 2]) / 400.0}]
@@ -103,7 +105,7 @@ proc net_of {row col} {
     return [expr {9 - $zeros}]
 }
 
-set net_order {vss 9 8 7 6 5 4 3 2 1 0 d}
+set net_order {vss 9 8 7 6 5 4 3 2 1 0 d}  ;# trunks outwards from the array, ground last
 
 # SWITCH CELLS
 # Gate contacts on one side only, with the finger pitch stretched so that they fit side by side.
@@ -278,11 +280,14 @@ foreach side {p n} {
             set x [unit_x $side $col]
             place cdac_unit [expr {$x - $cap_centre}] $y
 
-            # Ring units have the top plate joined to the bottom plate, both on VSS
+            # Ring units have the top plate joined to the bottom plate, and both to the ground shield
             if {$net eq "vss"} {
                 rect m4 [expr {$x - $pad_half}] [expr {$y - 0.3}] [expr {$x + $via_x + 0.16}] [expr {$y + 0.3}]
                 box values [u [expr {$x + $via_x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + $via_x + 0.16}]] [u [expr {$y + 0.16}]]
                 sky130::via3_draw
+                rect m2 [expr {$x + $via_x - 0.19}] [expr {$y - 0.16}] [expr {$x + $plate_half + 0.05}] [expr {$y + 0.16}]
+                via2_at [expr {$x + $via_x}] $y
+                continue
             }
             if {[lsearch $present $net] < 0} { lappend present $net }
             lappend reach($net) [expr {$x + $via_x}]
@@ -308,18 +313,21 @@ foreach side {p n} {
         array unset reach
     }
 
-    # Metal2 shields over the lanes in every gap between units, tied to the VSS lane of each row
-    for {set row 0} {$row < 33} {incr row} {
-        rect m2 [expr {[unit_x $side 0] - $plate_half}] [expr {[unit_y $row] + $plate_half - 0.1}] \
-            [expr {[unit_x $side 33] + $plate_half}] [expr {[unit_y [expr {$row + 1}]] - $plate_half + 0.1}]
-    }
-    for {set col 0} {$col < 33} {incr col} {
+    # Metal2 shields over the lanes in every gap between units, tied to the ground trunk
+    set gap [expr {$unit_pitch_x - 2 * $plate_half}]
+    set ground [trunk_x $side vss]
+    for {set col -1} {$col < 34} {incr col} {
         set x [expr {[unit_x $side $col] + $plate_half}]
-        rect m2 [expr {$x - 0.1}] [expr {[unit_y 0] - $plate_half}] [expr {$x + $unit_pitch_x - 2 * $plate_half + 0.1}] [expr {[unit_y 33] + $plate_half}]
-        for {set row 0} {$row < 34} {incr row} {
-            via1_at [expr {$x + ($unit_pitch_x - 2 * $plate_half) / 2}] [expr {[unit_y $row] + $lane_top}]
-        }
+        rect m2 [expr {$x - 0.02}] [expr {[unit_y 0] - $plate_half}] [expr {$x + $gap + 0.02}] [expr {[unit_y 33] + $plate_half}]
     }
+    for {set row 0} {$row < 33} {incr row} {
+        set y1 [expr {[unit_y $row] + $plate_half - 0.09}]
+        set y2 [expr {[unit_y [expr {$row + 1}]] - $plate_half + 0.09}]
+        rect m2 [expr {min($ground, [unit_x $side 0] - $plate_half - $gap) - 0.25}] $y1 \
+            [expr {max($ground, [unit_x $side 33] + $plate_half + $gap) + 0.25}] $y2
+        via2_at $ground [expr {($y1 + $y2) / 2.0}]
+    }
+    dict set highest_lane $side vss [expr {[unit_y 33] - $plate_half}]
 
     # Top-plate straps over the core columns, joined by one bus in the centre gap
     for {set col 1} {$col <= 32} {incr col} {
