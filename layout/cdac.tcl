@@ -105,7 +105,7 @@ proc net_of {row col} {
     return [expr {9 - $zeros}]
 }
 
-set net_order {vss 9 8 7 6 5 4 3 2 1 0 d}  ;# trunks outwards from the array, ground last
+set net_order {vss 9 8 7 6 5 4 3 2 1 0 d}  ;# lanes from the top; trunks the other way, ground outermost
 
 # SWITCH CELLS
 # Gate contacts on one side only, with the finger pitch stretched so that they fit side by side.
@@ -270,7 +270,7 @@ proc transistor {device cell left row} {
 }
 
 # ARRAYS
-set highest_lane {}
+set trunk_top {}
 foreach side {p n} {
     for {set row 0} {$row < 34} {incr row} {
         set y [unit_y $row]
@@ -307,7 +307,7 @@ foreach side {p n} {
                 rect m1 [expr {[lindex [lsort -real $reach($net)] 0] - 0.3}] [expr {$lane_y - 0.07}] [expr {$trunk + 0.25}] [expr {$lane_y + 0.07}]
             }
             lane_via $trunk $lane_y
-            dict set highest_lane $side $net $lane_y
+            dict set trunk_top $side $net $lane_y
             incr index
         }
         array unset reach
@@ -327,7 +327,7 @@ foreach side {p n} {
             [expr {max($ground, [unit_x $side 33] + $plate_half + $gap) + 0.25}] $y2
         via2_at $ground [expr {($y1 + $y2) / 2.0}]
     }
-    dict set highest_lane $side vss [expr {[unit_y 33] - $plate_half}]
+    dict set trunk_top $side vss [expr {[unit_y 33] - $plate_half}]
 
     # Top-plate straps over the core columns, joined by one bus in the centre gap
     for {set col 1} {$col <= 32} {incr col} {
@@ -393,14 +393,14 @@ foreach side {p n} {
         via2_at $drop $channel_y
         via2_at $trunk $channel_y
         rect m3 [expr {$trunk - $trunk_width / 2}] [expr {$channel_y - 0.2}] [expr {$trunk + $trunk_width / 2}] \
-            [expr {[dict get $highest_lane $side $net] + 0.2}]
+            [expr {[dict get $trunk_top $side $net] + 0.2}]
         incr index
     }
 
     # Ground trunk down to the substrate tap rail
     set trunk [trunk_x $side vss]
     rect m3 [expr {$trunk - $trunk_width / 2}] [expr {$vss_rail - 0.2}] [expr {$trunk + $trunk_width / 2}] \
-        [expr {[dict get $highest_lane $side vss] + 0.2}]
+        [expr {[dict get $trunk_top $side vss] + 0.2}]
     rect m2 [expr {$trunk - 0.2}] [expr {$vss_rail - 0.2}] [expr {$trunk + 0.2}] [expr {$vss_rail + 0.2}]
     via2_at $trunk $vss_rail
     via1_at $trunk $vss_rail
