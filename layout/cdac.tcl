@@ -353,12 +353,24 @@ foreach side {p n} {
 # SLICES AND CHANNEL
 # Each bit has a slice of switches under its own array, fed by one Metal3 drop from the channel.
 set slice_nets {9 8 7 6 5 4 3 2 1 0 d}
-set slice_pitch [expr {($array_span - 2.0) / ([llength $slice_nets] - 1) - 0.25}]
+
+# A slice is as wide as its wider row of switches
+proc row_width {side net row} {
+    global cells
+    set width 0.8
+    foreach role {r i} {
+        set key $role$side$net$row
+        if {[dict exists $cells $key]} {
+            set width [expr {$width + 2 * [half_width [dict get $cells $key]] + 0.9}]
+        }
+    }
+    return $width
+}
+
 foreach side {p n} {
-    set side_first [expr {$side eq "p" ? [unit_x p 0] - 1.0 : [unit_x n 0] - 1.0}]
+    set left [expr {[unit_x $side 0] - 1.0}]
     set index 0
     foreach net $slice_nets {
-        set left [expr {$side_first + $index * $slice_pitch}]
         set drop [expr {$left + 0.25}]
         set channel_y [expr {$channel_top - $index * $channel_pitch}]
 
@@ -394,7 +406,11 @@ foreach side {p n} {
         via2_at $trunk $channel_y
         rect m3 [expr {$trunk - $trunk_width / 2}] [expr {$channel_y - 0.2}] [expr {$trunk + $trunk_width / 2}] \
             [expr {[dict get $trunk_top $side $net] + 0.2}]
+        set left [expr {$left + max([row_width $side $net p], [row_width $side $net n]) + 0.25}]
         incr index
+    }
+    if {$left > [unit_x $side 0] + $array_span + 1.0} {
+        error "the switch slices of side $side run past the array"
     }
 
     # Ground trunk down to the substrate tap rail
