@@ -110,3 +110,49 @@ cut off the preamplifier tail, so its output lagged the plates. The reference
 pfets are now 80 um at the MSB (196 ohm at ss_cold), scaled by weight. The bit-8
 plate settles within 10 ns, its dip is -0.35 V, and the `carries` bench converts
 every carry of bits 7, 8 and 9 exactly.
+
+Gate stubs shorted to the substrate
+-----------------------------------
+
+The first drawn array failed LVS with its HI, HIB, LO, LOB and CONV ports on
+the substrate. The stubs from the gate bars to the labelled pins were drawn
+into the device instead of away from it, because of a wrong direction sign in
+`layout/cdac.tcl`. The sign is fixed.
+
+Finger widths truncated in the layout script
+--------------------------------------------
+
+LVS found devices of W 10 drawn as 9 and W 5 as 4. Tcl's integer division
+truncated W/nf. The finger width is now divided as a floating-point number.
+
+Bit-line coupling to the top plates
+-----------------------------------
+
+The first extracted array had 0.28 LSB of DNL at the MSB at nominal, against
+0.06 LSB on the schematic. Metal2 bit tracks crossing the gaps between units
+coupled about 0.026 fF a gap to the top plates, and that grows with the track
+length rather than with the bit's units, so the small bits were over-weighted
+(bit 9 less bits 0 to 8 came to -10.5 fF, where one unit's parasitic of about
++0.6 fF is expected). The lanes now run in Metal1 under grounded Metal2 in
+every gap, the top-plate bus is kept off the bit trunks, and bits 9 and 8 share
+the edge of the core equally. The extracted DNL at the MSB is 0.055 LSB at
+nominal.
+
+Bottom-plate parasitics of the drawn array
+------------------------------------------
+
+With a 1 um plate surround and the Metal2 shields, each unit carried about
+2.3 fF of bottom plate to ground (1.2 pF on the MSB), and the dc bench read 988
+as 992 at ss_cold with the 32 um reference pfets of the time. The surround is
+now 0.6 um, the ground lane is gone and the ring is tied straight to the
+shields, so the MSB plate carries 0.89 pF. With the 80 um reference pfets the
+dc bench converts all eight inputs exactly on the extracted array at tt,
+ss_cold and ff_hot.
+
+Switch slices overlapping after the pfets were widened
+------------------------------------------------------
+
+Widening the reference pfets to 80 um at the MSB made the bit-9 switches run
+into the bit-8 slice, which gave 19 DRC rule failures and shorted VINP to VINN
+and VREF. Each slice is now as wide as its wider row of switches, and the
+script stops if the slices run past the array.
