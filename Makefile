@@ -9,7 +9,7 @@ BUILD := build
 
 .PHONY: all tools rtl netlists layout layout-plot sim plots sampling crossings mismatch test check clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # TOOLS
 tools:
@@ -53,42 +53,46 @@ $(BUILD)/rtl/control.vvp: rtl/control.sv | tools
 	$(IVERILOG) -g2012 -o $@ $<
 
 # MAIN JOB
-sim: netlists rtl
+sim: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner tt
 	@$(PYTHON) scripts/dc_table.py $(BUILD)/signoff/borsar.sim.dc/spec/dc/tt/run.log
 
 # WAVEFORM PLOT
-plots: netlists rtl
+plots: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml waveform --corner tt
 	$(PYTHON) scripts/plot_frame.py $(BUILD)/signoff/borsar.sim.waveform/spec/waveform/tt/frames.txt \
 	  doc/plots/frames_tt.png "borsar, schematic at tt: reset frame, then inputs 988 and 330 (waveform bench)"
 
 # SAMPLING RUN, REVIEW FINDING 1
-sampling: netlists rtl
+sampling: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml sampling --corner tt
 	$(SIGNOFF) sim signoff/borsar.toml sampling --corner ss_cold
 
 # CROSSINGS, OUTSIDE CI
-# Each run has its own folder under build/crossings, so they may run side by side.
+# A run is BENCH:NAME:CORNER[:KEY=VALUE...], each KEY=VALUE passed as --at. Every run has its own
+# folder under build/crossings, so they may run side by side.
 CROSSING_RUNS := \
   ss_cold:ss_cold \
-  ff_hot_1v62:ff_hot:--at vdd=1.62 \
-  ss_hot_1v62:ss_cold:--at temp=85 \
+  ff_hot_1v62:ff_hot:vdd=1.62 \
+  ss_hot_1v62:ss_cold:temp=85 \
   ss_passives_low:ss_passives_low \
   ff_passives_high:ff_passives_high
-COMPARATOR_RUNS := sf_cold:sf_cold sf_hot:sf_hot fs_cold:fs_cold fs_hot:fs_hot
+COMPARATOR_RUNS := sf_cold:sf_cold sf_hot:sf_hot fs_cold:fs_cold fs_hot:fs_hot \
+  sf_cold_1v98:sf_cold:vdd=1.98 sf_hot_1v98:sf_hot:vdd=1.98 fs_cold_1v98:fs_cold:vdd=1.98 fs_hot_1v98:fs_hot:vdd=1.98
 JOBS ?= 4
 
-crossings: netlists rtl
+crossings: netlists rtl layout
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	@{ for run in $(CROSSING_RUNS); do for bench in comparator array sampling dc; do echo "$$bench:$$run"; done; done; \
 	   for run in $(COMPARATOR_RUNS); do echo "comparator:$$run"; done; } | \
 	  xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo "{}" | tr ":" " "); bench=$$1; name=$$2; corner=$$3; shift 3; \
-	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner "$$@" --out $(BUILD)/crossings/$$bench.$$name \
-	    > $(BUILD)/crossings/$$bench.$$name.log 2>&1; echo "$$bench $$name: $$(tail -n 2 $(BUILD)/crossings/$$bench.$$name.log | head -n 1)"'
+	    options=""; for item in "$$@"; do options="$$options --at $$item"; done; \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$options --out $(BUILD)/crossings/$$bench.$$name \
+	    > $(BUILD)/crossings/$$bench.$$name.log 2>&1; echo "$$bench $$name: $$(grep "^row" $(BUILD)/crossings/$$bench.$$name.log | tr "\n" " ")"'
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings > $(BUILD)/crossings/tables.rst
 
 # WHOLE-CONVERTER MISMATCH, OUTSIDE CI
-mismatch: netlists rtl
+mismatch: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner tt --samples 5 --out $(BUILD)/mismatch.tt
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner ss_cold --samples 5 --out $(BUILD)/mismatch.ss_cold
 
