@@ -1,5 +1,9 @@
 borsar comparator: offset, gain, bandwidth, regeneration and current of preamp and latch
 
+* Near the threshold the decision turns on a fraction of a millivolt at the latch, so the
+* default reltol of 1e-3 lets it chatter between neighbouring steps of the ramp at ff_hot.
+.option reltol=1e-4
+
 .param lsb = 2.34375m
 .param span = 3
 .param ramp_time = 4.8u
@@ -44,6 +48,7 @@ cwire_decision_b decision_b 0 5f $ stub
 set num_threads=1
 let lsb_v = 2.34375m
 save v(vdd) v(decision) v(decision_b) v(topn) v(topp) v(pre_p) v(pre_n) v(xpre.tail) v(clk) vdd#branch vref_source#branch vclk#branch
+save v(xlat.lpi) v(xlat.lni)
 
 * OFFSET RAMP
 * The decision is read 2 ns before each reset, so a glitch near metastability can't count as a flip.
@@ -127,6 +132,18 @@ if t_qb lt 100n
 end
 echo "regen_ns = $&regen_q"
 echo "regen_ns = $&regen_qb"
+
+* SET AND RESET OVERLAP
+* An SR input counts as active above 0.4 VDD, the lowest input threshold of the NOR gates over
+* the process corners and supplies (0.41 VDD at sf, -40 C). A lower level only lengthens the overlap.
+let sr_threshold = 0.4*v(vdd)[0]
+let both_active = (v(xlat.lpi) gt sr_threshold) * (v(xlat.lni) gt sr_threshold)
+meas tran overlap_above integ both_active from=60n to=80n
+meas tran overlap_below integ both_active from=100n to=120n
+let overlap_above_ns = overlap_above*1e9
+let overlap_below_ns = overlap_below*1e9
+echo "sr_overlap_ns = $&overlap_above_ns"
+echo "sr_overlap_ns = $&overlap_below_ns"
 
 * PREAMP
 op
