@@ -156,3 +156,42 @@ Widening the reference pfets to 80 um at the MSB made the bit-9 switches run
 into the bit-8 slice, which gave 19 DRC rule failures and shorted VINP to VINN
 and VREF. Each slice is now as wide as its wider row of switches, and the
 script stops if the slices run past the array.
+
+Offset ramp chatter at ff_hot
+-----------------------------
+
+At ff_hot the decision on the offset ramp flipped back and forth near the
+threshold in 1 or 2 of 20 samples, so the comparator bench printed an offset of
+99 LSB. At the default reltol of 1e-3 the integration error is comparable with
+one 0.05 LSB step of the ramp (0.12 mV at the top plates). The comparator deck
+now runs at reltol 1e-4, and the same sample flips exactly twice.
+
+Comparator offset over budget at ff_hot
+---------------------------------------
+
+comparator_offset was judged at tt alone, where it read 0.273 LSB. The same
+bench gave 0.257 LSB at ss_cold and 0.313 LSB at ff_hot, over the 0.3 LSB
+limit. Splitting the mismatch by device gave about 0.2 LSB from the preamplifier
+pair and 0.15 to 0.21 LSB from the latch, which is worse at ff_hot because the
+preamplifier gain falls to about 6.5 at 85 C. The preamplifier tail is now
+120 uA, its pair 384/1 and its cascodes 20/0.5, which lifts the gain to 10 to
+12.4 and gives 0.177, 0.166 and 0.210 LSB at tt, ss_cold and ff_hot. The row is
+now judged at all three corners.
+
+Large preamplifier pair slow out of overdrive
+---------------------------------------------
+
+A 640/1 pair, alone or with a 24/0.5 latch pair, missed the decision 12 ns
+after a 600 mV overdrive was reversed to 0.5 LSB at ss_cold, and a 480/1 pair
+also missed at 12 ns. After the overdrive the tail node must slew about 0.35 V
+on the pair's capacitance with the tail current alone. The 384/1 pair at 120 uA
+decides correctly 10 ns after the reversal.
+
+Latch sizes that upset the kickback neutraliser
+-----------------------------------------------
+
+Three latch changes for a lower offset were tried and dropped. Cross-coupled
+devices of 16/0.3 raised the kick on the preamplifier outputs from 77 to 115 mV
+at tt, a 2/0.15 tail switch raised it from 72 to 110 mV, and a 24/0.5 input pair
+with a 21/0.5 replica cut the preamplifier bandwidth at ss_cold from 165 to
+118 MHz, because the replica holds its channel during reset.
