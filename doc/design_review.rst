@@ -133,8 +133,10 @@ eased.
      - Input-referred random offset of preamplifier and latch budgeted at
        0.3 LSB sigma, load mismatch included, and sized for it.
      - The comparator bench and its project row comparator_offset
-       (20 fixed-seed samples, sigma at most 0.3 LSB): 0.273 LSB at tt on the
-       schematic.
+       (20 fixed-seed samples, sigma at most 0.3 LSB, judged at tt, ss_cold
+       and ff_hot). The first comparator read 0.273 LSB at tt and 0.313 LSB
+       at ff_hot. With the 120 uA preamplifier it reads 0.177, 0.166 and
+       0.210 LSB on the schematic (``signoff run``).
    * - R4
      - No configuration ran DRC and LVS on the drawn array, so a spacing
        error that leaves the extracted circuit unchanged would pass every
@@ -204,3 +206,21 @@ a reading of the latch found a third risk.
        255, 256, 511, 512, 767, 768, 895, 896). Row ``carries`` holds every
        centre to its own code at every corner (``signoff run``). With the old
        32 um pfets the bench reads 255 as 256 at ss_cold.
+   * - C
+     - The SR-input inverters of the latch trip by a weak pfet against a
+       strong nfet, so their trip point follows the N/P ratio and may rise
+       toward the common dip of both StrongARM outputs, where set and reset
+       are active together. The comparator bench could not see it, because
+       it read the decision 2 ns before reset.
+     - minor
+     - No change to the latch. In this kit the sf models lower the nfet
+       threshold and raise the pfet's, so the trip point rises at fs rather
+       than sf: 0.70 V at fs and 85 C against a common dip of 0.74 V near
+       zero input. That leaves 40 mV, which the bench at 0.1 LSB cannot see
+       and no row holds.
+     - The comparator bench prints ``sr_overlap_ns``, the time both SR inputs
+       sit above 0.4 VDD at 0.1 LSB either side of the threshold, and the
+       project row ``sr_overlap`` holds it to 0.05 ns (half the NOR gate's
+       shortest delay) over 20 samples at tt, ss_cold and ff_hot. It reads
+       0 ns there and at every crossing, sf and fs at -40 C and 85 C and at
+       1.62 and 1.98 V included (``doc/crossings.rst``).

@@ -53,20 +53,31 @@ listed with its reason in `signoff/pending`, which CI prints.
 
 | Cell | Contents |
 |---|---|
-| `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG and its PMOS and NMOS reference switches |
-| `top_switch` | TGs from TOPP and TOPN to VREF and a shorting TG between them |
+| `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG and its PMOS and NMOS reference switches; drawn and extracted |
+| `top_switch` | TGs from TOPP and TOPN to VREF and a shorting TG between them, with high-threshold PMOS |
 | `driver` | inverter chains for every switch gate and the latch clock |
-| `preamp` | NMOS pair with low-threshold cascodes, mirrored NMOS tail, `res_high_po` loads |
+| `preamp` | NMOS pair with low-threshold cascodes, mirrored NMOS tail of 120 µA, `res_high_po` loads |
 | `latch` | StrongARM latch with clock-driven kickback replicas, skewed inverters, NOR SR latch and output inverters |
 | `bias` | `res_high_po` from VREF into a diode NMOS, RC filtered |
 | `decoupling` | MOS capacitors from VREF to VSS |
 
 Each block is one subcircuit under `spice/`. `spice/borsar.spice` joins them
-with the control and the estimated wire loads. `spice/cdac.spice` and
-`spice/driver.spice` are typed out by `spice/gen_cdac.py`, and
-`benches/ripple_supply.inc` by `benches/gen_ripple.py`. The control is
-`rtl/control.sv`, which runs in Icarus inside ngspice through `d_cosim` in
-every transistor bench.
+with the control and the estimated wire loads of the blocks that are still
+schematic. `spice/cdac.spice` and `spice/driver.spice` are typed out by
+`spice/gen_cdac.py`, and `benches/ripple_supply.inc` by `benches/gen_ripple.py`.
+The control is `rtl/control.sv`, which runs in Icarus inside ngspice through
+`d_cosim` in every transistor bench.
+
+`cdac` is drawn by `layout/cdac.tcl`, a Magic script that places the kit's
+own device generators and reads every switch size from `spice/cdac.spice`.
+Each side is a 34 × 34 grid of units: a ring of grounded dummies around a
+common-centroid core of 1024, where bits 9 to 2 are point-symmetric about the
+centre and the centre four hold bit 1, bit 0 and the dummy unit. Bottom plates
+drop onto Metal1 bit lanes that run under grounded Metal2 in every gap, the top
+plates are strapped in Metal4, and the switch slices sit under each array. The
+cell is 269.5 × 148.9 µm (`doc/plots/cdac_layout.png`, from
+`scripts/plot_layout.py`). Sign-off extracts it with capacitance only, and every
+converter bench simulates that extraction.
 
 ## Pins
 
@@ -90,19 +101,32 @@ the first frame after reset.
 
 The project needs the sign-off tool `signoff`, ngspice 45 with its `d_cosim`
 Icarus shim (`ivlng.so`, `ivlng.vpi`) and Icarus's `libvvp`, Icarus Verilog,
-python3 and the SKY130 PDK under `$PDK_ROOT`. `make` stops with one line that
-names a missing tool.
+Magic, python3, KLayout's Python module under `$PYTHON_EXE` for the layout plot,
+and the SKY130 PDK under `$PDK_ROOT`. `make` stops with one line that names a
+missing tool.
 
-    make sim      # the dc bench at tt: input, code, ideal code and error
-    make check    # the test command: builds from source, runs the tests and signoff on every configuration
+    make sim        # the dc bench at tt: input, code, ideal code and error
+    make layout     # draws build/layout/cdac.gds
+    make check      # the test command: builds from source, runs the tests and signoff on every configuration
 
-`make check` runs `signoff run` whole on each configuration in `signoff/`,
-prints `signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list. `make sampling` runs the sampling residual
-run of review finding 1 at tt and ss_cold.
+`make check` draws the array, runs `signoff run` whole on each configuration
+in `signoff/` (`borsar`, kind models, and `cdac`, kind analog), prints
+`signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+Longer runs are make targets outside CI, and their results are recorded in
+the documents:
+
+| Target | Runs |
+|---|---|
+| `make sampling` | the sampling residual of review finding 1 at tt and ss_cold |
+| `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
+| `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
+| `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/crossings.rst`: every block at the crossings of the specification's ranges.
