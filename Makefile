@@ -61,7 +61,7 @@ sim: netlists rtl layout
 plots: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml waveform --corner tt
 	$(PYTHON) scripts/plot_frame.py $(BUILD)/signoff/borsar.sim.waveform/spec/waveform/tt/frames.txt \
-	  doc/plots/frames_tt.png "borsar, schematic at tt: reset frame, then inputs 988 and 330 (waveform bench)"
+	  doc/plots/frames_tt.png "borsar at tt, extracted array: reset frame, then inputs 988 and 330 (waveform bench)"
 
 # SAMPLING RUN, REVIEW FINDING 1
 sampling: netlists rtl layout

@@ -29,11 +29,12 @@ eased.
        ff_hot.
      - The dc bench visits the inputs in the order 988, 330, 37, 690, 181,
        843, 466, 555 at every corner, and converts all eight exactly at tt,
-       ss_cold and ff_hot (``signoff run``, schematic). ``make sampling`` steps full scale
-       onto 0.81 V and prints the residual against a settled run
-       (bound 0.25 LSB). Schematic: the residual is at most 1.0e-4 LSB at tt
-       and 1.4e-4 LSB at ss_cold, with a fitted time constant of 4.4 ns and
-       7.7 ns.
+       ss_cold and ff_hot (``signoff run``, extracted array). The sampling
+       bench steps full scale onto 0.81 V and prints the residual against a
+       settled run (bound 0.25 LSB). With the extracted array and the 384/1
+       preamplifier pair the residual is at most 0.0023 LSB at ss_cold, with
+       a fitted time constant of 8.2 ns, and at most 0.012 LSB at the worst
+       crossing (``make crossings``).
    * - 2
      - No CPU budget. A nine-frame run at a 10 ps maximum step is about
        720 k time points, some 24 minutes at ss_cold, and CI near
@@ -42,12 +43,15 @@ eased.
      - A nine-frame run takes at most 8 minutes on one core at ss_cold. No
        deck sets a maximum step finer than 50 ps (the converter decks use
        0.5 ns and let the error control refine the edges).
-     - Wall time of each whole-converter deck, one thread, seven runs at
-       once on eight cores, model loading included: dc 3.2 min at tt,
-       3.5 min at ss_cold, 3.6 min at ff_hot (nine frames); power 3.4 min
-       at tt; ripple 3.9 to 4.0 min at each corner (eleven frames). These
-       were timed on the nine-frame decks directly, not on a one-frame run
-       first. CI's wall time is in its log.
+     - User CPU time of one ngspice run on one core, the extracted array in
+       every converter deck, taken from the run folders of ``signoff run``
+       and rerun under ``/usr/bin/time`` beside about eight other
+       simulations: dc 294 s at ss_cold (nine frames), carries 331 s and
+       ripple 349 s at ss_cold (eleven frames), power 282 s at tt, fullscale
+       122 s at ff, 85 C, 1.62 V (four frames), one array sample 29 s and one
+       comparator sample 23 s. ``signoff extract`` on the drawn array takes
+       2.8 s. Every whole-converter deck stays under 8 minutes. CI's wall
+       time is in its log.
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which
@@ -79,7 +83,7 @@ eased.
        latch fires, and the clean frame at the clamped mean.
      - The ripple bench prints code_shift_lsb for every phase at every
        corner: 0 LSB at all nine phases at tt, ss_cold and ff_hot
-       (``signoff run``, schematic).
+       (``signoff run``, extracted array).
    * - 6
      - supply_ua left out the control logic, and the budget counted the CDAC
        switching at 30 uA and a top-plate recharge that cancels.
@@ -87,7 +91,8 @@ eased.
      - Budget corrected to 132 uA. The power bench is to simulate the
        control as kit standard cells.
      - The power bench prints the VDD and VREF currents and their sum:
-       111.2 uA at tt (``signoff run``, schematic). The control still runs in
+       163.6 uA at tt (VDD 129.1, VREF 34.5) with the extracted array and the
+       120 uA preamplifier (``signoff run``). The control still runs in
        Icarus, so its current is on the pending list.
    * - 7
      - A latch clocked in every clock sits metastable during sampling, where
@@ -96,9 +101,9 @@ eased.
      - The latch is clocked only in clocks 9 to 18 and held in reset
        otherwise. Decisions are captured only at the rising edges of
        clocks 10 to 19.
-     - The dc bench prints unknown_decisions for every frame: none in any of
-       the nine frames at tt, ss_cold and ff_hot (``signoff run``,
-       schematic). ``tests/control_tb.sv`` drives the decision unknown
+     - The converter benches print unknown_decisions for every frame: none
+       in any frame at tt, ss_cold and ff_hot (``signoff run``, extracted
+       array) or at any crossing (``make crossings``). ``tests/control_tb.sv`` drives the decision unknown
        outside the evaluation windows and checks that no output goes
        unknown.
    * - R1
@@ -145,8 +150,13 @@ eased.
      - The drawn cdac gets a configuration of kind analog with DRC, LVS and
        the array bench, and the converter benches use that same extracted
        netlist, built from source in CI.
-     - The array is not drawn yet. The analog configuration is on the
-       pending list.
+     - ``signoff/cdac.toml`` (kind analog) runs DRC in KLayout and Magic,
+       LVS and the array bench on the extracted ``cdac``: 0 DRC errors, an
+       LVS match and dnl_msb of 0.138 LSB worst of 10 samples
+       (``signoff run signoff/cdac.toml``). The converter configuration
+       simulates the same extraction, built from ``layout/cdac.tcl`` in CI.
+       The planted fault ``bridged_lsb_plates`` joins the bit-1 and bit-0
+       plates and is caught by LVS.
 
 Checked and found sound
 -----------------------
@@ -186,11 +196,16 @@ a reading of the latch found a third risk.
        so the architecture did not change.
      - The ``fullscale`` bench converts the centres of codes 1023, 0 and
        1023 after full-scale steps. Row ``fullscale`` at every corner and row
-       ``fullscale_fast_hot_low`` at ff, 85 C, 1.62 V (``signoff run``). The
-       old switches read 4 LSB off there (``signoff sim signoff/borsar.toml
-       fullscale --corner ff_hot --at vdd=1.62`` on a copy with the old
-       ``top_switch``). The planted fault ``shorting_pfet_standard`` puts
-       one standard pfet back and is caught by this row (10 LSB).
+       ``fullscale_fast_hot_low`` at ff, 85 C, 1.62 V, each holding the
+       centres to their own codes (``signoff run``, extracted array). With
+       the first preamplifier the old switches read 4 LSB off there
+       (``signoff sim signoff/borsar.toml fullscale --corner ff_hot --at
+       vdd=1.62`` on a copy with the old ``top_switch``). The 384/1
+       preamplifier pair adopted for finding R3 lowers the top-plate peak to
+       1.68 V, and the same copy then converts exactly, so the high-threshold
+       switches now give margin. The planted fault ``shorting_pfet_standard``
+       makes the 48 um shorting pfet standard and reads 1 LSB off, which this
+       row catches.
    * - B
      - At ss_cold the centre of code 255 converted to 256. After the MSB is
        rejected, bit 9 falls through its nfet and bit 8 rises through its

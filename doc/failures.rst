@@ -96,7 +96,12 @@ about 3 LSB of charge in one clock. The three pfets of `top_switch` are now
 `pfet_01v8_hvt` of 48/0.15, which leak 2.6 and 4.9 nA in the same state and
 keep 940 ohm at ss_cold. The `fullscale` bench (codes 1023 and 0 after
 full-scale steps) converts exactly at that crossing, and with the old switches
-it reads 4 LSB off. Its row `fullscale_fast_hot_low` holds the case.
+and the first preamplifier it read 4 LSB off. Its row `fullscale_fast_hot_low`
+holds the case. The larger preamplifier pair adopted later adds gate
+capacitance to the top plates, which lowers their peak to 1.68 V, and the old
+switches then convert exactly there too, so the high-threshold devices now
+give margin. One standard shorting pfet of 48 um still reads 1 LSB off, which
+the planted fault `shorting_pfet_standard` uses.
 
 Late settling of the reference pfets at ss_cold
 -----------------------------------------------

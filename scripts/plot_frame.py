@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the waveform bench's first converted frames (schematic, from its wrdata file)."""
+"""Plots the waveform bench's first converted frames from its wrdata file."""
 
 import sys
 

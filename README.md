@@ -28,22 +28,45 @@ VINN ──TG──┤                          │          │   │ latch    
 
 ## Results
 
-All figures below come from the schematic (transistor netlists with estimated
-wire loads; nothing is drawn or extracted yet), from the run named in the
-last column.
+The figures below come from one `signoff run signoff/borsar.toml` and one
+`signoff run signoff/cdac.toml` on the same sources. In every converter bench
+the array is the drawn `cdac`, extracted with capacitance only, and the other
+blocks are schematic with estimated wire loads.
 
-| Row | Limit | Result | Corners | Run |
+| Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | `signoff run`, dc bench |
-| dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | `signoff run`, dc bench (schematic array, not extracted) |
-| supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | `signoff run`, ripple bench |
-| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.175 LSB worst of 10 fixed-seed samples | tt | `signoff run`, array bench (schematic array, not extracted) |
-| supply_current: VDD and VREF | 300 µA | 111.2 µA (VDD 89.3, VREF 21.9), control's own current not included | tt | `signoff run`, power bench |
-| comparator_offset (project row) | 0.3 LSB sigma | 0.273 LSB sigma over 20 fixed-seed samples | tt | `signoff run`, comparator bench |
-| preamp_overshoot (project row) | 100 mV above VDD | 56 to 66 mV | tt, ss_cold, ff_hot | `signoff run`, dc bench |
-| sampling residual, review finding 1 | 0.25 LSB | at most 1.0e-4 LSB at tt and 1.4e-4 LSB at ss_cold | tt, ss_cold | `make sampling` |
+| dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, extracted array |
+| dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
+| supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array |
+| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.144 LSB worst of 10 fixed-seed samples (0.138 in the `cdac` configuration) | tt | array bench, extracted array |
+| supply_current: VDD and VREF | 300 µA | 163.6 µA (VDD 129.1, VREF 34.5), control's own current not included | tt | power bench, extracted array |
+| comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
+| sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
+| preamp_overshoot (project row) | 100 mV above VDD | 58.2, 55.5 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
+| carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, extracted array |
+| fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, extracted array |
+| fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
+| cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 | sndr, sndr_typical, model_agreement | 55 dB, 58 dB, 1 LSB | not built yet | | |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknown, slack ≥ 0, 0 violations | not built yet | | |
+
+Every project row keeps at least 20 % margin at every locked corner. The
+tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
+ask that every code centre convert to its own code, because the static error
+budget leaves 0.5 LSB for offset and gain together.
+
+Other runs, outside CI:
+
+- Crossings (`make crossings`, `doc/crossings.rst`): every block works and
+  every row that its bench carries is met at ss -40 C, ff 85 C and ss 85 C at
+  1.62 V, at both passive crossings, and for the comparator at sf and fs at
+  -40 C and 85 C and at 1.62 and 1.98 V.
+- Whole-converter mismatch (`make mismatch`, dc bench, seeds 1 to 5, extracted
+  array): at tt, seed 1 reads 988, 330 and 843 one code high and the other
+  seeds are exact; at ss_cold, seed 1 reads 843 one code high and the other
+  seeds are exact. Every input stays within dc_typical's 1 LSB.
+- Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
+  0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
 
 The figures of the real-number model, the logic bench and the control's
 standard-cell flow do not exist yet. Every row that is not met or not built is
@@ -101,8 +124,8 @@ the first frame after reset.
 
 The project needs the sign-off tool `signoff`, ngspice 45 with its `d_cosim`
 Icarus shim (`ivlng.so`, `ivlng.vpi`) and Icarus's `libvvp`, Icarus Verilog,
-Magic, python3, KLayout's Python module under `$PYTHON_EXE` for the layout plot,
-and the SKY130 PDK under `$PDK_ROOT`. `make` stops with one line that names a
+Magic, python3 and the SKY130 PDK under `$PDK_ROOT`. The plots also need
+matplotlib for python3 and KLayout's Python module under `$PYTHON_EXE`. `make` stops with one line that names a
 missing tool.
 
     make sim        # the dc bench at tt: input, code, ideal code and error
