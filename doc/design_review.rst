@@ -50,8 +50,9 @@ eased.
        ripple 349 s at ss_cold (eleven frames), power 282 s at tt, fullscale
        122 s at ff, 85 C, 1.62 V (four frames), one array sample 29 s and one
        comparator sample 23 s. ``signoff extract`` on the drawn array takes
-       2.8 s. Every whole-converter deck stays under 8 minutes. CI's wall
-       time is in its log.
+       2.8 s. Every whole-converter deck stays under 8 minutes. A whole
+       ``.ci/run`` on a fresh clone took 1132 s on 8 cores, of which the
+       converter's spec runs took 928 s and its planted fault 118 s.
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which
@@ -152,7 +153,7 @@ eased.
        netlist, built from source in CI.
      - ``signoff/cdac.toml`` (kind analog) runs DRC in KLayout and Magic,
        LVS and the array bench on the extracted ``cdac``: 0 DRC errors, an
-       LVS match and dnl_msb of 0.138 LSB worst of 10 samples
+       LVS match and dnl_msb of 0.144 LSB worst of 10 samples
        (``signoff run signoff/cdac.toml``). The converter configuration
        simulates the same extraction, built from ``layout/cdac.tcl`` in CI.
        The planted fault ``bridged_lsb_plates`` joins the bit-1 and bit-0
