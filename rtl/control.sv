@@ -45,6 +45,32 @@ module control (
     if (!rst_sync_n) clock_index <= LAST_CLOCK;
     else             clock_index <= next_index;
 
+  // DAC-FORCE MODE
+  // TEST_MODE is asynchronous to the frame, so it passes two flops and is
+  // taken, with TEST_CODE, only at the edge that starts clock 0. The tester
+  // must hold TEST_CODE steady around that edge.
+  logic [1:0] mode_sync;
+  logic       force_frame;  // this frame applies TEST_CODE as its one trial
+  logic [9:0] forced_code;
+  logic       frame_start;
+  logic       mode_change;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) mode_sync <= 2'b00;
+    else             mode_sync <= {mode_sync[0], test_mode};
+
+  assign frame_start = next_index == 5'd0;
+  assign mode_change = frame_start && (mode_sync[1] != force_frame);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      force_frame <= 1'b0;
+      forced_code <= 10'd0;
+    end else if (frame_start) begin
+      force_frame <= mode_sync[1];
+      forced_code <= test_code;
+    end
+
   // SAR STEP
   logic [9:0] hi_state;
   logic [9:0] lo_state;
@@ -70,37 +96,53 @@ module control (
   // RISING-EDGE STATE
   logic       conv_state;
   logic       latch_enable;
-  logic       armed;  // first frame after reset is done
+  logic       armed;  // frame started in the current mode
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      sample_top   <= 1'b0;
-      conv_state   <= 1'b0;
-      latch_enable <= 1'b0;
-      hi_state     <= 10'd0;
-      lo_state     <= 10'd0;
-      data         <= 10'd0;
-      valid        <= 1'b0;
-      armed        <= 1'b0;
+      sample_top    <= 1'b0;
+      conv_state    <= 1'b0;
+      latch_enable  <= 1'b0;
+      hi_state      <= 10'd0;
+      lo_state      <= 10'd0;
+      data          <= 10'd0;
+      valid         <= 1'b0;
+      armed         <= 1'b0;
+      test_decision <= 1'b0;
     end else begin
       sample_top   <= next_index <= LAST_SAMPLE;
       conv_state   <= next_index >= MSB_TRIAL;
-      latch_enable <= next_index >= MSB_TRIAL && next_index <= LSB_TRIAL;
       valid        <= 1'b0;
+
+      // A forced frame evaluates the latch in clock 9 only.
+      if (force_frame)
+        latch_enable <= next_index == MSB_TRIAL;
+      else
+        latch_enable <= next_index >= MSB_TRIAL && next_index <= LSB_TRIAL;
 
       if (next_index < MSB_TRIAL) begin
         hi_state <= 10'd0;
         lo_state <= 10'd0;
       end else if (next_index == MSB_TRIAL) begin
-        hi_state <= 10'b10_0000_0000;
-        lo_state <= 10'b01_1111_1111;
-      end else begin
+        hi_state <= force_frame ? forced_code : 10'b10_0000_0000;
+        lo_state <= force_frame ? ~forced_code : 10'b01_1111_1111;
+      end else if (!force_frame) begin
         hi_state <= hi_decided;
         lo_state <= lo_decided;
       end
 
-      if (next_index == LAST_CLOCK) begin
+      // The first frame after reset or after a change of mode is never strobed.
+      if (mode_change)
+        armed <= 1'b0;
+      else if (next_index == LAST_CLOCK)
         armed <= 1'b1;
+
+      if (force_frame && next_index == MSB_TRIAL + 5'd1) begin
+        valid <= armed;
+        if (armed) test_decision <= decision;
+      end
+
+      if (!force_frame && next_index == LAST_CLOCK) begin
         valid <= armed;
         if (armed) data <= hi_decided;
       end
@@ -127,7 +169,6 @@ module control (
   assign conv          = conv_state & ~released;
   assign hi            = hi_state & {10{~released}};
   assign lo            = lo_state & {10{~released}};
-  assign test_decision = 1'b0;
 
   // latch_enable rises at the rising edge of clock 9, so it must arrive after
   // the inverted clock has fallen. This is a clock-gating check in timing.

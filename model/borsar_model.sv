@@ -1,0 +1,138 @@
+// Real-number model of the borsar converter around its own control.
+`timescale 1ns/1ps
+
+module borsar_model (
+  input  real        vinp,
+  input  real        vinn,
+  input  real        ripple_origin_ns,  // time at which the VDD ripple last rose
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       test_mode,
+  input  logic [9:0] test_code,
+  output logic [9:0] data,
+  output logic       valid,
+  output logic       test_decision
+);
+
+  localparam real RIPPLE_PERIOD_NS = 160.0;
+  localparam real RIPPLE_STEP_NS = 20.0;
+  localparam real REGENERATION_NS = 2.0;
+  localparam real BOLTZMANN = 1.380649e-23;
+
+  // PARAMETERS FROM BLOCK RUNS
+  // Every voltage is the differential top-plate voltage v(topn) - v(topp).
+  real plate_zero;             // at code 0 with a zero input
+  real input_gain;             // per volt of sampled VINP - VINN
+  real bit_step [10];          // fall of the plate voltage when bit k is set
+  real threshold;              // comparator threshold, clean supply
+  real comparator_noise;       // rms, estimate from .noise
+  real ripple_shift [8];       // threshold shift against ripple phase, 20 ns steps
+  real array_capacitance;      // one side, for kT/C
+  real temperature;            // degrees C
+  bit  ripple_on;
+  bit  noise_on;
+  int  seed;
+
+  // CONTROL
+  logic       decision;
+  logic       sample_top, sample_in, conv, latch_clk;
+  logic [9:0] hi, lo;
+
+  control u_control (
+    .clk, .rst_n, .decision, .test_mode, .test_code,
+    .sample_top, .sample_in, .conv, .latch_clk, .hi, .lo,
+    .data, .valid, .test_decision
+  );
+
+  // PARAMETER FILE
+  // Icarus reads %s into a vector, not a string, so names are compared as
+  // vectors.
+  task read_parameters(input string path);
+    int            file;
+    reg [8*40-1:0] name;
+    real           value;
+    int            index;
+    int            count;
+
+    count = 0;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model: can't open parameter file %s", path);
+    while (count < 100 && $fscanf(file, "%s %f\n", name, value) == 2) begin
+      count++;
+      if ($sscanf(name, "bit_step_%d", index) == 1 && index >= 0 && index < 10)
+        bit_step[index] = value;
+      else if ($sscanf(name, "ripple_shift_%d", index) == 1 && index >= 0 && index < 8)
+        ripple_shift[index] = value;
+      else if (name == "plate_zero")        plate_zero = value;
+      else if (name == "input_gain")        input_gain = value;
+      else if (name == "threshold")         threshold = value;
+      else if (name == "comparator_noise")  comparator_noise = value;
+      else if (name == "array_capacitance") array_capacitance = value;
+      else if (name == "temperature")       temperature = value;
+      else $fatal(1, "model: unknown parameter %0s in %s", name, path);
+    end
+    if (!$feof(file)) $fatal(1, "model: unreadable line in %s after %0d parameters", path, count);
+    $fclose(file);
+    if (count != 24) $fatal(1, "model: %s holds %0d parameters, not 24", path, count);
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: no +parameters=FILE");
+    read_parameters(path);
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    ripple_on = $test$plusargs("ripple");
+    noise_on = !$test$plusargs("quiet");
+  end
+
+  // GAUSSIAN DRAW
+  function automatic real normal();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // SAMPLING
+  // The top plates are cut from VREF when sample_top falls, which fixes the
+  // charge. Each side adds kT/C of its own array.
+  real sampled_input;
+
+  always @(negedge sample_top) begin
+    sampled_input = vinp - vinn;
+    if (noise_on)
+      sampled_input += normal()
+        * $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / array_capacitance);
+  end
+
+  // TRIAL
+  real plate;
+
+  function automatic real plate_voltage(input logic [9:0] code);
+    real sum = plate_zero + input_gain * sampled_input;
+    for (int k = 0; k < 10; k++)
+      if (code[k]) sum -= bit_step[k];
+    return sum;
+  endfunction
+
+  // COMPARATOR
+  // The latch fires on the rising edge of its clock and the SR latch keeps
+  // the decision until the next firing.
+  function automatic real ripple_threshold(input real time_ns);
+    real phase;
+    int  index;
+    if (!ripple_on) return 0.0;
+    phase = time_ns - ripple_origin_ns;
+    phase = phase - RIPPLE_PERIOD_NS * $floor(phase / RIPPLE_PERIOD_NS);
+    index = int'($floor(phase / RIPPLE_STEP_NS + 0.5)) % 8;
+    return ripple_shift[index];
+  endfunction
+
+  initial decision = 1'b0;
+
+  always @(posedge latch_clk) begin
+    real margin;
+    plate = plate_voltage(hi);
+    margin = plate - threshold - ripple_threshold($realtime);
+    if (noise_on) margin += comparator_noise * normal();
+    decision <= #(REGENERATION_NS) margin > 0.0;
+  end
+
+endmodule
