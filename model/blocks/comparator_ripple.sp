@@ -1,0 +1,43 @@
+* COMPARATOR THRESHOLD AND RIPPLE
+* Preamp, latch, bias and decoupling, with each top plate 1 kohm from its source onto 5.6 pF of
+* MIM. The latch fires every 40 ns while the input ramps by 1/80 LSB a clock, so the decision
+* flips once on each ramp. Under ripple, every fourth firing sees the same ripple phase, so each
+* phase has its own flip, 0.05 LSB apart.
+.param lsb={2*vref/1024}
+.param span=1
+.param ramp_time=6.4u
+.param direction=1
+.param vsupply={vdd}
+.param ripple=0
+.param ripple_origin=0
+
+* SUPPLIES
+vdd vdd 0 pulse({vsupply-ripple} {vsupply+ripple} {ripple_origin} 1n 1n 79n 160n)
+vref_source vref_ext 0 {vref}
+rvref vref_ext vref 10
+xdecoupling vref 0 decoupling
+xbias vref 0 nbias bias
+
+* TOP PLATES
+vramp_n ramp_n 0 dc {vref} pwl(0 {vref - direction*span*lsb/2} {ramp_time} {vref + direction*span*lsb/2}) ac 0.5
+vramp_p ramp_p 0 dc {vref} pwl(0 {vref + direction*span*lsb/2} {ramp_time} {vref - direction*span*lsb/2}) ac 0.5 180
+rsource_n ramp_n topn 1k
+rsource_p ramp_p topp 1k
+xplate_n topn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
+xplate_p topp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
+
+* LATCH CLOCK
+* Evaluates in the low half of the 40 ns system clock, firing at 20 ns, 60 ns and so on.
+vclk clk 0 pulse(0 {vdd} 19.75n 0.5n 0.5n 19.5n 40n)
+
+* COMPARATOR
+xpre topn topp pre_p pre_n nbias vdd 0 preamp
+cwire_pre_p pre_p 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
+cwire_pre_n pre_n 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
+xlat pre_p pre_n clk decision decision_b vdd 0 latch
+cwire_decision decision 0 10f $ estimate: 60 um of Metal2 from the latch to the control
+
+.ic v(xlat.hold)=0 v(xlat.holdb)={vdd}
+
+* The runs, and the .noise estimate at the end, are typed out by model/parameters.py, which
+* knows the corner's supply.

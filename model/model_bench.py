@@ -1,0 +1,73 @@
+"""SNDR of the borsar model with parameters from block runs at the corner."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import parameters as block_parameters  # noqa: E402
+import run_model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = 1024
+SIGNAL_BIN = 13
+LEVEL_DBFS = -0.5
+PHASE = 0.3
+SEED = 1
+
+
+def sine_frames(vref):
+    amplitude = vref * 10 ** (LEVEL_DBFS / 20)
+    frames = [("normal", 0.0, 0)]
+    for index in range(RECORD):
+        volts = amplitude * math.sin(2 * math.pi * SIGNAL_BIN * index / RECORD + PHASE)
+        frames.append(("normal", volts, 0))
+    return frames
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    try:
+        values = block_parameters.parameters(folder / "blocks")
+        parameter_file = folder / "parameters.txt"
+        block_parameters.write_parameters(values, parameter_file)
+        outputs = run_model.run_frames(folder, parameter_file, sine_frames(vref), seed=SEED,
+                                       ripple=True, name="sine")
+    except (block_parameters.ParameterError, run_model.ModelError) as error:
+        print(f"model: {error}")
+        return 1
+
+    # BLOCK FIGURES
+    lsb = 2 * vref / 1024
+    unit = values["input_gain"] * lsb
+    print("note: the comparator noise is an estimate from .noise, because ngspice has no periodic "
+          "noise analysis and its devices are silent in transient")
+    print(f"comparator_noise_uv = {values['comparator_noise'] / values['input_gain'] * 1e6:.2f}")
+    print(f"msb_weight_lsb = {values['bit_step_9'] / unit:.3f}")
+    print(f"gain_plate_per_input = {values['input_gain']:.4f}")
+    print(f"array_fit_misfit_lsb = {values['fit_misfit_lsb']:.4f}")
+    shifts = [values[f"ripple_shift_{index}"] / unit for index in range(8)]
+    print("ripple threshold shift by phase (LSB): " + " ".join(f"{shift:.3f}" for shift in shifts))
+
+    # RECORD
+    missing = [frame for frame in range(1, RECORD + 1)
+               if outputs.get(frame, ("", 0))[0] != "code"]
+    if missing:
+        print(f"model: no code for {len(missing)} frames, first {missing[0]}")
+        return 1
+    codes_file = folder / "sine_record.txt"
+    codes_file.write_text("".join(f"{outputs[frame][1]}\n" for frame in range(1, RECORD + 1)))
+    result = subprocess.run([sys.executable, str(ROOT / "analysis" / "sndr.py"), str(codes_file),
+                             "--bin", str(SIGNAL_BIN)], capture_output=True, text=True, check=False)
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        print(f"model: the SNDR measurement failed: {result.stderr.strip()}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

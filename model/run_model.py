@@ -1,0 +1,56 @@
+"""Runs the borsar model in Icarus on a list of frames."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / "control.sv", ROOT / "model" / "borsar_model.sv",
+           ROOT / "model" / "frames_tb.sv"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def compile_model(folder):
+    folder = Path(folder)
+    binary = folder / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in SOURCES],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, name="frames"):
+    """Frames are (mode, volts, code) tuples, the first one being the frame after reset.
+
+    Returns a dict from frame number to ("code" or "decision", value).
+    """
+    folder = Path(folder)
+    binary = compile_model(folder)
+    stimulus = folder / f"{name}.stimulus"
+    codes = folder / f"{name}.codes"
+    lines = []
+    for mode, volts, code in frames:
+        lines.append(f"normal {volts:.12g}" if mode == "normal" else f"force {volts:.12g} {code:d}")
+    stimulus.write_text("\n".join(lines) + "\n")
+    arguments = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+stimulus={stimulus}",
+                 f"+codes={codes}", f"+seed={seed}", f"+ripple_seed={seed + 6}"]
+    if ripple:
+        arguments.append("+ripple")
+    if quiet:
+        arguments.append("+quiet")
+    result = subprocess.run(arguments, capture_output=True, text=True, check=False, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"vvp failed on {stimulus}: {(result.stdout + result.stderr).strip()[-400:]}")
+
+    outputs = {}
+    for line in codes.read_text().splitlines():
+        match = re.fullmatch(r"frame (\d+) (code|decision) (\d+)", line.strip())
+        if not match:
+            raise ModelError(f"unreadable line '{line}' in {codes}")
+        outputs[int(match.group(1))] = (match.group(2), int(match.group(3)))
+    return outputs
