@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl netlists layout layout-plot sim plots sampling crossings mismatch test check clean
+.PHONY: all tools rtl netlists layout layout-plot sim plots sampling crossings mismatch flow test check clean
 
 all: netlists rtl layout
 
@@ -95,6 +95,11 @@ crossings: netlists rtl layout
 mismatch: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner tt --samples 5 --out $(BUILD)/mismatch.tt
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner ss_cold --samples 5 --out $(BUILD)/mismatch.ss_cold
+
+# CONTROL FLOW, OUTSIDE SIGNOFF
+flow:
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "missing: FLOW_HOME with OpenROAD-flow-scripts"; exit 1; }
+	bash flow/run_flow.sh
 
 # TESTS
 test: netlists rtl

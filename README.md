@@ -48,7 +48,8 @@ blocks are schematic with estimated wire loads.
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 | sndr, sndr_typical, model_agreement | 55 dB, 58 dB, 1 LSB | not built yet | | |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknown, slack ≥ 0, 0 violations | not built yet | | |
+| logic_bench, logic_reset | 0 failures, 0 unknown | not built yet | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | 2.513 ns, 0.135 ns and 0 violations (see Control), from `signoff sim` of the flow bench, not yet from a whole run | slow and fast Liberty | flow bench, routed control |
 
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
@@ -68,8 +69,7 @@ Other runs, outside CI:
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
   0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
 
-The figures of the real-number model, the logic bench and the control's
-standard-cell flow do not exist yet. Every row that is not met or not built is
+The figures of the real-number model and the logic bench do not exist yet. Every row that is not met or not built is
 listed with its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
@@ -102,6 +102,45 @@ cell is 269.5 × 148.9 µm (`doc/plots/cdac_layout.png`, from
 `scripts/plot_layout.py`). Sign-off extracts it with capacitance only, and every
 converter bench simulates that extraction.
 
+## Control
+
+The control is hardened on its own by the stock OpenROAD-flow-scripts flow on
+sky130hd, from `rtl/control.sv` through detailed routing (`flow/config.mk`,
+`flow/control.sdc`). The flow repairs timing at two Liberty corners, the kit's
+nearest to ss_cold (ss, -40 C, 1.60 V) and to ff_hot (ff, 100 C, 1.95 V), with a
+hold margin of 0.1 ns. `flow/run_flow.sh` then extracts the routed block again,
+with the kit's maximum RC rules for the slow corner and its minimum rules for
+the fast one, and times each corner in its own OpenSTA session. The flow bench
+prints the slack of each corner and the detailed router's last violation count.
+
+The constraints follow the frame:
+
+- clk has a period of 40 ns, and every cell and net has a 5 % early and late derate.
+- decision arrives at most 10 ns after the falling edge that fires the latch, and
+  is captured at the next rising edge.
+- Every output must settle within 5 ns of either clock edge into 20 fF, which
+  covers the first inverter of its driver and its wire. Port budgets count from
+  the mean clock arrival at the registers.
+- latch_enable is held by a clock-gating check at the gate that forms latch_clk,
+  with 0.5 ns of setup before the gate opens and 0.1 ns of hold after it closes.
+  OpenSTA infers no such check for a gated clock that leaves the block, so the
+  SDC sets it as a data check.
+- rst_n and test_mode pass two-flop synchronisers, and test_code is only taken at
+  a frame boundary while it is held steady. These inputs are bounded to 20 ns and
+  have no hold check.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack | 2.513 ns | 4.152 ns |
+| Hold slack | 0.501 ns | 0.135 ns |
+| Routing violations | 0 | |
+
+The figures come from one `signoff sim signoff/borsar.toml flow` run, which
+took 1 min 34 s on 3 cores. The block is 86.0 × 86.0 µm with 44 registers and
+44 % of the core filled after repair. The tightest setup paths are the hi and
+lo outputs at the slow corner, and the tightest hold paths are the removal
+checks of the synchronised reset at the fast corner.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -124,7 +163,8 @@ the first frame after reset.
 
 The project needs the sign-off tool `signoff`, ngspice 45 with its `d_cosim`
 Icarus shim (`ivlng.so`, `ivlng.vpi`) and Icarus's `libvvp`, Icarus Verilog,
-Magic, python3 and the SKY130 PDK under `$PDK_ROOT`. The plots also need
+Magic, python3 and the SKY130 PDK under `$PDK_ROOT`. The control's flow bench
+also needs OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD. The plots also need
 matplotlib for python3 and KLayout's Python module under `$PYTHON_EXE`. `make` stops with one line that names a
 missing tool.
 
@@ -146,6 +186,7 @@ the documents:
 | `make sampling` | the sampling residual of review finding 1 at tt and ss_cold |
 | `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
+| `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
 | `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
 
 ## Documents
