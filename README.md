@@ -49,7 +49,7 @@ blocks are schematic with estimated wire loads.
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 | sndr, sndr_typical, model_agreement | 55 dB, 58 dB, 1 LSB | not built yet | | |
 | logic_bench, logic_reset | 0 failures, 0 unknown | not built yet | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | 2.513 ns, 0.135 ns and 0 violations (see Control), from `signoff sim` of the flow bench, not yet from a whole run | slow and fast Liberty | flow bench, routed control |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | 2.576 ns, 0.100 ns and 0 violations (see Control), from `signoff sim` of the flow bench, not yet from a whole run | slow and fast Liberty | flow bench, routed control |
 
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
@@ -131,13 +131,13 @@ The constraints follow the frame:
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack | 2.513 ns | 4.152 ns |
-| Hold slack | 0.501 ns | 0.135 ns |
+| Setup slack | 2.576 ns | 4.153 ns |
+| Hold slack | 0.219 ns | 0.100 ns |
 | Routing violations | 0 | |
 
 The figures come from one `signoff sim signoff/borsar.toml flow` run, which
-took 1 min 34 s on 3 cores. The block is 86.0 × 86.0 µm with 44 registers and
-44 % of the core filled after repair. The tightest setup paths are the hi and
+took 2 min 9 s on 3 cores, with the DAC-force mode in the control. The block
+is 100.7 × 100.7 µm with 58 registers and 45 % of the core filled after repair. The tightest setup paths are the hi and
 lo outputs at the slow corner, and the tightest hold paths are the removal
 checks of the synchronised reset at the fast corner.
 
