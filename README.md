@@ -137,9 +137,10 @@ The constraints follow the frame:
 
 The figures come from one `signoff sim signoff/borsar.toml flow` run, which
 took 2 min 9 s on 3 cores, with the DAC-force mode in the control. The block
-is 100.7 × 100.7 µm with 58 registers and 45 % of the core filled after repair. The tightest setup paths are the hi and
-lo outputs at the slow corner, and the tightest hold paths are the removal
-checks of the synchronised reset at the fast corner.
+is 100.7 × 100.7 µm with 58 registers, and 45 % of the core is filled after
+repair. The tightest setup paths are the hi and lo outputs at the slow corner,
+and the tightest hold paths are the removal checks of the synchronised reset at
+the fast corner.
 
 ## Pins
 
