@@ -61,8 +61,10 @@ eased.
      - The weight routine keeps TEST_CODE within 512 codes of the held
        input's own code. Lower switch resistance cuts the tracking kick to
        about 1.7 V.
-     - DAC-force mode is not built yet. Its peak top-plate run is on the
-       pending list.
+     - ``calibration/weights.py`` refuses any forced frame whose TEST_CODE
+       is more than 512 codes from the held input's code, and its tests
+       check every frame of a run against the bound. The peak top-plate run
+       on transistors is not built yet and is on the pending list.
    * - 4
      - TEST_MODE, TEST_CODE and RST_N were sampled at no defined time, so a
        mode change inside a frame strobes a code that belongs to neither
@@ -72,8 +74,14 @@ eased.
        boundary. RST_N is released through a synchroniser, and VALID stays
        low in the first frame after reset.
      - ``tests/control_tb.sv`` releases reset at five points of the clock
-       and checks that VALID is low in the first frame. The mode half is
-       not built yet and is on the pending list.
+       and checks that VALID is low in the first frame. The logic bench
+       (``tests/logic_tb.sv`` around the model) toggles TEST_MODE, changes
+       TEST_CODE and releases RST_N in the middle of every half clock of a
+       frame, asserts RST_N in every half clock, and checks every VALID, DATA
+       and TEST_DECISION
+       against a reference that takes the mode and code at the frame
+       boundary: 0 failures in 299480 checks (``signoff sim
+       signoff/borsar.toml logic``).
    * - 5
      - The ripple phases were whole-clock shifts of a 160 ns period, so no
        supply edge fell in or just before the latch's regeneration. The
@@ -106,7 +114,10 @@ eased.
        in any frame at tt, ss_cold and ff_hot (``signoff run``, extracted
        array) or at any crossing (``make crossings``). ``tests/control_tb.sv`` drives the decision unknown
        outside the evaluation windows and checks that no output goes
-       unknown.
+       unknown. The reset test of the logic bench
+       (``tests/logic_reset_tb.sv``) does the same from an unknown power-up
+       state through normal and DAC-force frames and five resets, with
+       TEST_CODE unknown in normal mode, and counts 0 unknown outputs.
    * - R1
      - The input may change at the sampling instant, but the input switches
        stay closed for another 20 ns. At 1.62 V a step of VINP from 0 to

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+
+import numpy as np
+
+POINTS = 1024
+SIGNAL_HALF_WIDTH = 3  # bins either side of the fundamental
+FULL_SCALE = 1023
+
+CODE_LINE = re.compile(r"^\s*(?:frame\s+(\d+)\s+code\s+)?(\d+)\s*$")
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_codes(path, points=POINTS):
+    """Codes from a file of one code a line, bare or as "frame N code C"."""
+    with open(path) as handle:
+        text = handle.read()
+    if text and not text.endswith("\n"):
+        raise RecordError(f"{path}: the last line has no line end, so the record is truncated")
+
+    codes = []
+    frames = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = CODE_LINE.match(line)
+        if not match:
+            raise RecordError(f"{path}, line {number}: cannot read '{line.strip()}' as a code")
+        code = int(match.group(2))
+        if code > FULL_SCALE:
+            raise RecordError(f"{path}, line {number}: code {code} is above {FULL_SCALE}")
+        if match.group(1) is not None:
+            frames.append(int(match.group(1)))
+        codes.append(code)
+
+    # Frame numbers, where given, must run on without a gap
+    if frames:
+        if len(frames) != len(codes):
+            raise RecordError(f"{path}: some lines carry a frame number and some do not")
+        gaps = [index for index in range(1, len(frames)) if frames[index] != frames[index - 1] + 1]
+        if gaps:
+            index = gaps[0]
+            raise RecordError(f"{path}: frame {frames[index]} follows frame {frames[index - 1]}, "
+                              "so frames are missing")
+
+    if len(codes) != points:
+        raise RecordError(f"{path}: the record holds {len(codes)} codes, not {points}")
+    return np.array(codes, dtype=float)
+
+
+def sndr(codes, fundamental_bin, half_width=SIGNAL_HALF_WIDTH):
+    """SNDR in dB of a coherent record, rectangular window."""
+    codes = np.asarray(codes, dtype=float)
+    points = len(codes)
+    if points != POINTS:
+        raise RecordError(f"the record holds {points} codes, not {POINTS}")
+    if not half_width < fundamental_bin < points // 2 - half_width:
+        raise RecordError(f"fundamental bin {fundamental_bin} leaves no room for its "
+                          f"{half_width} bins either side below Nyquist")
+
+    # One-sided power, DC and Nyquist counted once
+    spectrum = np.fft.rfft(codes)
+    power = np.abs(spectrum) ** 2
+    power[1:points // 2] *= 2.0
+
+    largest = 1 + int(np.argmax(power[1:]))
+    if largest != fundamental_bin:
+        raise RecordError(f"the largest bin is {largest}, not the fundamental's bin {fundamental_bin}")
+
+    signal_bins = np.zeros(len(power), dtype=bool)
+    signal_bins[fundamental_bin - half_width:fundamental_bin + half_width + 1] = True
+    signal = power[signal_bins].sum()
+    noise = power[1:][~signal_bins[1:]].sum()
+    if noise <= 0.0:
+        raise RecordError("the record has no noise or distortion at all, so its SNDR is unbounded")
+    return 10.0 * np.log10(signal / noise)
+
+
+def enob(sndr_db):
+    return (sndr_db - 1.76) / 6.02
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SNDR and ENOB of a 1024-point record of codes")
+    parser.add_argument("codes", help="file of codes, one a line, or frame lines as the model writes them")
+    parser.add_argument("--bin", type=int, default=13, help="bin of the fundamental (default 13)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        value = sndr(read_codes(arguments.codes), arguments.bin)
+    except (OSError, RecordError) as error:
+        print(f"sndr: {error}", file=sys.stderr)
+        return 1
+    print(f"sndr_db = {value:.3f}")
+    print(f"enob_bits = {enob(value):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

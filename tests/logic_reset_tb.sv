@@ -1,0 +1,118 @@
+// Reset testbench of the conversion control that counts unknown outputs.
+`timescale 1ns/1ps
+
+module logic_reset_tb;
+
+  localparam realtime HALF = 20ns;
+  localparam realtime PERIOD = 2 * HALF;
+  localparam realtime FRAME_TIME = 20 * PERIOD;
+
+  // DUT
+  // TEST_CODE and the decision start unknown, and so do the flops until the first reset.
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       decision = 1'bx;
+  logic       test_mode = 1'b0;
+  logic [9:0] test_code = 'x;
+  logic       sample_top, sample_in, conv, latch_clk, valid, test_decision;
+  logic [9:0] hi, lo, data;
+
+  control dut (.*);
+
+  always #(HALF) clk = ~clk;
+
+  // COMPARATOR
+  // The decision is unknown from just after each rising edge until the latch
+  // has fired, so it is unknown through sampling and in every clock that does
+  // not evaluate.
+  int decision_seed = 3;
+
+  always @(posedge clk) #2ns decision = 1'bx;
+  always @(posedge latch_clk) #3ns decision = 1'($urandom(decision_seed));
+
+  // UNKNOWN OUTPUTS
+  wire [35:0] outputs = {sample_top, sample_in, conv, latch_clk, hi, lo, data, valid,
+                         test_decision};
+  string      names[36];
+  bit  [35:0] unknown = '0;
+  bit         started = 1'b0;
+  int         samples = 0;
+  int         strobes = 0;
+
+  initial begin
+    names[35] = "sample_top";
+    names[34] = "sample_in";
+    names[33] = "conv";
+    names[32] = "latch_clk";
+    for (int bit_index = 0; bit_index < 10; bit_index++) begin
+      names[22 + bit_index] = $sformatf("hi[%0d]", bit_index);
+      names[12 + bit_index] = $sformatf("lo[%0d]", bit_index);
+      names[2 + bit_index] = $sformatf("data[%0d]", bit_index);
+    end
+    names[1] = "valid";
+    names[0] = "test_decision";
+  end
+
+  task automatic sample();
+    samples++;
+    for (int index = 0; index < 36; index++)
+      if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1 && !unknown[index]) begin
+        unknown[index] = 1'b1;
+        $display("unknown %s = %b at %0t ns", names[index], outputs[index], $realtime);
+      end
+  endtask
+
+  always @(negedge rst_n) started = 1'b1;
+
+  // Read a picosecond after each change, once the time step has settled
+  always @(outputs) if (started) #1ps sample();
+  always @(clk) if (started) #(HALF / 2) sample();
+  always @(posedge valid) strobes++;
+
+  // STIMULUS
+  task automatic frames(input int count);
+    #(count * FRAME_TIME);
+  endtask
+
+  task automatic pulse_reset(input realtime width);
+    rst_n = 1'b0;
+    #(width) rst_n = 1'b1;
+  endtask
+
+  initial begin
+    // Power-up with unknown state, then reset
+    #(3 * PERIOD + 5ns);
+    pulse_reset(2 * PERIOD);
+    frames(3);
+
+    // DAC-force frames, reset while the forced trial is decided
+    test_code = 10'd517;
+    test_mode = 1'b1;
+    frames(3);
+    @(posedge latch_clk);
+    #5ns pulse_reset(PERIOD + 7ns);
+    frames(3);
+
+    // Back to normal frames with TEST_CODE unknown once the mode has changed
+    test_mode = 1'b0;
+    frames(2);
+    test_code = 'x;
+    frames(3);
+
+    // Reset while sampling, after the strobe and by a short pulse
+    @(posedge sample_top);
+    #(4 * PERIOD + 5ns) pulse_reset(3 * PERIOD);
+    frames(2);
+    @(posedge valid);
+    #(HALF + 5ns) pulse_reset(HALF);
+    frames(2);
+    @(posedge conv);
+    #(7 * PERIOD + 13ns) pulse_reset(3ns);
+    frames(3);
+
+    $display("logic_reset_tb: %0d samples, %0d strobes", samples, strobes);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish;
+  end
+
+endmodule

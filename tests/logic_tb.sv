@@ -1,0 +1,311 @@
+// Self-checking testbench of the conversion control around the real-number model.
+`timescale 1ns/1ps
+
+module logic_tb;
+
+  localparam realtime HALF = 20ns;
+  localparam realtime PERIOD = 2 * HALF;
+  localparam int FRAME = 20;
+  localparam realtime FRAME_TIME = FRAME * PERIOD;
+  localparam real VREF = 1.2;
+  localparam real LSB = 2.4 / 1024;
+
+  // MODEL
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       test_mode = 1'b0;
+  logic [9:0] test_code = 10'd0;
+  real        vinp = 0.6;
+  real        vinn = 0.6;
+  real        ripple_origin_ns = 0.0;
+  logic [9:0] data;
+  logic       valid, test_decision;
+
+  borsar_model dut (.*);
+
+  always #(HALF) clk = ~clk;
+
+  // CHECK COUNTS
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input string what, input bit ok);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("FAIL at %.1f ns: %s", $realtime / 1ns, what);
+    end
+  endtask
+
+  // INPUT
+  real input_volts = 0.0;
+
+  task automatic set_input(input real volts);
+    input_volts = volts;
+    vinp = 0.6 + volts / 2.0;
+    vinn = 0.6 - volts / 2.0;
+  endtask
+
+  function automatic real transition(input int code);
+    return -VREF + code * LSB;
+  endfunction
+
+  function automatic real centre(input int code);
+    return transition(code) + LSB / 2.0;
+  endfunction
+
+  function automatic int ideal_code(input real volts);
+    real position;
+    position = (volts + VREF) / LSB;
+    if (position < 0.0) return 0;
+    if (position >= 1023.0) return 1023;
+    return int'($floor(position));
+  endfunction
+
+  // REFERENCE FRAME
+  // Counted from the pins alone. Frame 0 starts at the third rising edge after
+  // the release of RST_N and runs in normal mode, because the mode flops are
+  // cleared in reset. Every later frame takes the TEST_MODE that stood at the
+  // rising edge two clocks before its start, and the TEST_CODE at its start.
+  event    frame_started;
+  realtime frame_start_time = 0.0;
+  bit      started = 1'b0;        // outputs are checked from the first reset on
+  bit      in_reset = 1'b0;
+  bit      running = 1'b0;
+  int      release_edges = 0;
+  int      clock_number = 0;
+  int      frame = 0;             // frames since release
+  bit      mode_one_back = 1'b0;  // TEST_MODE at the previous rising edge
+  bit      mode_two_back = 1'b0;
+  bit      frame_forced = 1'b0;
+  bit      previous_forced = 1'b0;
+  int      frame_code = 0;
+  real     frame_volts = 0.0;
+  bit      frame_strobed = 1'b0;
+  bit      expected_valid = 1'b0;
+  int      expected_data = 0;
+  bit      expected_decision = 1'b0;
+  int      latch_firings = 0;
+  int      code_strobes = 0;
+  int      decision_strobes = 0;
+
+  always @(negedge rst_n) begin
+    started = 1'b1;
+    in_reset = 1'b1;
+    running = 1'b0;
+    release_edges = 0;
+    expected_valid = 1'b0;
+    expected_data = 0;
+    expected_decision = 1'b0;
+  end
+
+  task automatic start_frame(input bit forced);
+    previous_forced = frame_forced;
+    frame_forced = forced;
+    frame_code = test_code;
+    frame_strobed = frame >= 1 && frame_forced == previous_forced;
+    latch_firings = 0;
+    frame_start_time = $realtime;
+    -> frame_started;
+  endtask
+
+  always @(posedge dut.latch_clk) latch_firings++;
+
+  always @(posedge clk) begin
+    bit mode_taken;
+    mode_taken = mode_two_back;
+    mode_two_back = mode_one_back;
+    mode_one_back = test_mode;
+    expected_valid = 1'b0;
+
+    if (in_reset) begin
+      if (rst_n) begin
+        release_edges++;
+        if (release_edges == 3) begin
+          in_reset = 1'b0;
+          running = 1'b1;
+          clock_number = 0;
+          frame = 0;
+          frame_forced = 1'b0;
+          start_frame(1'b0);
+        end
+      end
+    end else if (running) begin
+      clock_number++;
+      if (clock_number == FRAME) begin
+        check($sformatf("%0d latch firings in frame %0d, %s mode", latch_firings, frame,
+                        frame_forced ? "DAC-force" : "normal"),
+              latch_firings == (frame_forced ? 1 : 10));
+        clock_number = 0;
+        frame++;
+        start_frame(mode_taken);
+      end
+
+      if (clock_number == 8) frame_volts = input_volts;
+
+      if (frame_forced && frame_strobed && clock_number == 10) begin
+        expected_valid = 1'b1;
+        expected_decision = frame_volts >= transition(frame_code);
+        decision_strobes++;
+      end
+      if (!frame_forced && frame_strobed && clock_number == 19) begin
+        expected_valid = 1'b1;
+        expected_data = ideal_code(frame_volts);
+        code_strobes++;
+      end
+    end
+  end
+
+  // OUTPUT CHECKS
+  // Made in the middle of each half clock, away from every edge.
+  task automatic check_outputs(input string half);
+    string where;
+    logic [9:0] hi, lo;
+
+    hi = dut.u_control.hi;
+    lo = dut.u_control.lo;
+    if (running)
+      where = $sformatf("frame %0d %s, clock %0d %s half, input %.5f V, TEST_CODE %0d", frame,
+                        frame_forced ? "DAC-force" : "normal", clock_number, half, frame_volts,
+                        frame_code);
+    else
+      where = in_reset ? "reset" : "release";
+
+    check({"unknown output in ", where}, !$isunknown({valid, data, test_decision, hi, lo}));
+    check($sformatf("valid %b in %s", valid, where), valid === expected_valid);
+    check($sformatf("data %0d, not %0d, in %s", data, expected_data, where),
+          data === 10'(expected_data));
+    check($sformatf("test_decision %b in %s", test_decision, where),
+          test_decision === expected_decision);
+
+    if (running && clock_number >= 9 && clock_number <= 18) begin
+      check($sformatf("hi %b, lo %b not complementary in %s", hi, lo, where), (hi ^ lo) === '1);
+      if (frame_forced)
+        check($sformatf("hi %0d in %s", hi, where), hi === 10'(frame_code));
+    end else if (running && clock_number <= 8) begin
+      check($sformatf("hi %b, lo %b during sampling in %s", hi, lo, where), {hi, lo} === '0);
+    end
+  endtask
+
+  always @(posedge clk)
+    if (started) begin
+      #(HALF / 2) check_outputs("high");
+      #(HALF) check_outputs("low");
+    end
+
+  // STIMULUS
+  // The input, mode and code of frame n+1 are set in clock 12 of frame n.
+  task automatic next_frame(input bit forced, input real volts, input int code);
+    #(12 * PERIOD + 5ns);
+    test_mode = forced;
+    test_code = 10'(code);
+    set_input(volts);
+    @(frame_started);
+  endtask
+
+  // A new input in clock 12 of every frame, while wandering
+  bit wander = 1'b0;
+  int wander_seed = 11;
+
+  always @(frame_started)
+    if (wander) begin
+      #(12 * PERIOD + 5ns);
+      if (wander) set_input(centre(100 + $urandom(wander_seed) % 600));
+    end
+
+  task automatic reset_and_release(input realtime assert_offset, input int release_half);
+    realtime elapsed, target;
+    @(frame_started);
+    #(assert_offset) rst_n = 1'b0;
+    #(2 * PERIOD);
+    elapsed = $realtime - frame_start_time;
+    target = release_half * HALF + HALF / 2;
+    while (target <= elapsed) target += FRAME_TIME;
+    #(target - elapsed) rst_n = 1'b1;
+  endtask
+
+  int carries[] = '{1, 128, 256, 384, 512, 640, 768, 896, 1023};
+  real over_range[] = '{-2.4, -1.3, -1.2, 1.2, 1.3, 2.4};
+
+  initial begin
+    int code;
+    int forced_frames;
+
+    #(HALF / 4) rst_n = 1'b0;
+    #(3 * PERIOD) rst_n = 1'b1;
+    @(frame_started);
+
+    // CONVERSION OVER THE WHOLE RANGE
+    for (int index = 0; index < 1024; index++)
+      next_frame(1'b0, centre((index * 389 + 17) % 1024), 0);
+    foreach (carries[index]) begin
+      next_frame(1'b0, transition(carries[index]) - 0.05 * LSB, 0);
+      next_frame(1'b0, transition(carries[index]) + 0.05 * LSB, 0);
+    end
+    foreach (over_range[index]) next_frame(1'b0, over_range[index], 0);
+
+    // DAC-FORCE FRAMES
+    // Codes stay within 512 of the input's own code, as on the tester.
+    foreach (carries[index]) begin
+      code = carries[index];
+      next_frame(1'b1, transition(code) + 0.05 * LSB, code);
+      next_frame(1'b1, transition(code) - 0.05 * LSB, code);
+      next_frame(1'b1, centre(code), code + 1 > 1023 ? 1023 : code + 1);
+      next_frame(1'b1, centre(code), code - 1);
+      next_frame(1'b0, centre(code), 0);
+      next_frame(1'b1, centre(code), code > 511 ? code - 512 : code + 512);
+      next_frame(1'b1, centre(code), code > 511 ? code - 511 : code + 511);
+    end
+    next_frame(1'b1, -1.3, 0);
+    next_frame(1'b1, 1.3, 1023);
+    next_frame(1'b1, transition(1023) - 0.05 * LSB, 1023);
+    next_frame(1'b0, centre(512), 0);
+    next_frame(1'b0, centre(511), 0);
+
+    // TEST_MODE AND TEST_CODE TOGGLED AT EVERY HALF CLOCK
+    wander = 1'b1;
+    for (int half = 0; half < 2 * FRAME; half++) begin
+      @(frame_started);
+      #(half * HALF + HALF / 2);
+      test_mode = ~test_mode;
+      test_code = test_code == 10'd400 ? 10'd401 : 10'd400;
+      repeat (3) @(frame_started);
+    end
+
+    // TEST_CODE alone, with the input between the two codes
+    wander = 1'b0;
+    test_mode = 1'b1;
+    test_code = 10'd600;
+    set_input(centre(600));
+    repeat (3) @(frame_started);
+    for (int half = 0; half < 2 * FRAME; half++) begin
+      @(frame_started);
+      #(half * HALF + HALF / 2);
+      test_code = test_code == 10'd600 ? 10'd601 : 10'd600;
+    end
+
+    // RESET ASSERTED AND RELEASED AT EVERY HALF CLOCK
+    wander = 1'b1;
+    for (int half = 0; half < 2 * FRAME; half++) begin
+      test_mode = half[0];
+      test_code = 10'(300 + half);
+      if (half % 4 == 3)
+        fork
+          #(3 * PERIOD) test_mode = ~test_mode;
+        join_none
+      reset_and_release(((half * 7 + 3) % (2 * FRAME)) * HALF + 5ns, half);
+      repeat (3) @(frame_started);
+    end
+    wander = 1'b0;
+    repeat (2) @(frame_started);
+
+    // Every part must have run
+    check($sformatf("%0d code strobes", code_strobes), code_strobes >= 1100);
+    check($sformatf("%0d decision strobes", decision_strobes), decision_strobes >= 100);
+    $display("logic_tb: %0d checks, %0d code strobes, %0d decision strobes", checks, code_strobes,
+             decision_strobes);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -48,7 +48,9 @@ blocks are schematic with estimated wire loads.
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 | sndr, sndr_typical, model_agreement | 55 dB, 58 dB, 1 LSB | not built yet | | |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknown, slack ≥ 0, 0 violations | not built yet | | |
+| logic_bench: self-checking bench of the control around the model | 0 failures | 0 failures in 299480 checks | tt only, Icarus | logic command, `signoff sim` |
+| logic_reset: outputs unknown after reset | 0 | 0 | tt only, Icarus | logic command, `signoff sim` |
+| flow rows | slack ≥ 0, 0 violations | not built yet | | |
 
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
@@ -68,8 +70,9 @@ Other runs, outside CI:
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
   0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
 
-The figures of the real-number model, the logic bench and the control's
-standard-cell flow do not exist yet. Every row that is not met or not built is
+The two logic rows come from `signoff sim signoff/borsar.toml logic`, not
+from the whole run above. The figures of the real-number model and the
+control's standard-cell flow do not exist yet. Every row that is not met or not built is
 listed with its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
@@ -112,7 +115,7 @@ converter bench simulates that extraction.
 | CLK | input | 25 MHz |
 | RST_N | input | asynchronous, active low, released through a synchroniser |
 | DATA[9:0], VALID | output | offset-binary code and a one-clock strobe from the rising edge of clock 19 |
-| TEST_MODE, TEST_CODE[9:0], TEST_DECISION | input, input, output | DAC-force mode, not built yet (inputs are ignored, TEST_DECISION is low) |
+| TEST_MODE, TEST_CODE[9:0], TEST_DECISION | input, input, output | DAC-force mode: TEST_CODE is the single trial of the frame, and its decision comes out with VALID in clock 10 |
 
 The inputs must hold from the rising edge of clock 8 until 5 ns after its
 falling edge, when the input switches have opened. A column multiplexer that
@@ -147,6 +150,27 @@ the documents:
 | `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
 | `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
+
+## Measurement and calibration
+
+`analysis/sndr.py` takes a record of 1024 codes, one a line or as the model's
+frame lines, and prints `sndr_db` and `enob_bits`. It uses a rectangular
+window, counts the fundamental and three bins either side as signal, leaves
+out DC, and stops if the largest bin is not the fundamental's (13 by default).
+
+`calibration/weights.py` measures the weight of every bit in DAC-force
+frames on the model. For codes 0, 2^k - 1 and 2^k it finds the held input at
+which the decision turns, first by bisection with a majority of five
+decisions, then by a sweep of 33 inputs with 16 decisions each, widened until
+both ends are settled. The weight of bit k is the distance from the
+transition of code 0 to that of code 2^k, in LSB. The code below each carry
+must sit within 1 LSB of the sum of the lower weights. Every forced code
+stays within 512 codes of the held input's own code, because a code further
+away lifts a top plate to 2.4 V. The tests plant bit 8 at 255.4 units and
+bit 3 at 8.2 in the model and hold every weight to 0.035 LSB without noise and
+to 0.15 LSB with 0.24 LSB rms of comparator noise (`tests/test_weights.py`).
+
+    python3 calibration/weights.py --parameters tests/cases/planted_weights.txt
 
 ## Documents
 
