@@ -63,6 +63,17 @@ plots: netlists rtl layout
 	$(PYTHON) scripts/plot_frame.py $(BUILD)/signoff/borsar.sim.waveform/spec/waveform/tt/frames.txt \
 	  doc/plots/frames_tt.png "borsar at tt, extracted array: reset frame, then inputs 988 and 330 (waveform bench)"
 
+# MODEL SPECTRUM AND LINEARITY
+# The model bench runs at ss_cold, its worst corner, and the ramp reuses that run's parameters.
+LINEARITY_CORNER ?= ss_cold
+linearity: netlists rtl layout
+	$(SIGNOFF) sim signoff/borsar.toml model --corner $(LINEARITY_CORNER) --out $(BUILD)/model.$(LINEARITY_CORNER)
+	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/sine_record.txt \
+	  doc/plots/spectrum_$(LINEARITY_CORNER).png --title "borsar model at $(LINEARITY_CORNER), parameters from the extracted array (model bench)"
+	$(PYTHON) scripts/model_ramp.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/parameters.txt \
+	  $(BUILD)/ramp.$(LINEARITY_CORNER) --per-code 64 --plot doc/plots/linearity_$(LINEARITY_CORNER).png \
+	  --title "borsar model at $(LINEARITY_CORNER): 64 ramp samples a code, parameters from the model bench run"
+
 # SAMPLING RUN, REVIEW FINDING 1
 sampling: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml sampling --corner tt
