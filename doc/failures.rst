@@ -200,3 +200,28 @@ devices of 16/0.3 raised the kick on the preamplifier outputs from 77 to 115 mV
 at tt, a 2/0.15 tail switch raised it from 72 to 110 mV, and a 24/0.5 input pair
 with a 21/0.5 replica cut the preamplifier bandwidth at ss_cold from 165 to
 118 MHz, because the replica holds its channel during reset.
+
+Model weights read far from balance
+-----------------------------------
+
+The first block run for the model read every bit's step against code 0 after
+a zero input, with the top plates 0.48 V either side of VREF. Bits 0 to 4 came
+out 12.8 to 15.9 mV too large, some eight LSB. The preamplifier pair's gate
+capacitance is a third of the plate's and changes with the plate voltage, so a
+step read far from balance is not the charge that the comparator weighs. The
+model now reads each bit at its own carry, with the input placed on the carry
+so that both codes leave the plates within an LSB of balance. There the
+nonlinear capacitance holds the charge that it had at sampling, and the steps
+come out binary to within 0.06 LSB at tt.
+
+Slow-driver faults that the frame never sees
+--------------------------------------------
+
+The planted circuit fault was first to be a weakened bit driver whose step
+falls short when the latch fires. None of three slips moved a weight at tt or
+ss_cold: every pmos of every driver inverter at 1.5 um length, the bit-9
+complement output at 1.5 um, and the second bit-9 stage at 15 um. The plate
+settles within a few ns of its trial, and each chain's cross-coupled keepers
+pull a slow leg through. We kept the drivers as they are, and the planted
+fault is a copied input line on the bit-3 chain, which the model reads as
+wrong bit-3 and bit-2 weights (SNDR 43.6 dB at tt).
