@@ -3,13 +3,14 @@ NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 PYTHON ?= python3
 MAGIC ?= magic
+YOSYS ?= yosys
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl netlists layout layout-plot sim plots sampling crossings mismatch test check clean
+.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates test check clean
 
-all: netlists rtl layout
+all: netlists rtl gates layout
 
 # TOOLS
 tools:
@@ -51,6 +52,21 @@ rtl: $(BUILD)/rtl/control.vvp
 $(BUILD)/rtl/control.vvp: rtl/control.sv | tools
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# CONTROL AS KIT CELLS
+# The power bench and ripple-gates simulate build/gates/control.spice, the
+# synthesised control as a subcircuit of sky130_fd_sc_hd cells.
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+gates: $(BUILD)/gates/control.spice
+
+$(BUILD)/gates/control.v: rtl/control.sv scripts/synth_control.tcl | tools
+	@command -v $(YOSYS) >/dev/null || { echo "missing: yosys"; exit 1; }
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib GATES_VERILOG=$@ \
+	  $(YOSYS) -q -l $(BUILD)/gates/yosys.log -c scripts/synth_control.tcl
+
+$(BUILD)/gates/control.spice: $(BUILD)/gates/control.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@ | tee $(BUILD)/gates/cells.txt
 
 # MAIN JOB
 sim: netlists rtl layout
@@ -96,8 +112,15 @@ mismatch: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner tt --samples 5 --out $(BUILD)/mismatch.tt
 	$(SIGNOFF) sim signoff/borsar.toml dc --corner ss_cold --samples 5 --out $(BUILD)/mismatch.ss_cold
 
+# RIPPLE WITH THE CONTROL AS KIT CELLS, OUTSIDE CI
+ripple-gates: netlists rtl gates layout
+	@mkdir -p $(BUILD)/ripple-gates
+	@echo tt ss_cold ff_hot | tr " " "\n" | xargs -P 3 -I{} sh -c \
+	  '$(SIGNOFF) sim signoff/borsar.toml ripple_gates --corner {} --out $(BUILD)/ripple-gates/{} \
+	    > $(BUILD)/ripple-gates/{}.log 2>&1; echo "ripple_gates {}: $$(grep "code_shift_lsb" $(BUILD)/ripple-gates/{}.log | tr "\n" " ")"'
+
 # TESTS
-test: netlists rtl
+test: netlists rtl gates
 	bash tests/run_control.sh
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 

@@ -1,0 +1,6 @@
+borsar mid-scale code under VDD ripple with the control as kit cells
+.include benches/ripple_supply.inc
+.include benches/converter_gates.inc
+.options method=gear klu
+.include benches/ripple_frames.inc
+.end
