@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates test check clean
+.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates flow test check clean
 
 all: netlists rtl gates layout
 
@@ -118,6 +118,11 @@ ripple-gates: netlists rtl gates layout
 	@echo tt ss_cold ff_hot | tr " " "\n" | xargs -P 3 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml ripple_gates --corner {} --out $(BUILD)/ripple-gates/{} \
 	    > $(BUILD)/ripple-gates/{}.log 2>&1; echo "ripple_gates {}: $$(grep "code_shift_lsb" $(BUILD)/ripple-gates/{}.log | tr "\n" " ")"'
+
+# CONTROL FLOW, OUTSIDE SIGNOFF
+flow:
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "missing: FLOW_HOME with OpenROAD-flow-scripts"; exit 1; }
+	bash flow/run_flow.sh
 
 # TESTS
 test: netlists rtl gates
