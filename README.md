@@ -39,7 +39,7 @@ blocks are schematic with estimated wire loads.
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array |
 | dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.144 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD and VREF | 300 µA | 163.6 µA (VDD 129.1, VREF 34.5), control's own current not included | tt | power bench, extracted array |
+| supply_current: VDD and VREF | 300 µA | 182.9 µA (VDD 148.7, of which the control 21.2, and VREF 34.1) over four frames; the CLK pin's 3.4 µA not included | tt | power bench, extracted array, control as kit cells |
 | comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | preamp_overshoot (project row) | 100 mV above VDD | 58.2, 55.5 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
@@ -86,12 +86,19 @@ listed with its reason in `signoff/pending`, which CI prints.
 | `bias` | `res_high_po` from VREF into a diode NMOS, RC filtered |
 | `decoupling` | MOS capacitors from VREF to VSS |
 
-Each block is one subcircuit under `spice/`. `spice/borsar.spice` joins them
-with the control and the estimated wire loads of the blocks that are still
-schematic. `spice/cdac.spice` and `spice/driver.spice` are typed out by
+Each block is one subcircuit under `spice/`. `spice/analog.inc` joins them with
+the estimated wire loads of the blocks that are still schematic, and both tops
+include it inside their bodies, so every inner node has the same name in both:
+
+| Top | Control | Benches |
+|---|---|---|
+| `borsar` (`spice/borsar.spice`) | `rtl/control.sv` in Icarus inside ngspice through `d_cosim`, with bridges | every transistor bench but the two below |
+| `borsar_gates` (`spice/borsar_gates.spice`) | the synthesised control as kit cells, its outputs straight on the driver inputs | power, ripple_gates |
+
+`borsar_gates` has one more pin, VDD_CONTROL, the supply of the control's
+cells, which the testbenches tie to VDD through a 0 V source to read its
+current. `spice/cdac.spice` and `spice/driver.spice` are typed out by
 `spice/gen_cdac.py`, and `benches/ripple_supply.inc` by `benches/gen_ripple.py`.
-The control is `rtl/control.sv`, which runs in Icarus inside ngspice through
-`d_cosim` in every transistor bench.
 
 `cdac` is drawn by `layout/cdac.tcl`, a Magic script that places the kit's
 own device generators and reads every switch size from `spice/cdac.spice`.
@@ -144,6 +151,37 @@ repair. The tightest setup paths are the hi and lo outputs at the slow corner,
 and the tightest hold paths are the removal checks of the synchronised reset at
 the fast corner.
 
+### Control as kit cells
+
+`make gates` synthesises `rtl/control.sv` with Yosys (`read_slang`,
+`scripts/synth_control.tcl`) onto the kit's tt Liberty,
+`sky130_fd_sc_hd__tt_025C_1v80`, without the lpflow and probe cells, and ties
+constants to `conb_1`. `scripts/gates_to_spice.py` then writes
+`build/gates/control.spice`, one `.subckt control` of kit cell instances with
+the ports of the Icarus control plus VPWR and VGND. Both files are built, not
+committed.
+
+| Netlist | Cells | Registers | MOSFETs |
+|---|---|---|---|
+| control with DAC-force mode | 262 | 58 | 2924 |
+
+Sign-off takes the cells' transistors from the kit's own
+`sky130_fd_sc_hd.spice`. Its sizes read as `w=420000u l=150000u`, which the
+kit's `.option scale=1.0u` turns into 0.42 × 0.15 µm, so they pass through
+unchanged. The kit's cells carry no junction areas or perimeters, so their
+drain and source junctions are left out. We take them as the kit gives them.
+
+The power bench runs the whole converter with these cells over the reset frame
+and four input frames (988, 330, 37 and 690), and every frame converts to its
+ideal code. The cells make each time point about four times as costly, so the
+deck uses KLU, device bypass and a 2 ns maximum step. Even so, one run took
+11 min of user CPU at tt with the DAC-force mode in the control, over the
+8-minute budget of a whole-converter deck, and this is on the pending list.
+
+The netlist has no clock tree. The flops' clock pins hang on CLK, so their
+charge comes from the clock source, and the power bench prints it apart
+(`clock_ua`).
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -167,7 +205,8 @@ the first frame after reset.
 The project needs the sign-off tool `signoff`, ngspice 45 with its `d_cosim`
 Icarus shim (`ivlng.so`, `ivlng.vpi`) and Icarus's `libvvp`, Icarus Verilog,
 Magic, python3 and the SKY130 PDK under `$PDK_ROOT`. The control's flow bench
-also needs OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD. The plots also need
+also needs OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD,
+and `make gates` needs Yosys with `read_slang`. The plots also need
 matplotlib for python3 and KLayout's Python module under `$PYTHON_EXE`. `make` stops with one line that names a
 missing tool.
 
@@ -189,6 +228,7 @@ the documents:
 | `make sampling` | the sampling residual of review finding 1 at tt and ss_cold |
 | `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
+| `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
 | `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
 
