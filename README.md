@@ -67,6 +67,10 @@ Other runs, outside CI:
   array): at tt, seed 1 reads 988, 330 and 843 one code high and the other
   seeds are exact; at ss_cold, seed 1 reads 843 one code high and the other
   seeds are exact. Every input stays within dc_typical's 1 LSB.
+- Ripple with the control as kit cells (`make ripple-gates`, before the
+  DAC-force mode was merged, 188 cells): mid-scale reads 512 in the clean frame
+  and at all nine phases at tt and at ss_cold, a shift of 0 LSB, in 27 and
+  28 min of user CPU. The ff_hot run has not been made.
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
   0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
 
