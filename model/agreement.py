@@ -19,6 +19,12 @@ def transistor_codes(folder):
     """Runs the dc deck through the header and netlist, and returns (input_mv, code) by frame."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    # The benches include their parts by paths from the project's root, and ngspice writes its
+    # model warnings into the working folder, so the run folder links the two source folders.
+    for name in ("benches", "spice"):
+        link = folder / name
+        if not link.exists():
+            link.symlink_to(ROOT / name)
     deck = folder / "converter.sp"
     log = folder / "converter.log"
     deck.write_text(
@@ -30,7 +36,7 @@ def transistor_codes(folder):
         f".csparam frames={INPUTS}\n"
         ".include benches/frames.inc\n.end\n")
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=stream,
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
     if result.returncode != 0:

@@ -45,7 +45,7 @@ def run_deck(name, text, folder):
     log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=stream,
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, check=False)
     output = log.read_text(errors="replace")
     if result.returncode != 0:

@@ -18,9 +18,9 @@ and 12 of conversion.
 ```
 VINP ──TG──┐                          ┌──────────┐   ┌───────────┐
            ├── cdac P (1024 units) ───┤ TOPP     │   │ StrongARM │
-  VREF/VSS reference switches         │ preamp   ├───┤ + SR      ├── decision ──► control ──► DATA[9:0], VALID
-VINN ──TG──┤                          │          │   │ latch     │                  │
-           ├── cdac N (1024 units) ───┤ TOPN     │   └─────▲─────┘                  │
+  VREF/VSS reference switches         │ preamp   ├───┤ + SR      ├── decision ──► control ──► DATA[9:0], VALID, TEST_DECISION
+VINN ──TG──┤                          │          │   │ latch     │                  │  ▲
+           ├── cdac N (1024 units) ───┤ TOPN     │   └─────▲─────┘                  │  └── CLK, RST_N, TEST_MODE, TEST_CODE[9:0]
   VREF/VSS reference switches         └────▲─────┘         │ latch clock            │
      ▲                    top_switch to VREF ◄─────────────┴──────── driver ◄───────┘
      └─────────────────────────────────────────────────────────────── driver (hi, lo, sample phases)
@@ -235,6 +235,48 @@ the documents:
 | `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
 | `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
+
+## Model
+
+`model/borsar_model.sv` is a real-number model of the converter for chip
+simulation. It runs in Icarus around the same `rtl/control.sv` and replaces
+the analog blocks by their equations:
+
+- At the falling edge of sample_top it holds Vd = VINP - VINN, plus a seeded
+  kT/C draw of both array sides.
+- At each trial the differential top-plate voltage is
+  v = plate_zero + input_gain * Vd - (sum of step_k over the set bits).
+- The latch decides v - threshold - ripple_shift(phase) + noise > 0, where the
+  noise is a seeded Gaussian draw. Its rms is an estimate from .noise, because
+  ngspice has no periodic noise analysis and its devices are silent in
+  transient.
+
+`model/parameters.py` takes the 24 parameters from block runs at the corner
+that signoff gives, through its header and netlist, with the extracted array:
+
+- Array, switches, drivers, top switches and comparator load. The input is
+  placed on the carry into each bit, and the plates are read 20 ns into the
+  clocks of the codes on either side, when the latch would fire. Both codes
+  leave the plates within an LSB of balance, where the preamplifier's
+  nonlinear gate capacitance holds its sampled charge. Each carry gives one
+  bit's step less the steps below it, and plate_zero and input_gain are fitted
+  to all twenty readings.
+- Preamplifier, latch, bias and decoupling. The threshold is the mean flip of
+  a slow ramp up and down at the corner's supply. Under a 100 mV pp square
+  ripple at fclk/4 around the ripple bench's clamped mean, each of the eight
+  ripple phases (20 ns apart) gets its own flip, 0.05 LSB apart. The noise is
+  the preamplifier's output noise over its own band referred through its gain.
+  The latch is clocked, so .noise can't see it, and behind a gain of 12 it is
+  left out.
+
+The `model` bench converts a 1024-point coherent sine (fin = 13 fs/1024,
+-0.5 dBFS) with the ripple phase drawn afresh for every frame, and prints
+`sndr_db` and `enob_bits` from `analysis/sndr.py`. The `agreement` bench runs
+the dc deck on transistors and the model on the input that the sources held at
+each sampling instant, with the model's noise off, and prints their difference
+for each input. Every bench runs its own block simulations.
+
+NOISE_BUDGET_PLACEHOLDER
 
 ## Measurement and calibration
 
