@@ -43,16 +43,25 @@ eased.
      - A nine-frame run takes at most 8 minutes on one core at ss_cold. No
        deck sets a maximum step finer than 50 ps (the converter decks use
        0.5 ns and let the error control refine the edges).
-     - User CPU time of one ngspice run on one core, the extracted array in
-       every converter deck, taken from the run folders of ``signoff run``
-       and rerun under ``/usr/bin/time`` beside about eight other
-       simulations: dc 294 s at ss_cold (nine frames), carries 331 s and
-       ripple 349 s at ss_cold (eleven frames), power 282 s at tt, fullscale
-       122 s at ff, 85 C, 1.62 V (four frames), one array sample 29 s and one
-       comparator sample 23 s. ``signoff extract`` on the drawn array takes
-       2.8 s. Every whole-converter deck stays under 8 minutes. A whole
-       ``.ci/run`` on a fresh clone took 1132 s on 8 cores, of which the
-       converter's spec runs took 928 s and its planted fault 118 s.
+     - User CPU time of one run on one core at its slowest corner, the
+       extracted array in every converter deck, each rerun under
+       ``/usr/bin/time`` beside other simulations:
+
+       - dc 294 s at ss_cold (nine frames), carries 331 s and ripple 349 s
+         at ss_cold (eleven frames), fullscale 122 s at ff, 85 C, 1.62 V
+         (four frames), one array sample 29 s, one comparator sample 23 s;
+       - dac_force 118 s at ss_cold (eight frames, most of them forced);
+       - power 372 s at tt, the only corner it runs, with the control as
+         2924 kit MOSFETs over two whole frames;
+       - model 138 s at ff_hot and agreement 364 s at ss_cold, each with its
+         own block runs (about 130 s), the agreement with the nine-frame dc
+         deck;
+       - logic 3.3 s, and the flow 2 min 9 s of wall time on 3 cores;
+       - ``signoff extract`` of the drawn array 2.8 s.
+
+       Every whole-converter deck stays under 8 minutes. The ripple bench
+       with the control as kit cells takes over 30 minutes a corner and runs
+       outside CI (``make ripple-gates``). CI_TIME_PLACEHOLDER
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which
@@ -63,8 +72,12 @@ eased.
        about 1.7 V.
      - ``calibration/weights.py`` refuses any forced frame whose TEST_CODE
        is more than 512 codes from the held input's code, and its tests
-       check every frame of a run against the bound. The peak top-plate run
-       on transistors is not built yet and is on the pending list.
+       check every frame of a run against the bound. The ``dac_force``
+       bench forces 1023 against the centre of code 0 and 0 against the
+       centre of code 1023, prints the peak top plate, and converts a normal
+       frame after each: 2.21 V at ss_cold and 2.15 V at ff, 85 C, 1.62 V,
+       and both following frames exact (rows ``dac_force_recovery`` and
+       ``dac_force_recovery_fast_hot_low``, 1.5 LSB, extracted array).
    * - 4
      - TEST_MODE, TEST_CODE and RST_N were sampled at no defined time, so a
        mode change inside a frame strobes a code that belongs to neither
@@ -99,10 +112,11 @@ eased.
      - minor
      - Budget corrected to 132 uA. The power bench is to simulate the
        control as kit standard cells.
-     - The power bench prints the VDD and VREF currents and their sum:
-       163.6 uA at tt (VDD 129.1, VREF 34.5) with the extracted array and the
-       120 uA preamplifier (``signoff run``). The control still runs in
-       Icarus, so its current is on the pending list.
+     - The power bench simulates the whole converter with the control
+       synthesised by Yosys into 262 ``sky130_fd_sc_hd`` cells (2924
+       MOSFETs, the kit's own SPICE, which carries no junction areas) and
+       prints VDD, VREF, the control's own current and the clock pins'
+       charge: POWER_PLACEHOLDER (``signoff run``, extracted array).
    * - 7
      - A latch clocked in every clock sits metastable during sampling, where
        its input is exactly zero.
@@ -140,7 +154,14 @@ eased.
      - The model's SNDR run is to apply the ripple error measured on the
        transistors against phase, at mid-scale and near full scale, and the
        noise budget gets a supply term.
-     - The model is not built yet. The case is on the pending list.
+     - The model takes the comparator threshold at eight ripple phases,
+       20 ns apart, from a block run under the 100 mV pp ripple, and its SNDR
+       run draws the phase afresh for every frame. The plates are at balance
+       whenever the latch fires, so one table serves every code. The shift
+       stays within 0.03 LSB at every corner, below the run's 0.05 LSB
+       resolution, and the README's noise budget carries it as a supply term.
+       The whole-converter ripple bench reads 0 LSB at mid-scale. Near full
+       scale no ripple run on transistors was made.
    * - R3
      - Random comparator offset had no budget and no mismatch run. A 10 mV
        sigma latch offset behind a gain of 5 and 2 mV sigma on the pair

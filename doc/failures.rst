@@ -225,3 +225,16 @@ settles within a few ns of its trial, and each chain's cross-coupled keepers
 pull a slow leg through. We kept the drivers as they are, and the planted
 fault is a copied input line on the bit-3 chain, which the model reads as
 wrong bit-3 and bit-2 weights (SNDR 43.6 dB at tt).
+
+Kit-cell control too slow for the power bench
+---------------------------------------------
+
+The whole converter with the control as 2924 kit MOSFETs took 11 min of CPU
+for four frames, over the 8-minute budget of a whole-converter deck. Running
+the control alone on the converter's recorded decisions was slower still: its
+operating point needs minutes of gmin stepping, a start from zero with uic
+needs several times the time points, and either way 400 ns took over 8 min,
+because each time point of the kit cells costs about 0.1 s. The power deck
+keeps the whole converter with the kit-cell control, and converts two whole
+frames after the reset frame (988 and 330, the largest DATA change of the
+sequence) in 6.2 min.
