@@ -80,8 +80,8 @@ plots: netlists rtl layout
 	  doc/plots/frames_tt.png "borsar at tt, extracted array: reset frame, then inputs 988 and 330 (waveform bench)"
 
 # MODEL SPECTRUM AND LINEARITY
-# The model bench runs at ss_cold, its worst corner, and the ramp reuses that run's parameters.
-LINEARITY_CORNER ?= ss_cold
+# The model bench runs at ff_hot, its worst corner, and the ramp reuses that run's parameters.
+LINEARITY_CORNER ?= ff_hot
 linearity: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml model --corner $(LINEARITY_CORNER) --out $(BUILD)/model.$(LINEARITY_CORNER)
 	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/sine_record.txt \

@@ -28,7 +28,8 @@ def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, na
 
     Returns a dict from frame number to ("code" or "decision", value).
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     binary = compile_model(folder)
     stimulus = folder / f"{name}.stimulus"
     codes = folder / f"{name}.codes"
@@ -36,7 +37,7 @@ def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, na
     for mode, volts, code in frames:
         lines.append(f"normal {volts:.12g}" if mode == "normal" else f"force {volts:.12g} {code:d}")
     stimulus.write_text("\n".join(lines) + "\n")
-    arguments = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+stimulus={stimulus}",
+    arguments = ["vvp", "-n", str(binary), f"+parameters={Path(parameters).resolve()}", f"+stimulus={stimulus}",
                  f"+codes={codes}", f"+seed={seed}", f"+ripple_seed={seed + 6}"]
     if ripple:
         arguments.append("+ripple")
