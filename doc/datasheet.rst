@@ -19,7 +19,8 @@ Figures below name their source: the extracted array inside the whole
 converter on transistors, a schematic block, or the real-number model with
 parameters from block runs at the same corner. Unless noted, they come from
 one ``signoff run signoff/borsar.toml`` and one ``signoff run
-signoff/cdac.toml`` on the sources of this document (RUN_PLACEHOLDER).
+signoff/cdac.toml`` (``make check``) on the sources of this document, both
+ending in SIGNOFF PASS.
 
 Operation
 ---------
@@ -118,8 +119,9 @@ decision against the held input in every frame:
 
 The first frame in DAC-force mode is not strobed. A code far from the input
 lifts a top plate above the supply: TEST_CODE 1023 against the centre of code
-0 takes TOPP to TOP_PEAK_PLACEHOLDER, and TEST_CODE 0 against the centre of
-code 1023 does the same to TOPN (dac_force bench, extracted array). The normal
+0 takes TOPP to 2.21 V at ss_cold and 2.15 V at ff, 85 C and 1.62 V, and
+TEST_CODE 0 against the centre of code 1023 does the same to TOPN (dac_force
+bench, extracted array). The normal
 frames that follow still convert exactly, but the switch junctions are forward
 biased for the rest of that frame. The weight routine
 (``calibration/weights.py``) therefore keeps TEST_CODE within 512 codes of the
@@ -128,19 +130,298 @@ held input's own code, and so should any tester program.
 Performance
 -----------
 
-ROWS_PLACEHOLDER
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+A blank cell is a corner at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 12 12 22
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - dc_typical: eight DC inputs, error
+     - ±1 LSB at tt
+     - 0
+     -
+     -
+     - whole converter, extracted array
+   * - dc_corners: the same inputs
+     - ±1.5 LSB
+     - 0
+     - 0
+     - 0
+     - whole converter, extracted array
+   * - supply_ripple: mid-scale shift, 100 mV pp at fclk/4, nine phases
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - whole converter, extracted array
+   * - dnl_msb: DNL at the MSB transition, 10 mismatch samples
+     - 0.5 LSB
+     - 0.144
+     -
+     -
+     - array bench, extracted array
+   * - supply_current: VDD, VREF and clock pins
+     - 300 uA
+     - 182.4 uA
+     -
+     -
+     - whole converter, extracted array, control as kit cells
+   * - sndr: -0.5 dBFS, fin = 13 fs/1024
+     - 55 dB
+     - 60.60 dB
+     - 60.54 dB
+     - 60.26 dB
+     - model, parameters from the extracted array
+   * - sndr_typical (stretch)
+     - 58 dB
+     - 60.60 dB
+     -
+     -
+     - model
+   * - ENOB, (SNDR - 1.76)/6.02
+     -
+     - 9.77 bits
+     - 9.76 bits
+     - 9.72 bits
+     - model
+   * - model_agreement: model against transistors, eight inputs
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - model and whole converter
+   * - logic_bench: failures
+     - 0
+     - 0
+     -
+     -
+     - Icarus, control around the model
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - Icarus
+   * - flow_setup_slack, slow and fast Liberty, 5 % derate
+     - 0 ns
+     - 2.576 ns and 4.153 ns
+     -
+     -
+     - routed control
+   * - flow_hold_slack, slow and fast Liberty, 5 % derate
+     - 0 ns
+     - 0.219 ns and 0.100 ns
+     -
+     -
+     - routed control
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - routed control
+   * - comparator_offset (project row), 20 samples
+     - 0.3 LSB sigma
+     - 0.177
+     - 0.166
+     - 0.210
+     - comparator, schematic
+   * - sr_overlap (project row), 20 samples
+     - 0.05 ns
+     - 0
+     - 0
+     - 0
+     - comparator, schematic
+   * - preamp_overshoot (project row)
+     - 100 mV
+     - 58.2 mV
+     - 55.5 mV
+     - 73.6 mV
+     - whole converter, extracted array
+   * - carries (project row): code centres either side of the bit 7, 8, 9 carries
+     - 0.5 LSB
+     - 0
+     - 0
+     - 0
+     - whole converter, extracted array
+   * - fullscale (project row): centres of codes 1023 and 0
+     - 0.5 LSB
+     - 0
+     - 0
+     - 0
+     - whole converter, extracted array
+   * - fullscale_fast_hot_low (project row), ff, 85 C, 1.62 V
+     - 0.5 LSB
+     -
+     -
+     - 0
+     - whole converter, extracted array
+   * - dac_force_decisions (project row): wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole converter, extracted array
+   * - dac_force_recovery (project row): frame after a far forced code
+     - 1.5 LSB
+     -
+     - 0
+     -
+     - whole converter, extracted array
+   * - dac_force_recovery_fast_hot_low (project row), ff, 85 C, 1.62 V
+     - 1.5 LSB
+     -
+     -
+     - 0
+     - whole converter, extracted array
+   * - cdac: DRC and LVS
+     - 0 errors, match
+     - 0 errors, 2134 devices matched
+     -
+     -
+     - cdac configuration, drawn array
+
+The supply current is taken over two whole frames (988 and 330) at tt. Of it,
+the control's kit cells draw 21.1 uA and their clock pins 3.4 uA. The
+peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
+after a forced far code (see DAC-force mode).
+
+The planted faults are each caught in the same run. A copied input on the bit-3
+driver chain drops the model's SNDR to 43.3 to 43.6 dB, a standard-threshold
+shorting pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a
+forced code taken from the pins fails 1460 checks of the logic bench, and
+joined bit-1 and bit-0 plates fail LVS. Each is a patch under
+``tests/faults/`` that ``signoff run`` applies to a copy.
 
 Linearity and spectrum
 ----------------------
 
-PLOTS_PLACEHOLDER
+The model bench's record at ff_hot, its worst corner, and the DNL and INL of
+a slow ramp through the model with the same parameters (64 samples a code)
+come from ``make linearity`` (``scripts/plot_spectrum.py`` and
+``scripts/model_ramp.py``), with parameters from block runs on the extracted
+array.
+
+.. image:: plots/spectrum_ff_hot.png
+
+.. image:: plots/linearity_ff_hot.png
+
+The ramp gives a largest DNL of -0.55 LSB and INL within 0.35 LSB at ff_hot.
+The two deep DNL points are the carries into bit 8 (codes 256 and 768). The
+block run reads the bit-8 step 0.4 to 0.55 LSB short of the bits below it at
+every corner, against 0.14 LSB at the MSB carry that dnl_msb holds. No code is
+missing, and the carries bench converts the centres either side of those
+carries to their own codes at every corner. The ramp's DNL includes the
+comparator noise, which adds about 0.1 LSB.
+
+The frame below is the waveform bench at tt (``make plots``, extracted
+array): the reset frame, then inputs 988 and 330.
+
+.. image:: plots/frames_tt.png
+
+The drawn array, 269.5 x 148.9 um (``make layout-plot``):
+
+.. image:: plots/cdac_layout.png
 
 Budgets
 -------
 
-BUDGETS_PLACEHOLDER
+Supply current at tt, 1.8 V and 27 C, over two whole frames (power bench,
+extracted array, control as 262 kit cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Supply
+     - Plan
+     - Measured
+   * - Converter: preamplifier, bias, latch, drivers
+     - VDD
+     - 90 uA
+     - 125.9 uA
+   * - Control as kit cells
+     - VDD
+     - 20 uA
+     - 21.1 uA
+   * - Clock pins of the control's flops
+     - VDD
+     - included above
+     - 3.4 uA
+   * - Array switching and bias branch
+     - VREF
+     - 22 uA
+     - 32.0 uA
+   * - Total
+     -
+     - 132 uA
+     - 182.4 uA
+
+Noise at -0.5 dBFS, referred to the input, from the parameters of the model
+bench at each corner. The quantisation term is that of an ideal quantiser on
+the same 1024-point record, the array term comes from a model run with its
+noise and ripple off, and the last row is the model's own SNDR run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (mV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Quantisation (ideal quantiser, 61.40 dB on this record)
+     - 0.682
+     - 0.682
+     - 0.682
+   * - Array weights and gain
+     - 0.269
+     - 0.270
+     - 0.333
+   * - Comparator, estimate from .noise
+     - 0.146
+     - 0.118
+     - 0.179
+   * - Sampling kT/C
+     - 0.039
+     - 0.030
+     - 0.047
+   * - Supply ripple, 100 mV pp at fclk/4
+     - 0.044
+     - 0.045
+     - 0.047
+   * - Root sum of squares
+     - 0.749
+     - 0.744
+     - 0.782
+   * - Model SNDR run
+     - 0.748 (60.60 dB)
+     - 0.753 (60.54 dB)
+     - 0.777 (60.26 dB)
 
 Crossings and mismatch
 ----------------------
 
-CROSSINGS_PLACEHOLDER
+The shortest bench of every block was run outside CI at the crossings that
+the specification's ranges allow (``make crossings``, ``doc/crossings.rst``):
+ss at -40 C, ff at 85 C and ss at 85 C, all at 1.62 V, both passive
+crossings, and for the comparator sf and fs at -40 C and 85 C at 1.62 V and
+1.98 V. Every block works and every row that its bench carries is met there.
+Top plates stay within 0.45 to 1.68 V in normal frames, and the lowest bottom
+plate is -0.21 V at -40 C.
+
+Five fixed mismatch seeds of the whole converter (``make mismatch``, dc
+bench) keep every input within 1 LSB at tt and ss_cold. The comparator's
+random offset is 0.177, 0.166 and 0.210 LSB sigma over 20 samples at tt,
+ss_cold and ff_hot (schematic), and the MSB DNL of the extracted array is
+0.144 LSB worst of 10 samples.
+
+The ripple bench with the control as kit cells (``make ripple-gates``) runs
+outside CI. RIPPLE_GATES_PLACEHOLDER

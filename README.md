@@ -28,34 +28,46 @@ VINN ──TG──┤                          │          │   │ latch    
 
 ## Results
 
-The figures below come from one `signoff run signoff/borsar.toml` and one
-`signoff run signoff/cdac.toml` on the same sources. In every converter bench
-the array is the drawn `cdac`, extracted with capacitance only, and the other
-blocks are schematic with estimated wire loads.
+The figures below come from one `make check` on these sources, whose
+`signoff run signoff/borsar.toml` and `signoff run signoff/cdac.toml` both
+end in SIGNOFF PASS. In every converter bench the array is the drawn `cdac`,
+extracted with capacitance only, and the other blocks are schematic with
+estimated wire loads. The model's figures use parameters from block runs on
+the same extracted array at the same corner. `doc/datasheet.rst` gives every
+row at every corner.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, extracted array |
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
-| supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array |
+| supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
 | dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.144 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD and VREF | 300 µA | 182.9 µA (VDD 148.7, of which the control 21.2, and VREF 34.1) over four frames; the CLK pin's 3.4 µA not included | tt | power bench, extracted array, control as kit cells |
+| supply_current: VDD, VREF and clock pins | 300 µA | 182.4 µA (VDD 147.0, of which the control 21.1; VREF 32.0; clock pins 3.4) over two whole frames | tt | power bench, extracted array, control as 262 kit cells |
+| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 60.60, 60.54 and 60.26 dB (ENOB 9.77, 9.76, 9.72) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
+| sndr_typical (stretch) | 58 dB | 60.60 dB | tt | model bench |
+| model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
+| logic_bench | 0 failures | 0 failures | Icarus | logic command |
+| logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 2.576 and 4.153 ns, hold 0.219 and 0.100 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
 | comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | preamp_overshoot (project row) | 100 mV above VDD | 58.2, 55.5 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
 | carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, extracted array |
 | fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, extracted array |
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
+| dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
+| dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB; peak top plate 2.21 V at ss_cold, 2.15 V at ff, 85 C, 1.62 V | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
-| sndr, sndr_typical, model_agreement | 55 dB, 58 dB, 1 LSB | not built yet | | |
-| logic_bench: self-checking bench of the control around the model | 0 failures | 0 failures in 299480 checks | tt only, Icarus | logic command, `signoff sim` |
-| logic_reset: outputs unknown after reset | 0 | 0 | tt only, Icarus | logic command, `signoff sim` |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | 2.576 ns, 0.100 ns and 0 violations (see Control), from `signoff sim` of the flow bench, not yet from a whole run | slow and fast Liberty | flow bench, routed control |
 
+The four planted faults are each caught in the same run: a copied input on
+the bit-3 driver chain by sndr (43.3 dB), a standard-threshold shorting pfet
+by fullscale_fast_hot_low (1 LSB), a forced code taken straight from the pins
+by logic_bench (1460 failures), and joined bit-1 and bit-0 plates by LVS.
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together.
+budget leaves 0.5 LSB for offset and gain together. The whole `make check`
+took 28 min on 8 cores, beside three other simulations.
 
 Other runs, outside CI:
 
@@ -67,16 +79,15 @@ Other runs, outside CI:
   array): at tt, seed 1 reads 988, 330 and 843 one code high and the other
   seeds are exact; at ss_cold, seed 1 reads 843 one code high and the other
   seeds are exact. Every input stays within dc_typical's 1 LSB.
-- Ripple with the control as kit cells (`make ripple-gates`, before the
-  DAC-force mode was merged, 188 cells): mid-scale reads 512 in the clean frame
-  and at all nine phases at tt and at ss_cold, a shift of 0 LSB, in 27 and
-  28 min of user CPU. The ff_hot run has not been made.
+- Model linearity and spectrum at ff_hot, the worst SNDR corner
+  (`make linearity`): largest DNL -0.55 LSB at the carries into bit 8, INL
+  within 0.35 LSB, no missing code.
+- RIPPLE_GATES_README
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
   0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
 
-The two logic rows come from `signoff sim signoff/borsar.toml logic`, not
-from the whole run above. The figures of the real-number model do not exist yet. Every row that is not met or not built is
-listed with its reason in `signoff/pending`, which CI prints.
+Every row that is not met or not built is listed with its reason in
+`signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -148,8 +159,9 @@ The constraints follow the frame:
 | Hold slack | 0.219 ns | 0.100 ns |
 | Routing violations | 0 | |
 
-The figures come from one `signoff sim signoff/borsar.toml flow` run, which
-took 2 min 9 s on 3 cores, with the DAC-force mode in the control. The block
+The figures come from the flow bench of the `make check` above, and agree
+with a run of the bench alone (`signoff sim signoff/borsar.toml flow`, 2 min
+9 s on 3 cores). The block
 is 100.7 × 100.7 µm with 58 registers, and 45 % of the core is filled after
 repair. The tightest setup paths are the hi and lo outputs at the slow corner,
 and the tightest hold paths are the removal checks of the synchronised reset at
@@ -234,6 +246,7 @@ the documents:
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
 | `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
+| `make linearity` | the model bench at ff_hot, then `doc/plots/spectrum_ff_hot.png` and the DNL and INL of a model ramp with its parameters, `doc/plots/linearity_ff_hot.png` |
 | `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
 
 ## Model
@@ -276,7 +289,23 @@ the dc deck on transistors and the model on the input that the sources held at
 each sampling instant, with the model's noise off, and prints their difference
 for each input. Every bench runs its own block simulations.
 
-NOISE_BUDGET_PLACEHOLDER
+The noise budget at -0.5 dBFS, referred to the input, uses the parameters of
+the model bench at each corner of the same run. Quantisation is that of an
+ideal quantiser on the same record, and the array term comes from a model run
+with its noise and ripple off. The supply term is new since the plan.
+
+| Source (mV rms) | Plan | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Quantisation | 0.676 | 0.682 | 0.682 | 0.682 |
+| Comparator, estimate from .noise | ≤ 0.40 | 0.146 | 0.118 | 0.179 |
+| Sampling kT/C | 0.04 | 0.039 | 0.030 | 0.047 |
+| Array weights, settling and reference | ≤ 0.30 | 0.269 | 0.270 | 0.333 |
+| Supply ripple, 100 mV pp at fclk/4 | | 0.044 | 0.045 | 0.047 |
+| Root sum of squares | ≤ 0.84 | 0.749 | 0.744 | 0.782 |
+| Model SNDR run | | 0.748 (60.60 dB) | 0.753 (60.54 dB) | 0.777 (60.26 dB) |
+
+The array term at ff_hot is 10 % over its plan, mostly from the bit-8 carry,
+and the comparator's share is well under its plan, so the total stays inside.
 
 ## Measurement and calibration
 
@@ -292,8 +321,8 @@ decisions, then by a sweep of 33 inputs with 16 decisions each, widened until
 both ends are settled. The weight of bit k is the distance from the
 transition of code 0 to that of code 2^k, in LSB. The code below each carry
 must sit within 1 LSB of the sum of the lower weights. Every forced code
-stays within 512 codes of the held input's own code, because a code further
-away lifts a top plate to 2.4 V. The tests plant bit 8 at 255.4 units and
+stays within 512 codes of the held input's own code, because a code at the
+far end lifts a top plate to 2.2 V at 1.62 V (dac_force bench). The tests plant bit 8 at 255.4 units and
 bit 3 at 8.2 in the model and hold every weight to 0.035 LSB without noise and
 to 0.15 LSB with 0.24 LSB rms of comparator noise (`tests/test_weights.py`).
 
@@ -301,6 +330,7 @@ to 0.15 LSB with 0.24 LSB rms of comparator noise (`tests/test_weights.py`).
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, timing, DAC-force protocol, every row at every corner, budgets and plots.
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: every block at the crossings of the specification's ranges.
