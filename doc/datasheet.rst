@@ -424,4 +424,9 @@ ss_cold and ff_hot (schematic), and the MSB DNL of the extracted array is
 0.144 LSB worst of 10 samples.
 
 The ripple bench with the control as kit cells (``make ripple-gates``) runs
-outside CI. RIPPLE_GATES_PLACEHOLDER
+outside CI. It reads 512 at all nine phases at ss_cold. At tt five of the
+nine phases read 1023, 1023, 7, 3 and 1020 instead of 512, and the ff_hot run
+stopped after a failed operating point. The supply_ripple figures above
+come from the control in Icarus, whose outputs keep a fixed level. Until the
+cause of the kit-cell failure is found, the supply-ripple row is not shown for
+the control as it will be built, and it stands in the pending list.

@@ -238,3 +238,19 @@ because each time point of the kit cells costs about 0.1 s. The power deck
 keeps the whole converter with the kit-cell control, and converts two whole
 frames after the reset frame (988 and 330, the largest DATA change of the
 sequence) in 6.2 min.
+
+Kit-cell control under supply ripple
+------------------------------------
+
+The ripple bench with the control as kit cells (``make ripple-gates``, with
+the DAC-force mode in the control) reads mid-scale as 512 in the clean frame
+and the first ripple frame at tt, then 1023, 1023, 7, 3 and 1020 at the next
+five phases (20 to 100 ns of ripple shift), and 512 again at the last three.
+At ss_cold every phase reads 512. The ff_hot run stopped at its first check,
+because after a failed operating point (dynamic gmin stepping) its first frame
+started 40 ns early. The same bench with the control in Icarus, whose outputs
+keep a fixed level, reads 0 LSB at every phase and corner, and the control
+without the DAC-force mode read 512 at every phase at tt and ss_cold. The
+errors are whole MSB decisions, so a control signal (the gated latch clock,
+a negative-edge flop or the mode flops) is the first suspect. The cause is not
+found yet, and the case stands in the pending list.

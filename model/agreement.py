@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,29 +24,21 @@ def transistor_codes(folder):
         link = folder / name
         if not link.exists():
             link.symlink_to(ROOT / name)
-    deck = folder / "converter.sp"
-    log = folder / "converter.log"
-    deck.write_text(
+    text = block_parameters.simulate("converter", (
         "borsar agreement: transistor converter on the eight DC inputs\n"
         f".include {header}\n.include {netlist}\n"
         ".include benches/dc_inputs.inc\n.include benches/converter.inc\n"
         f".model ctl d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/control.vvp\"] delay=200p\n"
         ".options method=gear\n"
         f".csparam frames={INPUTS}\n"
-        ".include benches/frames.inc\n.end\n")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RuntimeError(f"converter: ngspice exited with {result.returncode}, see {log}")
+        ".include benches/frames.inc\n.end\n"), folder)
     frames = {}
     for line in text.splitlines():
         match = FRAME_LINE.match(line)
         if match:
             frames[int(match.group(1))] = (float(match.group(2)), int(float(match.group(4))))
     if sorted(frames) != list(range(1, INPUTS + 1)):
-        raise RuntimeError(f"converter: frames {sorted(frames)} in {log}, not 1 to {INPUTS}")
+        raise RuntimeError(f"converter: frames {sorted(frames)} in {folder / 'converter.log'}, not 1 to {INPUTS}")
     return frames
 
 

@@ -39,8 +39,8 @@ def deck_head(title):
     return f"{title}\n.include {header}\n.include {netlist}\n"
 
 
-def run_deck(name, text, folder):
-    """Runs one deck with ngspice in the run folder and returns its 'parameter' lines."""
+def simulate(name, text, folder):
+    """Runs one deck with ngspice in the run folder and returns its log."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -50,22 +50,27 @@ def run_deck(name, text, folder):
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise ParameterError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for pattern in (r"^Error", r"\berror\b.*:", r"simulation\(s\) aborted", r"Timestep too small"):
-        match = re.search(pattern, output, re.MULTILINE | re.IGNORECASE)
+    for pattern in (r"^Error", r"simulation\(s\) aborted", r"[Tt]imestep too small"):
+        match = re.search(pattern, output, re.MULTILINE)
         if match:
             line = output[match.start():].splitlines()[0]
             raise ParameterError(f"{name}: ngspice reported '{line}', see {log}")
+    return output
+
+
+def run_deck(name, text, folder):
+    """Runs one deck and returns its 'parameter' lines."""
     values = {}
-    for line in output.splitlines():
+    for line in simulate(name, text, folder).splitlines():
         if not line.startswith("parameter "):
             continue
         fields = line.split()
         if len(fields) != 3:
-            raise ParameterError(f"{name}: unreadable line '{line}' in {log}")
+            raise ParameterError(f"{name}: unreadable line '{line}' in {folder / name}.log")
         try:
             values[fields[1]] = float(fields[2])
         except ValueError:
-            raise ParameterError(f"{name}: unreadable value in '{line}' in {log}") from None
+            raise ParameterError(f"{name}: unreadable value in '{line}' in {folder / name}.log") from None
     return values
 
 
