@@ -425,8 +425,9 @@ ss_cold and ff_hot (schematic), and the MSB DNL of the extracted array is
 
 The ripple bench with the control as kit cells (``make ripple-gates``) runs
 outside CI. It reads 512 at all nine phases at ss_cold. At tt five of the
-nine phases read 1023, 1023, 7, 3 and 1020 instead of 512, and the ff_hot run
-stopped after a failed operating point. The supply_ripple figures above
-come from the control in Icarus, whose outputs keep a fixed level. Until the
-cause of the kit-cell failure is found, the supply-ripple row is not shown for
-the control as it will be built, and it stands in the pending list.
+nine phases read 1023, 1023, 7, 3 and 1020 instead of 512, though a rerun of
+the same deck to the first of those frames read 512, and the ff_hot run
+stopped after a failed operating point. The supply_ripple figures above come
+from the control in Icarus, whose outputs keep a fixed level. Until the
+kit-cell runs agree, the supply-ripple row is not shown for the control as it
+will be built, and it stands in the pending list.

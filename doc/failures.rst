@@ -243,14 +243,19 @@ Kit-cell control under supply ripple
 ------------------------------------
 
 The ripple bench with the control as kit cells (``make ripple-gates``, with
-the DAC-force mode in the control) reads mid-scale as 512 in the clean frame
+the DAC-force mode in the control) read mid-scale as 512 in the clean frame
 and the first ripple frame at tt, then 1023, 1023, 7, 3 and 1020 at the next
 five phases (20 to 100 ns of ripple shift), and 512 again at the last three.
-At ss_cold every phase reads 512. The ff_hot run stopped at its first check,
+At ss_cold every phase read 512. The ff_hot run stopped at its first check,
 because after a failed operating point (dynamic gmin stepping) its first frame
 started 40 ns early. The same bench with the control in Icarus, whose outputs
 keep a fixed level, reads 0 LSB at every phase and corner, and the control
-without the DAC-force mode read 512 at every phase at tt and ss_cold. The
-errors are whole MSB decisions, so a control signal (the gated latch clock,
-a negative-edge flop or the mode flops) is the first suspect. The cause is not
-found yet, and the case stands in the pending list.
+without the DAC-force mode read 512 at every phase at tt and ss_cold.
+
+A rerun of the same tt deck to 3.4 us, with more nodes saved, converted the
+frame that had read 1023 to 512, with every decision, latch clock and driver
+input as expected. The two runs of one deck disagree, so the failure may be
+numerical (2924 kit MOSFETs without junction capacitance under KLU, after a
+failed operating point) rather than in the control, but that is not shown.
+The case stands in the pending list until the bench is run through at every
+corner.

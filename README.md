@@ -84,12 +84,11 @@ Other runs, outside CI:
   within 0.35 LSB, no missing code.
 - Ripple with the control as kit cells (`make ripple-gates`, the current
   control): ss_cold reads 512 at all nine phases. At tt five of the nine
-  phases read 1023, 1023, 7, 3 and 1020, and the ff_hot run stopped because
-  its first frame started 40 ns early after a failed operating point. The
-  same bench with the control in Icarus reads 0 LSB everywhere, and the
-  control before the DAC-force mode read 0 LSB at tt and ss_cold. The cause is
-  not found yet (`doc/failures.rst`), and the case stands in
-  `signoff/pending`.
+  phases read 1023, 1023, 7, 3 and 1020, but a rerun of the same deck to the
+  first of those frames read 512, and the ff_hot run stopped because its first
+  frame started 40 ns early after a failed operating point. The same bench
+  with the control in Icarus reads 0 LSB everywhere. The cause is not found
+  (`doc/failures.rst`), and the case stands in `signoff/pending`.
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
   0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
 
