@@ -90,6 +90,13 @@ linearity: netlists rtl layout
 	  $(BUILD)/ramp.$(LINEARITY_CORNER) --per-code 64 --plot doc/plots/linearity_$(LINEARITY_CORNER).png \
 	  --title "borsar model at $(LINEARITY_CORNER): 64 ramp samples a code, parameters from the model bench run"
 
+# NOISE BUDGET FROM THE MODEL BENCH AT EACH CORNER
+noise-budget: netlists rtl layout
+	@echo tt ss_cold ff_hot | tr " " "\n" | xargs -P 3 -I{} sh -c \
+	  '$(SIGNOFF) sim signoff/borsar.toml model --corner {} --out $(BUILD)/model.{} > $(BUILD)/model.{}.log 2>&1 || { cat $(BUILD)/model.{}.log; exit 1; }'
+	$(PYTHON) scripts/noise_budget.py $(foreach corner,tt ss_cold ff_hot,$(corner)=$(BUILD)/model.$(corner)/spec/model/$(corner)/parameters.txt) \
+	  --folder $(BUILD)/noise_budget
+
 # SAMPLING RUN, REVIEW FINDING 1
 sampling: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml sampling --corner tt

@@ -18,15 +18,7 @@ borsar DAC-force frames and recovery after forced codes at the far ends
 .param vd9={vd8} vd10={vd8}
 .include benches/inputs.inc
 
-* TIMING AND SOURCES
-.param tclk=40n tframe=800n tstart=120n tedge=1n
-.param lsb={2*vref/1024} vcm={vref/2}
-vvref vref_source 0 {vref}
-rvref vref_source vref 10
-vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-vrst rst_n 0 pwl(0 0 10n 0 {10n+tedge} {vdd})
-rinp vinp_source vinp 500
-rinn vinn_source vinn 500
+.include benches/testbench.inc
 
 * TEST PINS
 * Mode and code change with the input, 5 ns after the input switches open, and are taken at the
@@ -139,9 +131,6 @@ xadc vinp vinn vref clk rst_n vdd 0
 .include spice/borsar.spice
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
 .options method=gear
-
-* The SR latch is bistable in reset, so the operating point is given a state.
-.ic v(xadc.xlatch.hold)=0 v(xadc.xlatch.holdb)={vdd}
 
 * SAR REGISTER
 * The register is read on the driver inputs, because VALID stays low in the first frame after a

@@ -365,10 +365,12 @@ extracted array, control as 262 kit cells):
      - 132 uA
      - 182.4 uA
 
-Noise at -0.5 dBFS, referred to the input, from the parameters of the model
-bench at each corner. The quantisation term is that of an ideal quantiser on
-the same 1024-point record, the array term comes from a model run with its
-noise and ripple off, and the last row is the model's own SNDR run.
+Noise at -0.5 dBFS, referred to the input, from ``make noise-budget``: the
+model bench at each corner, with parameters from the extracted array, and
+``scripts/noise_budget.py`` on its parameters. The quantisation term is that
+of an ideal quantiser on the same 1024-point record, the array term comes
+from a model run with its noise and ripple off, and the last row is the
+model's own SNDR run.
 
 .. list-table::
    :header-rows: 1

@@ -252,6 +252,7 @@ the documents:
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
 | `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
+| `make noise-budget` | the model bench at tt, ss_cold and ff_hot, then the noise budget of the Model section (`scripts/noise_budget.py`) |
 | `make linearity` | the model bench at ff_hot, then `doc/plots/spectrum_ff_hot.png` and the DNL and INL of a model ramp with its parameters, `doc/plots/linearity_ff_hot.png` |
 | `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
 
@@ -295,10 +296,12 @@ the dc deck on transistors and the model on the input that the sources held at
 each sampling instant, with the model's noise off, and prints their difference
 for each input. Every bench runs its own block simulations.
 
-The noise budget at -0.5 dBFS, referred to the input, uses the parameters of
-the model bench at each corner of the same run. Quantisation is that of an
-ideal quantiser on the same record, and the array term comes from a model run
-with its noise and ripple off. The supply term is new since the plan.
+The noise budget at -0.5 dBFS, referred to the input, comes from
+`make noise-budget`, which runs the model bench at each corner on these
+sources and hands its parameters to `scripts/noise_budget.py`. Quantisation is
+that of an ideal quantiser on the same record, and the array term comes from
+a model run with its noise and ripple off. Its SNDR figures equal those of the
+`make check` run. The supply term is new since the plan.
 
 | Source (mV rms) | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
