@@ -2,15 +2,16 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "analysis"))
 import parameters as block_parameters  # noqa: E402
 import run_model  # noqa: E402
+import sndr as measurement  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 RECORD = 1024
 SIGNAL_BIN = 13
 LEVEL_DBFS = -0.5
@@ -58,14 +59,15 @@ def main():
     if missing:
         print(f"model: no code for {len(missing)} frames, first {missing[0]}")
         return 1
-    codes_file = folder / "sine_record.txt"
-    codes_file.write_text("".join(f"{outputs[frame][1]}\n" for frame in range(1, RECORD + 1)))
-    result = subprocess.run([sys.executable, str(ROOT / "analysis" / "sndr.py"), str(codes_file),
-                             "--bin", str(SIGNAL_BIN)], capture_output=True, text=True, check=False)
-    print(result.stdout, end="")
-    if result.returncode != 0:
-        print(f"model: the SNDR measurement failed: {result.stderr.strip()}")
+    codes = [outputs[frame][1] for frame in range(1, RECORD + 1)]
+    (folder / "sine_record.txt").write_text("".join(f"{code}\n" for code in codes))
+    try:
+        value = measurement.sndr(codes, SIGNAL_BIN)
+    except measurement.RecordError as error:
+        print(f"model: the SNDR measurement failed: {error}")
         return 1
+    print(f"sndr_db = {value:.3f}")
+    print(f"enob_bits = {measurement.enob(value):.3f}")
     return 0
 
 
