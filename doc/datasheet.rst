@@ -112,7 +112,8 @@ decision against the held input in every frame:
    rising edge that starts clock 0. TEST_CODE must be steady around that edge,
    and TEST_MODE must change at least two clocks before it.
 2. The frame samples as usual. In clock 9 the array is set to TEST_CODE on the
-   P side and its complement on the N side, and the latch evaluates once.
+   P side and its complement on the N side, and the latch evaluates once. From
+   clock 10 the array holds the MSB trial code (512) until it is released.
 3. TEST_DECISION and VALID are updated at the rising edge of clock 10.
    TEST_DECISION is 1 when the held input lies at or above the transition of
    TEST_CODE, that is when the input's own code is TEST_CODE or higher.
@@ -121,9 +122,9 @@ The first frame in DAC-force mode is not strobed. A code far from the input
 lifts a top plate above the supply: TEST_CODE 1023 against the centre of code
 0 takes TOPP to 2.21 V at ss_cold and 2.15 V at ff, 85 C and 1.62 V, and
 TEST_CODE 0 against the centre of code 1023 does the same to TOPN (dac_force
-bench, extracted array). The normal
-frames that follow still convert exactly, but the switch junctions are forward
-biased for the rest of that frame. The weight routine
+bench, extracted array). The array returns to code 512 at the next clock, so
+the top-switch junctions are forward biased for one clock, and the normal
+frames that follow convert exactly. The weight routine
 (``calibration/weights.py``) therefore keeps TEST_CODE within 512 codes of the
 held input's own code, and so should any tester program.
 

@@ -79,7 +79,10 @@ eased.
        centre of code 1023, prints the peak top plate, and converts a normal
        frame after each: 2.21 V at ss_cold and 2.15 V at ff, 85 C, 1.62 V,
        and both following frames exact (rows ``dac_force_recovery`` and
-       ``dac_force_recovery_fast_hot_low``, 1.5 LSB, extracted array).
+       ``dac_force_recovery_fast_hot_low``, 1.5 LSB, extracted array). The
+       forced code holds for its trial in clock 9 only, and the array then
+       returns to code 512, so the plate stays above the supply for one
+       clock.
    * - 4
      - TEST_MODE, TEST_CODE and RST_N were sampled at no defined time, so a
        mode change inside a frame strobes a code that belongs to neither

@@ -259,3 +259,14 @@ numerical (2924 kit MOSFETs without junction capacitance under KLU, after a
 failed operating point) rather than in the control, but that is not shown.
 The case stands in the pending list until the bench is run through at every
 corner.
+
+Forced code held to the end of the frame
+----------------------------------------
+
+The first DAC-force control held TEST_CODE on the array from clock 9 until
+the references were released at clock 19. In the dac_force bench at ss_cold,
+code 1023 against the centre of code 0 then kept TOPP at 2.09 to 2.21 V, above
+the 1.62 V supply, for ten clocks, with the top-switch junctions forward
+biased all that time. The code is only needed for the one trial, so from
+clock 10 the array now returns to the MSB trial code, and the logic bench
+checks both the forced code in clock 9 and code 512 after it.

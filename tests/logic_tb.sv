@@ -181,7 +181,8 @@ module logic_tb;
     if (running && clock_number >= 9 && clock_number <= 18) begin
       check($sformatf("hi %b, lo %b not complementary in %s", hi, lo, where), (hi ^ lo) === '1);
       if (frame_forced)
-        check($sformatf("hi %0d in %s", hi, where), hi === 10'(frame_code));
+        check($sformatf("hi %0d in %s", hi, where),
+              hi === (clock_number == 9 ? 10'(frame_code) : 10'd512));
     end else if (running && clock_number <= 8) begin
       check($sformatf("hi %b, lo %b during sampling in %s", hi, lo, where), {hi, lo} === '0);
     end

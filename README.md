@@ -214,7 +214,7 @@ charge comes from the clock source, and the power bench prints it apart
 | CLK | input | 25 MHz |
 | RST_N | input | asynchronous, active low, released through a synchroniser |
 | DATA[9:0], VALID | output | offset-binary code and a one-clock strobe from the rising edge of clock 19 |
-| TEST_MODE, TEST_CODE[9:0], TEST_DECISION | input, input, output | DAC-force mode: TEST_CODE is the single trial of the frame, and its decision comes out with VALID in clock 10 |
+| TEST_MODE, TEST_CODE[9:0], TEST_DECISION | input, input, output | DAC-force mode: TEST_CODE is the single trial of the frame in clock 9, after which the array holds code 512, and its decision comes out with VALID in clock 10 |
 
 The inputs must hold from the rising edge of clock 8 until 5 ns after its
 falling edge, when the input switches have opened. A column multiplexer that
