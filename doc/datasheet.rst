@@ -122,9 +122,11 @@ The first frame in DAC-force mode is not strobed. A code far from the input
 lifts a top plate above the supply: TEST_CODE 1023 against the centre of code
 0 takes TOPP to 2.21 V at ss_cold and 2.15 V at ff, 85 C and 1.62 V, and
 TEST_CODE 0 against the centre of code 1023 does the same to TOPN (dac_force
-bench, extracted array). The array returns to code 512 at the next clock, so
-the top-switch junctions are forward biased for one clock, and the normal
-frames that follow convert exactly. The weight routine
+bench, extracted array). The array returns to code 512 at the next clock,
+which brings that plate down to the level of a normal MSB trial (1.67 V
+against a 1.62 V supply at ss_cold for the centre of code 0). The top-switch
+junctions are therefore forward biased by about 0.6 V for one clock only, and
+the normal frames that follow convert exactly. The weight routine
 (``calibration/weights.py``) therefore keeps TEST_CODE within 512 codes of the
 held input's own code, and so should any tester program.
 

@@ -81,8 +81,9 @@ eased.
        and both following frames exact (rows ``dac_force_recovery`` and
        ``dac_force_recovery_fast_hot_low``, 1.5 LSB, extracted array). The
        forced code holds for its trial in clock 9 only, and the array then
-       returns to code 512, so the plate stays above the supply for one
-       clock.
+       returns to code 512, the level of a normal MSB trial, so the plate is
+       0.6 V above the supply for one clock and about 50 mV above it for the
+       rest of the frame at ss_cold.
    * - 4
      - TEST_MODE, TEST_CODE and RST_N were sampled at no defined time, so a
        mode change inside a frame strobes a code that belongs to neither

@@ -269,4 +269,7 @@ code 1023 against the centre of code 0 then kept TOPP at 2.09 to 2.21 V, above
 the 1.62 V supply, for ten clocks, with the top-switch junctions forward
 biased all that time. The code is only needed for the one trial, so from
 clock 10 the array now returns to the MSB trial code, and the logic bench
-checks both the forced code in clock 9 and code 512 after it.
+checks both the forced code in clock 9 and code 512 after it. The plate then
+sits at 1.67 V, the level that a normal MSB trial reaches for that input,
+about 50 mV above the supply (dac_force deck at ss_cold, waveform read from
+a copy of the run).

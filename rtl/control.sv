@@ -131,8 +131,8 @@ module control (
         lo_state <= lo_decided;
       end else begin
         // A forced code holds for its one trial. The array then returns to the
-        // MSB trial, so a far code keeps a top plate above the supply for one
-        // clock rather than to the end of the frame.
+        // MSB trial, so a far code lifts a top plate far above the supply for
+        // one clock rather than to the end of the frame.
         hi_state <= 10'b10_0000_0000;
         lo_state <= 10'b01_1111_1111;
       end
