@@ -19,7 +19,7 @@ Figures below name their source: the extracted array inside the whole
 converter on transistors, a schematic block, or the real-number model with
 parameters from block runs at the same corner. Unless noted, they come from
 one ``signoff run signoff/borsar.toml`` and one ``signoff run
-signoff/cdac.toml`` (``make check``) on the sources of this document, both
+signoff/cdac.toml`` (``.ci/run`` on a fresh clone) on the sources of this document, both
 ending in SIGNOFF PASS.
 
 Operation
@@ -173,7 +173,7 @@ A blank cell is a corner at which the row is not judged.
      - array bench, extracted array
    * - supply_current: VDD, VREF and clock pins
      - 300 uA
-     - 182.4 uA
+     - 182.8 uA
      -
      -
      - whole converter, extracted array, control as kit cells
@@ -215,13 +215,13 @@ A blank cell is a corner at which the row is not judged.
      - Icarus
    * - flow_setup_slack, slow and fast Liberty, 5 % derate
      - 0 ns
-     - 2.576 ns and 4.153 ns
+     - 2.392 ns and 4.097 ns
      -
      -
      - routed control
    * - flow_hold_slack, slow and fast Liberty, 5 % derate
      - 0 ns
-     - 0.219 ns and 0.100 ns
+     - 0.413 ns and 0.171 ns
      -
      -
      - routed control
@@ -300,7 +300,7 @@ after a forced far code (see DAC-force mode).
 The planted faults are each caught in the same run. A copied input on the bit-3
 driver chain drops the model's SNDR to 43.3 to 43.6 dB, a standard-threshold
 shorting pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a
-forced code taken from the pins fails 1460 checks of the logic bench, and
+forced code taken from the pins fails 794 checks of the logic bench, and
 joined bit-1 and bit-0 plates fail LVS. Each is a patch under
 ``tests/faults/`` that ``signoff run`` applies to a copy.
 
@@ -350,7 +350,7 @@ extracted array, control as 262 kit cells):
    * - Converter: preamplifier, bias, latch, drivers
      - VDD
      - 90 uA
-     - 125.9 uA
+     - 126.3 uA
    * - Control as kit cells
      - VDD
      - 20 uA
@@ -366,7 +366,7 @@ extracted array, control as 262 kit cells):
    * - Total
      -
      - 132 uA
-     - 182.4 uA
+     - 182.8 uA
 
 Noise at -0.5 dBFS, referred to the input, from ``make noise-budget``: the
 model bench at each corner, with parameters from the extracted array, and

@@ -61,9 +61,9 @@ eased.
 
        Every whole-converter deck stays under 8 minutes. The ripple bench
        with the control as kit cells takes over 30 minutes a corner and runs
-       outside CI (``make ripple-gates``). A whole ``make check`` took 28 min
-       on 8 cores beside three other simulations, of which the converter's
-       spec runs took 1285 s and its three planted faults 286 s.
+       outside CI (``make ripple-gates``). A whole ``.ci/run`` on a fresh clone
+       took 25 min on 8 cores, of which the converter's spec runs took
+       1181 s and its three planted faults 249 s.
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which
@@ -122,7 +122,7 @@ eased.
        synthesised by Yosys into 262 ``sky130_fd_sc_hd`` cells (2924
        MOSFETs, the kit's own SPICE, which carries no junction areas) and
        prints VDD, VREF, the control's own current and the clock pins'
-       charge: 182.4 uA at tt over two whole frames (VDD 147.0, of which the
+       charge: 182.8 uA at tt over two whole frames (VDD 147.3, of which the
        control 21.1, VREF 32.0 and the clock pins 3.4), against 300 uA
        (``signoff run``, extracted array). The supply_ripple row still runs
        the control in Icarus, and its run with the kit cells is outside CI,

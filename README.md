@@ -28,7 +28,7 @@ VINN ──TG──┤                          │          │   │ latch    
 
 ## Results
 
-The figures below come from one `make check` on these sources, whose
+The figures below come from one `.ci/run` (`make check`) on a fresh clone of these sources, whose
 `signoff run signoff/borsar.toml` and `signoff run signoff/cdac.toml` both
 end in SIGNOFF PASS. In every converter bench the array is the drawn `cdac`,
 extracted with capacitance only, and the other blocks are schematic with
@@ -42,13 +42,13 @@ row at every corner.
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
 | dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.144 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD, VREF and clock pins | 300 µA | 182.4 µA (VDD 147.0, of which the control 21.1; VREF 32.0; clock pins 3.4) over two whole frames | tt | power bench, extracted array, control as 262 kit cells |
+| supply_current: VDD, VREF and clock pins | 300 µA | 182.8 µA (VDD 147.3, of which the control 21.1; VREF 32.0; clock pins 3.4) over two whole frames | tt | power bench, extracted array, control as 262 kit cells |
 | sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 60.60, 60.54 and 60.26 dB (ENOB 9.77, 9.76, 9.72) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
 | sndr_typical (stretch) | 58 dB | 60.60 dB | tt | model bench |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
 | logic_bench | 0 failures | 0 failures | Icarus | logic command |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 2.576 and 4.153 ns, hold 0.219 and 0.100 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 2.392 and 4.097 ns, hold 0.413 and 0.171 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
 | comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | preamp_overshoot (project row) | 100 mV above VDD | 58.2, 55.5 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
@@ -62,12 +62,12 @@ row at every corner.
 The four planted faults are each caught in the same run: a copied input on
 the bit-3 driver chain by sndr (43.3 dB), a standard-threshold shorting pfet
 by fullscale_fast_hot_low (1 LSB), a forced code taken straight from the pins
-by logic_bench (1460 failures), and joined bit-1 and bit-0 plates by LVS.
+by logic_bench (794 failures), and joined bit-1 and bit-0 plates by LVS.
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together. The whole `make check`
-took 28 min on 8 cores, beside three other simulations.
+budget leaves 0.5 LSB for offset and gain together. The whole `.ci/run`
+took 25 min on 8 cores.
 
 Other runs, outside CI:
 
@@ -161,17 +161,13 @@ The constraints follow the frame:
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack | 2.576 ns | 4.153 ns |
-| Hold slack | 0.219 ns | 0.100 ns |
+| Setup slack | 2.392 ns | 4.097 ns |
+| Hold slack | 0.413 ns | 0.171 ns |
 | Routing violations | 0 | |
 
-The figures come from the flow bench of the `make check` above, and agree
-with a run of the bench alone (`signoff sim signoff/borsar.toml flow`, 2 min
-9 s on 3 cores). The block
-is 100.7 × 100.7 µm with 58 registers, and 45 % of the core is filled after
-repair. The tightest setup paths are the hi and lo outputs at the slow corner,
-and the tightest hold paths are the removal checks of the synchronised reset at
-the fast corner.
+The figures come from the flow bench of the `.ci/run` above. A run of the
+bench alone (`signoff sim signoff/borsar.toml flow`) took 2 min 9 s on 3
+cores. The block is 100.7 × 100.7 µm with 58 registers.
 
 ### Control as kit cells
 
