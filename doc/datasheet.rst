@@ -101,6 +101,12 @@ Timing
   released. VALID stays low in that frame and in the first frame after every
   change of mode.
 - DATA holds the last normal frame's code until the next normal frame ends.
+- In DAC-force mode VALID rises at the rising edge of clock 10, and the next
+  frame starts, taking TEST_CODE, at the tenth rising edge after it. TEST_CODE
+  for that frame can be applied from the rising edge of VALID until 9 clocks
+  after it and must then be held until 11 clocks after it. A change of
+  TEST_MODE must come within 8 clocks of the rising edge of VALID to reach
+  the same frame.
 
 DAC-force mode
 --------------
@@ -213,15 +219,21 @@ A blank cell is a corner at which the row is not judged.
      -
      -
      - Icarus
+   * - logic_reset_values (project row): outputs off their reset values, watchdog time-outs
+     - 0
+     - 0
+     -
+     -
+     - Icarus
    * - flow_setup_slack, slow and fast Liberty, 5 % derate
      - 0 ns
-     - 2.392 ns and 4.097 ns
+     - 1.489 ns and 1.760 ns
      -
      -
      - routed control
    * - flow_hold_slack, slow and fast Liberty, 5 % derate
      - 0 ns
-     - 0.413 ns and 0.171 ns
+     - 0.161 ns and 0.123 ns
      -
      -
      - routed control
@@ -297,12 +309,21 @@ the control's kit cells draw 21.1 uA and their clock pins 3.4 uA. The
 peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
 after a forced far code (see DAC-force mode).
 
+The logic and flow rows come from ``signoff sim signoff/borsar.toml logic``
+and ``flow`` on the current control, whose reference buses are both formed
+from one flop per bit. The supply-current figures were made with the control
+before that change and have not been made again.
+
 The planted faults are each caught in the same run. A copied input on the bit-3
 driver chain drops the model's SNDR to 43.3 to 43.6 dB, a standard-threshold
 shorting pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a
 forced code taken from the pins fails 794 checks of the logic bench, and
 joined bit-1 and bit-0 plates fail LVS. Each is a patch under
-``tests/faults/`` that ``signoff run`` applies to a copy.
+``tests/faults/`` that ``signoff run`` applies to a copy. A fifth, a DAC-force
+frame whose references are not released at clock 19, fails 675 checks of the
+logic bench, and the forced-code fault refreshed for the current control fails
+776. Both were applied by hand to a copy of these sources, and the faults
+check of ``signoff run`` has not been run on them yet.
 
 Linearity and spectrum
 ----------------------

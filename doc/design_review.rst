@@ -92,15 +92,13 @@ eased.
      - TEST_MODE passes two flops and is taken with TEST_CODE at a frame
        boundary. RST_N is released through a synchroniser, and VALID stays
        low in the first frame after reset.
-     - ``tests/control_tb.sv`` releases reset at five points of the clock
-       and checks that VALID is low in the first frame. The logic bench
-       (``tests/logic_tb.sv`` around the model) toggles TEST_MODE, changes
-       TEST_CODE and releases RST_N in the middle of every half clock of a
-       frame, asserts RST_N in every half clock, and checks every VALID, DATA
-       and TEST_DECISION
-       against a reference that takes the mode and code at the frame
-       boundary: 0 failures in 299480 checks (``signoff sim
-       signoff/borsar.toml logic``).
+     - The logic bench (``tests/logic_tb.sv`` around the model) toggles
+       TEST_MODE, changes TEST_CODE and releases RST_N in the middle of every
+       half clock of a frame, asserts RST_N in every half clock, and checks
+       every VALID, DATA, TEST_DECISION and drive output against a reference
+       that takes the mode and code at the frame boundary: 0 failures in
+       807604 checks (``signoff sim signoff/borsar.toml logic --out
+       build/logic_runs/logic``).
    * - 5
      - The ripple phases were whole-clock shifts of a 160 ns period, so no
        supply edge fell in or just before the latch's regeneration. The
@@ -136,10 +134,9 @@ eased.
        clocks 10 to 19.
      - The converter benches print unknown_decisions for every frame: none
        in any frame at tt, ss_cold and ff_hot (``signoff run``, extracted
-       array) or at any crossing (``make crossings``). ``tests/control_tb.sv`` drives the decision unknown
-       outside the evaluation windows and checks that no output goes
-       unknown. The reset test of the logic bench
-       (``tests/logic_reset_tb.sv``) does the same from an unknown power-up
+       array) or at any crossing (``make crossings``). The reset test of
+       the logic bench (``tests/logic_reset_tb.sv``) drives the decision
+       unknown outside the evaluation windows from an unknown power-up
        state through normal and DAC-force frames and five resets, with
        TEST_CODE unknown in normal mode, and counts 0 unknown outputs.
    * - R1

@@ -273,3 +273,55 @@ checks both the forced code in clock 9 and code 512 after it. The plate then
 sits at 1.67 V, the level that a normal MSB trial reaches for that input,
 about 50 mV above the supply (dac_force deck at ss_cold, waveform read from
 a copy of the run).
+
+Logic bench blind to the switch phases
+--------------------------------------
+
+Six slips in the control left logic_bench and logic_reset at zero: the
+references of a DAC-force frame never released at clock 19, sample_in without
+its half-clock hold, conv without its release, hi and lo without their
+release, sampling one clock short, and the input hold running over the MSB
+trial. The logic bench checked DATA, VALID, TEST_DECISION and the array code
+of DAC-force frames, but none of the drive phases. Those were checked only by
+a separate Icarus testbench under ``make test``, in normal frames alone and
+with no sign-off figure. The reset test counted unknown outputs but never
+their values, and it waited on output edges without a bound, so a stuck VALID
+hung it.
+
+The logic bench now checks sample_top, sample_in, conv, latch_clk, hi and lo
+against the frame in the middle of every half clock, in normal and DAC-force
+frames and through every reset. It checks after every change that sample_in
+is never high with a hi or lo bit and that hi and lo never overlap, and that
+every output changes only at a clock edge or at the assertion of reset, once
+per time step. The separate testbench was retired. The reset test checks
+that every output is low from the assertion of RST_N to the first frame, and
+a watchdog counts a failure when an awaited output edge does not come within
+40 clocks (``logic.reset_failures``, row logic_reset_values). On copies of
+the current control the six slips give 675, 1537, 1514, 3017, 6152 and 4607
+failures of the logic bench, and the first is planted as a fault.
+
+Both reference switches on after a late decision
+------------------------------------------------
+
+The decision reached 31 flop inputs through different logic, 1.8 ns apart at
+the slow corner, and hi and lo of each bit were separate flops. A decision
+that moved inside that window could set hi[k] and lo[k] together and join VREF
+to VSS through about 300 ohm until the release at clock 19. The SDC checked
+the decision's hold against the rising edge 20 ns before the one that
+captures it, so its 21.3 ns hold slack said nothing.
+
+Both buses are now formed from one flop per bit, hi as hi_state and conv and
+lo as its complement and conv, so no decision can turn on both switches of a
+bit. The first trial code is loaded a clock early, while conv holds the buses
+off, so that no edge changes hi_state and conv together. The last decision is
+also taken by data[0], which can then differ from hi[0] only in the half clock
+before the release. The decision now counts from latch_clk at the block's
+pin, its hold is checked against the capturing edge, and latch_clk must
+follow either clock edge within 2 ns of the registers. The flow gives a hold
+slack of 0.71 ns at slow and 0.19 ns at fast on the decision. The logic bench
+moves the decision 1 ps before, at and 1 ps after every capturing edge and
+flips the decided bit in hi_state at random after the edges of bits 9 to 1.
+The current control passes, and the earlier one fails 1079 checks of the
+same bench, among them hi and lo overlapping. Icarus gives every flop the same
+value in one time step, so without the flips the bench could not tell the two
+apart.

@@ -18,18 +18,24 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# The latch fires on the falling edge and its decision is captured at the next rising edge.
-set_input_delay {*}$outside -clock_fall -max 10 [get_ports decision]
-set_input_delay {*}$outside -clock_fall -min 0.5 [get_ports decision]
+# The decision counts from latch_clk at the block's pin, so the latch clock's insertion delay is in
+# both checks. With a reference pin the edge named is the pin's own: latch_clk rises when the latch
+# fires and falls when the rising edge that captures the decision resets it. The SR latch holds the
+# decision through that reset, so a minimum of 0 after it is conservative.
+set_input_delay -clock clk -reference_pin [get_ports latch_clk] -max 10 [get_ports decision]
+set_input_delay -clock clk -reference_pin [get_ports latch_clk] -clock_fall -min 0 -add_delay [get_ports decision]
 
 # Outputs change after either edge, so each is held to within 5 ns of both.
-set_output_delay {*}$outside -max 15 [all_outputs]
-set_output_delay {*}$outside -clock_fall -max 15 -add_delay [all_outputs]
-
-# latch_clk is the clock itself, so it has no early bound. The gating check below holds its enable.
 set steady_outputs [get_ports -filter "direction == output && name != latch_clk" *]
+set_output_delay {*}$outside -max 15 $steady_outputs
+set_output_delay {*}$outside -clock_fall -max 15 -add_delay $steady_outputs
 set_output_delay {*}$outside -min 0 -add_delay $steady_outputs
 set_output_delay {*}$outside -clock_fall -min 0 -add_delay $steady_outputs
+
+# latch_clk is the clock itself. It must follow either edge at the registers within 2 ns, so the latch
+# fires close to the middle of each trial. It has no early bound, because the decision's hold counts from it.
+set_output_delay {*}$outside -max 18 [get_ports latch_clk]
+set_output_delay {*}$outside -clock_fall -max 18 -add_delay [get_ports latch_clk]
 
 # LATCH CLOCK GATE
 proc latch_clock_gate {} {
@@ -66,6 +72,10 @@ set_data_check -${closes}_from $gate_clock -to $gate_enable -hold 0.1
 # gate opens half a period later and must not move before that same rising edge reaches the gate.
 set_multicycle_path -setup 1 -through $gate_enable
 set_multicycle_path -hold -1 -through $gate_enable
+
+# The enable moves only while the clock holds the gate shut, which the checks above ensure, so it never
+# reaches latch_clk.
+set_false_path -through $gate_enable -to [get_ports latch_clk]
 
 # ASYNCHRONOUS AND QUASI-STATIC INPUTS
 set_input_delay {*}$outside 0 [get_ports {rst_n test_mode test_code[*]}]

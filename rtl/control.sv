@@ -72,13 +72,16 @@ module control (
     end
 
   // SAR STEP
-  logic [9:0] hi_state;
-  logic [9:0] lo_state;
+  // One flop per bit holds the array code, and both reference buses are formed
+  // from it, so a decision that moves while it is captured can set a bit either
+  // way but can never turn on both of its switches.
+  localparam logic [9:0] MSB_CODE = 10'b10_0000_0000;
+
+  logic [9:0] hi_state;  // bit k on VREF when set, on VSS when clear
   logic [9:0] trial;
   logic [9:0] next_trial;
   logic [9:0] rejected;
   logic [9:0] hi_decided;
-  logic [9:0] lo_decided;
 
   always_comb begin
     trial = 10'd0;
@@ -91,7 +94,6 @@ module control (
   assign next_trial = trial >> 1;
   assign rejected   = trial & {10{~decision}};
   assign hi_decided = (hi_state & ~rejected) | next_trial;
-  assign lo_decided = (lo_state | rejected) & ~next_trial;
 
   // RISING-EDGE STATE
   logic       conv_state;
@@ -104,7 +106,6 @@ module control (
       conv_state    <= 1'b0;
       latch_enable  <= 1'b0;
       hi_state      <= 10'd0;
-      lo_state      <= 10'd0;
       data          <= 10'd0;
       valid         <= 1'b0;
       armed         <= 1'b0;
@@ -120,22 +121,17 @@ module control (
       else
         latch_enable <= next_index >= MSB_TRIAL && next_index <= LSB_TRIAL;
 
-      if (next_index < MSB_TRIAL) begin
-        hi_state <= 10'd0;
-        lo_state <= 10'd0;
-      end else if (next_index == MSB_TRIAL) begin
-        hi_state <= force_frame ? forced_code : 10'b10_0000_0000;
-        lo_state <= force_frame ? ~forced_code : 10'b01_1111_1111;
-      end else if (!force_frame) begin
+      // The first trial code is set a clock early, while conv holds both buses
+      // off, so that hi_state and conv_state never change at the same edge.
+      // A forced code holds for its one trial. The array then returns to the
+      // MSB trial, so a far code lifts a top plate far above the supply for
+      // one clock rather than to the end of the frame.
+      if (next_index == MSB_TRIAL - 5'd1)
+        hi_state <= force_frame ? forced_code : MSB_CODE;
+      else if (next_index > MSB_TRIAL && force_frame)
+        hi_state <= MSB_CODE;
+      else if (next_index > MSB_TRIAL)
         hi_state <= hi_decided;
-        lo_state <= lo_decided;
-      end else begin
-        // A forced code holds for its one trial. The array then returns to the
-        // MSB trial, so a far code lifts a top plate far above the supply for
-        // one clock rather than to the end of the frame.
-        hi_state <= 10'b10_0000_0000;
-        lo_state <= 10'b01_1111_1111;
-      end
 
       // The first frame after reset or after a change of mode is never strobed.
       if (mode_change)
@@ -148,6 +144,9 @@ module control (
         if (armed) test_decision <= decision;
       end
 
+      // data[0] and hi_state[0] take the last decision apart. hi_state[0] drives
+      // the array only for the half clock before the release, so a late
+      // decision that splits them changes no result.
       if (!force_frame && next_index == LAST_CLOCK) begin
         valid <= armed;
         if (armed) data <= hi_decided;
@@ -173,8 +172,8 @@ module control (
   // OUTPUTS
   assign sample_in     = sample_top | input_hold;
   assign conv          = conv_state & ~released;
-  assign hi            = hi_state & {10{~released}};
-  assign lo            = lo_state & {10{~released}};
+  assign hi            = hi_state & {10{conv}};
+  assign lo            = ~hi_state & {10{conv}};
 
   // latch_enable rises at the rising edge of clock 9, so it must arrive after
   // the inverted clock has fallen. This is a clock-gating check in timing.

@@ -1,4 +1,4 @@
-// Reset testbench of the conversion control that counts unknown outputs.
+// Reset testbench of the conversion control that counts unknown and wrong outputs.
 `timescale 1ns/1ps
 
 module logic_reset_tb;
@@ -69,6 +69,67 @@ module logic_reset_tb;
   always @(clk) if (started) #(HALF / 2) sample();
   always @(posedge valid) strobes++;
 
+  // RESET VALUES
+  // Every output is low from the assertion of RST_N until the first frame
+  // starts at the third rising edge after its release.
+  int failures = 0;
+  bit in_reset = 1'b0;
+  int release_edges = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20) $display("FAIL at %.3f ns: %s", $realtime / 1ns, what);
+  endtask
+
+  task automatic check_reset_values(input string when);
+    if (outputs !== '0)
+      for (int index = 0; index < 36; index++)
+        if (outputs[index] !== 1'b0) fail($sformatf("%s = %b %s", names[index], outputs[index], when));
+  endtask
+
+  always @(negedge rst_n) begin
+    in_reset = 1'b1;
+    release_edges = 0;
+    #1ps check_reset_values("just after RST_N fell");
+  end
+
+  always @(posedge clk)
+    if (in_reset && rst_n) begin
+      release_edges++;
+      if (release_edges == 3) in_reset = 1'b0;
+    end
+
+  always @(clk) if (in_reset) #(HALF / 2) if (in_reset) check_reset_values("in reset");
+
+  // WATCHDOG
+  // Waits for the rising edge of one output, or counts a failure after a number
+  // of clocks. The task is static because Icarus loses an automatic task's
+  // arguments inside fork and join_any.
+  typedef enum {LATCH_CLK, SAMPLE_TOP, CONV, VALID} watched_output;
+
+  int            timeouts = 0;
+  watched_output watched;
+  int            watch_clocks;
+
+  task wait_rise(input watched_output which, input int clocks);
+    watched = which;
+    watch_clocks = clocks;
+    fork
+      case (watched)
+        LATCH_CLK:  @(posedge latch_clk);
+        SAMPLE_TOP: @(posedge sample_top);
+        CONV:       @(posedge conv);
+        VALID:      @(posedge valid);
+      endcase
+      begin
+        repeat (watch_clocks) @(posedge clk);
+        timeouts++;
+        fail($sformatf("no rising edge of %s within %0d clocks", watched.name(), watch_clocks));
+      end
+    join_any
+    disable fork;
+  endtask
+
   // STIMULUS
   task automatic frames(input int count);
     #(count * FRAME_TIME);
@@ -89,7 +150,7 @@ module logic_reset_tb;
     test_code = 10'd517;
     test_mode = 1'b1;
     frames(3);
-    @(posedge latch_clk);
+    wait_rise(LATCH_CLK, 40);
     #5ns pulse_reset(PERIOD + 7ns);
     frames(3);
 
@@ -100,18 +161,21 @@ module logic_reset_tb;
     frames(3);
 
     // Reset while sampling, after the strobe and by a short pulse
-    @(posedge sample_top);
+    wait_rise(SAMPLE_TOP, 40);
     #(4 * PERIOD + 5ns) pulse_reset(3 * PERIOD);
     frames(2);
-    @(posedge valid);
+    wait_rise(VALID, 40);
     #(HALF + 5ns) pulse_reset(HALF);
     frames(2);
-    @(posedge conv);
+    wait_rise(CONV, 40);
     #(7 * PERIOD + 13ns) pulse_reset(3ns);
     frames(3);
 
-    $display("logic_reset_tb: %0d samples, %0d strobes", samples, strobes);
+    // A run without strobes has not exercised the outputs
+    if (strobes < 10) fail($sformatf("%0d strobes", strobes));
+    $display("logic_reset_tb: %0d samples, %0d strobes, %0d timeouts", samples, strobes, timeouts);
     $display("unknown_outputs = %0d", $countones(unknown));
+    $display("reset_failures = %0d", failures);
     $finish;
   end
 

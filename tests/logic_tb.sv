@@ -25,6 +25,14 @@ module logic_tb;
 
   always #(HALF) clk = ~clk;
 
+  // DRIVE OUTPUTS
+  wire       sample_top = dut.sample_top;
+  wire       sample_in = dut.sample_in;
+  wire       conv = dut.conv;
+  wire       latch_clk = dut.latch_clk;
+  wire [9:0] hi = dut.hi;
+  wire [9:0] lo = dut.lo;
+
   // CHECK COUNTS
   int checks = 0;
   int failures = 0;
@@ -69,6 +77,7 @@ module logic_tb;
   // rising edge two clocks before its start, and the TEST_CODE at its start.
   event    frame_started;
   realtime frame_start_time = 0.0;
+  realtime reset_time = -1.0;
   bit      started = 1'b0;        // outputs are checked from the first reset on
   bit      in_reset = 1'b0;
   bit      running = 1'b0;
@@ -88,8 +97,10 @@ module logic_tb;
   int      latch_firings = 0;
   int      code_strobes = 0;
   int      decision_strobes = 0;
+  bit      edge_decisions = 1'b0;  // the bench moves the decision at the capturing edges
 
   always @(negedge rst_n) begin
+    reset_time = $realtime;
     started = 1'b1;
     in_reset = 1'b1;
     running = 1'b0;
@@ -109,7 +120,7 @@ module logic_tb;
     -> frame_started;
   endtask
 
-  always @(posedge dut.latch_clk) latch_firings++;
+  always @(posedge latch_clk) latch_firings++;
 
   always @(posedge clk) begin
     bit mode_taken;
@@ -145,31 +156,100 @@ module logic_tb;
 
       if (frame_forced && frame_strobed && clock_number == 10) begin
         expected_valid = 1'b1;
-        expected_decision = frame_volts >= transition(frame_code);
+        if (!edge_decisions) expected_decision = frame_volts >= transition(frame_code);
         decision_strobes++;
       end
       if (!frame_forced && frame_strobed && clock_number == 19) begin
         expected_valid = 1'b1;
-        expected_data = ideal_code(frame_volts);
+        if (!edge_decisions) expected_data = ideal_code(frame_volts);
         code_strobes++;
       end
     end
   end
 
+  // DECISION AT THE CAPTURING EDGE
+  // The bench drives the decision itself and moves it 1 ps before, at or 1 ps
+  // after each rising edge. A flop that captures a moving decision can resolve
+  // either way, so after each of the edges that decide bits 9 to 1 the bench
+  // also flips the decided bit in hi_state at random. Bit 0 is left alone,
+  // because data[0] takes its decision too.
+  int      edge_seed = 5;
+  int      flip_seed = 7;
+  int      flips = 0;
+  realtime flip_time = -1.0;
+
+  always @(negedge clk)
+    if (edge_decisions) begin
+      int offset;
+      offset = $urandom(edge_seed) % 3;
+      #(HALF - 1ps + offset * 1ps);
+      if (edge_decisions) force dut.decision = 1'($urandom(edge_seed));
+    end
+
+  always @(posedge clk)
+    if (edge_decisions) begin
+      logic [9:0] flipped;
+      #2ps;
+      if (running && !frame_forced && clock_number >= 10 && clock_number <= 18 &&
+          $urandom(flip_seed) % 2 == 1) begin
+        flipped = dut.u_control.hi_state ^ (10'd1 << (19 - clock_number));
+        force dut.u_control.hi_state = flipped;
+        release dut.u_control.hi_state;
+        flip_time = $realtime;
+        flips++;
+      end
+    end
+
+  // EXPECTED DRIVE OUTPUTS
+  function automatic logic [9:0] trial_code(input int code, input int bit_index);
+    logic [9:0] above;
+    above = 10'(code) & ~((10'd2 << bit_index) - 10'd1);
+    return above | (10'd1 << bit_index);
+  endfunction
+
+  // The code on the array in a converting half clock. With the decision moved
+  // at the edge, only the bit decided at this clock's edge is free.
+  logic [9:0] clock_hi = '0;  // hi in the high half of the clock before
+
+  function automatic logic [9:0] array_code(input bit low);
+    int decided;
+    logic [9:0] code;
+    if (frame_forced) return clock_number == 9 ? 10'(frame_code) : 10'd512;
+    if (edge_decisions && clock_number >= 10) begin
+      if (low) return clock_hi;
+      decided = 19 - clock_number;
+      code = (clock_hi & ~((10'd2 << decided) - 10'd1)) | (hi & (10'd1 << decided));
+      if (clock_number <= 18) code |= 10'd1 << (18 - clock_number);
+      return code;
+    end
+    if (clock_number == 19) return 10'(ideal_code(frame_volts));
+    return trial_code(ideal_code(frame_volts), 18 - clock_number);
+  endfunction
+
   // OUTPUT CHECKS
   // Made in the middle of each half clock, away from every edge.
-  task automatic check_outputs(input string half);
+  task automatic check_outputs(input bit low);
     string where;
-    logic [9:0] hi, lo;
+    bit sampling, input_on, converting, evaluating;
+    logic [9:0] hi_expected;
 
-    hi = dut.u_control.hi;
-    lo = dut.u_control.lo;
     if (running)
       where = $sformatf("frame %0d %s, clock %0d %s half, input %.5f V, TEST_CODE %0d", frame,
-                        frame_forced ? "DAC-force" : "normal", clock_number, half, frame_volts,
-                        frame_code);
+                        frame_forced ? "DAC-force" : "normal", clock_number,
+                        low ? "low" : "high", frame_volts, frame_code);
     else
-      where = in_reset ? "reset" : "release";
+      where = "reset";
+
+    // Edge frames take their strobed values from the outputs.
+    if (running && edge_decisions && !low && expected_valid) begin
+      if (frame_forced) begin
+        check({"unknown test_decision in ", where}, !$isunknown(test_decision));
+        expected_decision = test_decision;
+      end else begin
+        check($sformatf("data %0d against hi %0d in %s", data, hi, where), data === hi);
+        expected_data = hi;
+      end
+    end
 
     check({"unknown output in ", where}, !$isunknown({valid, data, test_decision, hi, lo}));
     check($sformatf("valid %b in %s", valid, where), valid === expected_valid);
@@ -178,21 +258,66 @@ module logic_tb;
     check($sformatf("test_decision %b in %s", test_decision, where),
           test_decision === expected_decision);
 
-    if (running && clock_number >= 9 && clock_number <= 18) begin
-      check($sformatf("hi %b, lo %b not complementary in %s", hi, lo, where), (hi ^ lo) === '1);
-      if (frame_forced)
-        check($sformatf("hi %0d in %s", hi, where),
-              hi === (clock_number == 9 ? 10'(frame_code) : 10'd512));
-    end else if (running && clock_number <= 8) begin
-      check($sformatf("hi %b, lo %b during sampling in %s", hi, lo, where), {hi, lo} === '0);
-    end
+    // Phases of the switches and the latch
+    sampling = running && clock_number <= 7;
+    input_on = sampling || (running && clock_number == 8 && !low);
+    converting = running && ((clock_number >= 9 && clock_number <= 18) ||
+                             (clock_number == 19 && !low));
+    evaluating = running && low && clock_number >= 9 && clock_number <= (frame_forced ? 9 : 18);
+    check($sformatf("sample_top %b in %s", sample_top, where), sample_top === sampling);
+    check($sformatf("sample_in %b in %s", sample_in, where), sample_in === input_on);
+    check($sformatf("conv %b in %s", conv, where), conv === converting);
+    check($sformatf("latch_clk %b in %s", latch_clk, where), latch_clk === evaluating);
+
+    hi_expected = converting ? array_code(low) : 10'd0;
+    check($sformatf("hi %b, not %b, in %s", hi, hi_expected, where), hi === hi_expected);
+    check($sformatf("lo %b, not %b, in %s", lo, converting ? ~hi_expected : 10'd0, where),
+          lo === (converting ? ~hi_expected : 10'd0));
+    if (!low) clock_hi = hi;
   endtask
 
   always @(posedge clk)
     if (started) begin
-      #(HALF / 2) check_outputs("high");
-      #(HALF) check_outputs("low");
+      #(HALF / 2) check_outputs(1'b0);
+      #(HALF) check_outputs(1'b1);
     end
+
+  // CONTINUOUS CHECKS
+  // Read a picosecond late, once both buses have updated in the time step.
+  always @(hi or lo or sample_in)
+    if (started) begin
+      #1ps;
+      check($sformatf("hi %b and lo %b overlap", hi, lo), (hi & lo) === 10'd0);
+      check($sformatf("sample_in with hi %b, lo %b", hi, lo), !(sample_in && (hi | lo) != 10'd0));
+    end
+
+  // Every output changes at most once in a time step, and only at a clock edge,
+  // at the assertion of reset or at a flip of the bench.
+  realtime changed[9];
+
+  initial foreach (changed[index]) changed[index] = -1.0;
+
+  task automatic check_edge(input string name, input int index);
+    bit on_edge;
+    on_edge = $realtime == reset_time || $realtime == flip_time ||
+              $realtime / HALF == $floor($realtime / HALF);
+    if (started) begin
+      check($sformatf("%s changes off a clock edge at %.3f ns", name, $realtime / 1ns), on_edge);
+      check($sformatf("%s glitches at %.3f ns", name, $realtime / 1ns),
+            $realtime != changed[index] || $realtime == reset_time);
+    end
+    changed[index] = $realtime;
+  endtask
+
+  always @(sample_top)    check_edge("sample_top", 0);
+  always @(sample_in)     check_edge("sample_in", 1);
+  always @(conv)          check_edge("conv", 2);
+  always @(latch_clk)     check_edge("latch_clk", 3);
+  always @(hi)            check_edge("hi", 4);
+  always @(lo)            check_edge("lo", 5);
+  always @(data)          check_edge("data", 6);
+  always @(valid)         check_edge("valid", 7);
+  always @(test_decision) check_edge("test_decision", 8);
 
   // STIMULUS
   // The input, mode and code of frame n+1 are set in clock 12 of frame n.
@@ -230,8 +355,9 @@ module logic_tb;
 
   initial begin
     int code;
-    int forced_frames;
 
+    // A zero input lies on the transition into code 512, so start at a centre
+    set_input(centre(512));
     #(HALF / 4) rst_n = 1'b0;
     #(3 * PERIOD) rst_n = 1'b1;
     @(frame_started);
@@ -300,11 +426,27 @@ module logic_tb;
     wander = 1'b0;
     repeat (2) @(frame_started);
 
+    // DECISION AT THE CAPTURING EDGE
+    test_mode = 1'b0;
+    set_input(centre(511));
+    repeat (3) @(frame_started);
+    edge_decisions = 1'b1;
+    repeat (40) @(frame_started);
+    #(PERIOD) test_mode = 1'b1;
+    test_code = 10'd700;
+    repeat (25) @(frame_started);
+    #(PERIOD) test_mode = 1'b0;
+    repeat (2) @(frame_started);
+    edge_decisions = 1'b0;
+    #(PERIOD) release dut.decision;
+    repeat (3) @(frame_started);
+
     // Every part must have run
-    check($sformatf("%0d code strobes", code_strobes), code_strobes >= 1100);
-    check($sformatf("%0d decision strobes", decision_strobes), decision_strobes >= 100);
-    $display("logic_tb: %0d checks, %0d code strobes, %0d decision strobes", checks, code_strobes,
-             decision_strobes);
+    check($sformatf("%0d code strobes", code_strobes), code_strobes >= 1140);
+    check($sformatf("%0d decision strobes", decision_strobes), decision_strobes >= 120);
+    check($sformatf("%0d flips", flips), flips >= 100);
+    $display("logic_tb: %0d checks, %0d code strobes, %0d decision strobes, %0d flips", checks,
+             code_strobes, decision_strobes, flips);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -25,23 +25,13 @@ check_summary() {
 }
 
 # TOOLS
-for tool in iverilog vvp ngspice; do
+for tool in iverilog ngspice; do
   command -v "$tool" >/dev/null || fail "missing tool $tool"
 done
-for file in rtl/control.sv tests/control_tb.sv tests/cases/control_cosim.sp; do
+for file in rtl/control.sv tests/cases/control_cosim.sp; do
   [[ -f "$file" ]] || fail "missing file $file"
 done
 (( status == 0 )) || exit 1
-
-# ICARUS TESTBENCH
-if iverilog -g2012 -o build/tests/control_tb.vvp rtl/control.sv tests/control_tb.sv \
-     > build/tests/control_tb.log 2>&1; then
-  vvp -n build/tests/control_tb.vvp >> build/tests/control_tb.log 2>&1 || fail "control_tb exited with $?"
-else
-  fail "control_tb does not compile"
-fi
-grep -E "^FAIL|error" build/tests/control_tb.log
-check_summary control_tb build/tests/control_tb.log
 
 # COSIMULATION
 # The deck loads build/rtl/control.vvp, so it is rebuilt whenever the RTL is

@@ -46,9 +46,10 @@ row at every corner.
 | sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 60.60, 60.54 and 60.26 dB (ENOB 9.77, 9.76, 9.72) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
 | sndr_typical (stretch) | 58 dB | 60.60 dB | tt | model bench |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
-| logic_bench | 0 failures | 0 failures | Icarus | logic command |
+| logic_bench | 0 failures | 0 failures in 807604 checks | Icarus | logic command |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 2.392 and 4.097 ns, hold 0.413 and 0.171 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
+| logic_reset_values (project row): outputs off their reset values, watchdog time-outs | 0 | 0 | Icarus | logic command |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.489 and 1.760 ns, hold 0.161 and 0.123 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
 | comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | preamp_overshoot (project row) | 100 mV above VDD | 58.2, 55.5 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
@@ -59,10 +60,21 @@ row at every corner.
 | dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB; peak top plate 2.21 V at ss_cold, 2.15 V at ff, 85 C, 1.62 V | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 
-The four planted faults are each caught in the same run: a copied input on
+The logic, logic_reset_values and flow rows come from `signoff sim` runs of
+their benches on the current control, which forms both reference buses from
+one flop per bit (see Control). The supply_current row and the ripple-gates
+run below were made with the control before that change and have not been
+run again.
+
+The planted faults are each caught in the same run: a copied input on
 the bit-3 driver chain by sndr (43.3 dB), a standard-threshold shorting pfet
 by fullscale_fast_hot_low (1 LSB), a forced code taken straight from the pins
-by logic_bench (794 failures), and joined bit-1 and bit-0 plates by LVS.
+by logic_bench (794 failures), and joined bit-1 and bit-0 plates by LVS. The
+fifth, a DAC-force frame whose references are not released at clock 19, and
+the forced-code fault refreshed for the current control were applied by hand
+to a copy of these sources and run through `tests/run_logic.sh`: logic_bench
+counts 675 and 776 failures. The faults check of `signoff run` has not been run
+on them yet.
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
@@ -143,31 +155,53 @@ with the kit's maximum RC rules for the slow corner and its minimum rules for
 the fast one, and times each corner in its own OpenSTA session. The flow bench
 prints the slack of each corner and the detailed router's last violation count.
 
+The array code is held in one flop per bit (hi_state), and both reference
+buses are formed from it with conv, so a decision that moves while it is
+captured can set a bit either way but can never turn on both switches of the
+bit. Each decision of bits 9 to 1 is captured by its own bit's flop alone. The
+last decision is also captured by data[0], and hi_state[0] drives the array
+only for the half clock before the release. The first trial code is loaded at
+the rising edge of clock 8, while conv still holds both buses off, so that no
+edge changes hi_state and conv together and no drive output can glitch.
+
 The constraints follow the frame:
 
 - clk has a period of 40 ns, and every cell and net has a 5 % early and late derate.
-- decision arrives at most 10 ns after the falling edge that fires the latch, and
-  is captured at the next rising edge.
-- Every output must settle within 5 ns of either clock edge into 20 fF, which
-  covers the first inverter of its driver and its wire. Port budgets count from
-  the mean clock arrival at the registers.
+- decision counts from latch_clk at the block's pin, so the latch clock's
+  insertion delay enters both of its checks. It arrives at most 10 ns after
+  latch_clk rises, when the latch fires, and it is captured at the next rising
+  edge of clk. Its hold is checked against that same edge, with the decision
+  taken to move as soon as latch_clk falls there, although the SR latch holds
+  it until the next firing.
+- latch_clk must follow either clock edge within 2 ns of the mean clock arrival
+  at the registers, which bounds the latch clock's insertion delay.
+- Every other output must settle within 5 ns of either clock edge into 20 fF,
+  which covers the first inverter of its driver and its wire. Port budgets
+  count from the mean clock arrival at the registers.
 - latch_enable is held by a clock-gating check at the gate that forms latch_clk,
   with 0.5 ns of setup before the gate opens and 0.1 ns of hold after it closes.
   OpenSTA infers no such check for a gated clock that leaves the block, so the
-  SDC sets it as a data check.
+  SDC sets it as a data check. Its paths on to latch_clk are false, because
+  it moves only while the clock holds the gate shut.
 - rst_n and test_mode pass two-flop synchronisers, and test_code is only taken at
   a frame boundary while it is held steady. These inputs are bounded to 20 ns and
   have no hold check.
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack | 2.392 ns | 4.097 ns |
-| Hold slack | 0.413 ns | 0.171 ns |
+| Setup slack | 1.489 ns | 1.760 ns |
+| Hold slack | 0.161 ns | 0.123 ns |
+| Decision setup slack | 4.93 ns | 8.79 ns |
+| Decision hold slack, against the capturing edge | 0.71 ns | 0.19 ns |
+| latch_clk insertion bound, slack | 1.49 ns | 1.76 ns |
 | Routing violations | 0 | |
 
-The figures come from the flow bench of the `.ci/run` above. A run of the
-bench alone (`signoff sim signoff/borsar.toml flow`) took 2 min 9 s on 3
-cores. The block is 100.7 × 100.7 µm with 58 registers.
+The figures come from `signoff sim signoff/borsar.toml flow --out
+build/logic_runs/flow`, which took 3 min 2 s on 3 cores. The decision and
+latch_clk rows were read from the same routed block and parasitics with
+OpenSTA. The worst setup path at both corners is the latch_clk bound. The die
+is 91.7 × 91.7 µm, and synthesis in the flow gives 228 cells with 48
+registers.
 
 ### Control as kit cells
 
@@ -181,13 +215,18 @@ committed.
 
 | Netlist | Cells | Registers | MOSFETs |
 |---|---|---|---|
-| control with DAC-force mode | 262 | 58 | 2924 |
+| control with DAC-force mode | 176 | 48 | 2289 |
 
 Sign-off takes the cells' transistors from the kit's own
 `sky130_fd_sc_hd.spice`. Its sizes read as `w=420000u l=150000u`, which the
 kit's `.option scale=1.0u` turns into 0.42 × 0.15 µm, so they pass through
 unchanged. The kit's cells carry no junction areas or perimeters, so their
 drain and source junctions are left out. We take them as the kit gives them.
+
+The netlist above is what `make gates` gives for the current control. The
+power bench figures below were made with the earlier netlist of 262 cells,
+58 registers and 2924 MOSFETs, which held both reference buses in flops of
+their own, and have not been made again.
 
 The power bench runs the whole converter with these cells over the reset frame
 and four input frames (988, 330, 37 and 690), and every frame converts to its
