@@ -273,3 +273,33 @@ checks both the forced code in clock 9 and code 512 after it. The plate then
 sits at 1.67 V, the level that a normal MSB trial reaches for that input,
 about 50 mV above the supply (dac_force deck at ss_cold, waveform read from
 a copy of the run).
+
+Narrow carry into bit 8 on the drawn array
+------------------------------------------
+
+At ff_hot the whole converter converted 255.25 LSB to 254, 255.75 to 256 and
+191.3 to 190, so code 255 was under half an LSB wide, and ff at 85 C and
+1.62 V did the same. The model bench's block run on the extracted array read
+the carry into bit 8 at -0.45 LSB at tt and -0.56 LSB at ff_hot, and the carry
+into bit 6 at -0.12 LSB at tt. Each bottom plate couples about 0.56 fF to the
+top plate outside the MIM, about half of it from the Metal4 strap above. The
+straps stopped at the edge of the core, so the units beside the ring lost
+0.014 to 0.019 fF of that, and the top-plate bus in the centre gap added
+0.048 fF to each of the 64 units of rows 16 and 17. Bit 8 held 60 of the edge
+units and none of the centre rows, and came out 2.7 fF light against bits 0
+to 7 plus one unit. The MIM shrinks at ff while the wiring stays, so the error
+was worst there.
+
+The straps now run across the outer gaps to the ring plates, and the first and
+last rows couple as the rest of the core does. A grounded Metal3 strip under
+the bus, on the centre-gap Metal2 shield, takes part of the bus coupling, and
+the centre gap grew from 1.8 to 2.0 um to keep the strip 1.2 um from the
+bottom plates. What remains is 0.014 fF less on each unit of the outer
+columns and 0.031 fF more on each unit of the centre rows, and four quad
+exchanges in the placement give bits 9, 8 and 7 both kinds in proportion to
+their size. The model bench's block runs on the extracted array now read
+every carry within 0.034 LSB at tt and ff_hot, with the carry into bit 8 at
++0.017 and +0.021 LSB. At ss_cold the carry into bit 8 reads +0.067 LSB
+(-0.334 before), and the largest is the carry into bit 1 at -0.101 LSB, which
+the earlier array read as -0.106 LSB. The carries bench converts all ten of
+its inputs exactly at ff_hot.

@@ -63,11 +63,13 @@ close $handle
 set plate_half 1.35
 set unit_pitch_x 3.5
 set unit_pitch_y 3.5
-set centre_gap 1.8  ;# room for the top-plate bus, symmetric about the centre
+set centre_gap 2.0  ;# room for the top-plate bus and its grounded strip, symmetric about the centre
 set lane_pitch 0.38
 set lane_top 0.95
 set via_x 1.0
 set pad_half 0.555
+set strap_stop 1.35  ;# straps end at the inner edge of the ring plates
+set strip_half 0.2  ;# grounded strip under the top-plate bus, 1.2 um from the bottom plates
 
 load cdac_unit -silent
 box values 0 0 0 0
@@ -84,14 +86,32 @@ erase
 # placed point-symmetrically. The index q interleaves the bits of a XOR b and of a, and its
 # trailing zeros pick the bit: bit 9 takes the 128 quads of one checkerboard, bit 8 half of
 # the other, and so on down to bit 2 with one quad. The centre quad holds bit 1 on one
-# diagonal and bit 0 and the dummy on the other. Bits 9 and 8 share the edge of the core
-# nearly equally, which keeps the weaker coupling next to the grounded ring out of the MSB step.
+# diagonal and bit 0 and the dummy on the other.
+#
+# Units in the outer columns (b = 15) couple 0.014 fF less to the top plate than the rest,
+# because no strap runs over the ring beside them, and units in the two centre rows (a = 0)
+# 0.031 fF more, from the bus. The exchanges below give bit 8 four quads of each kind and bit 7
+# two, in proportion to the eight and seven of bit 9, and leave bits 5 and 3 at most one of each,
+# so that neither error reaches a carry.
+set exchanges {{1 15} {0 14} {3 15} {0 10} {5 15} {0 12} {7 15} {0 8}}
+
 proc net_of {row col} {
+    global exchanges
     if {$row == 0 || $row == 33 || $col == 0 || $col == 33} { return vss }
     set r [expr {$row - 1}]
     set c [expr {$col - 1}]
     set a [expr {$r < 16 ? 15 - $r : $r - 16}]
     set b [expr {$c < 16 ? 15 - $c : $c - 16}]
+    foreach {one other} $exchanges {
+        if {[list $a $b] eq $one} {
+            lassign $other a b
+            break
+        }
+        if {[list $a $b] eq $other} {
+            lassign $one a b
+            break
+        }
+    }
     set q 0
     for {set k 0} {$k < 4} {incr k} {
         set q [expr {$q | (((($a ^ $b) >> $k) & 1) << (2 * $k)) | ((($a >> $k) & 1) << (2 * $k + 1))}]
@@ -330,9 +350,19 @@ foreach side {p n} {
     dict set trunk_top $side vss [expr {[unit_y 33] - $plate_half}]
 
     # Top-plate straps over the core columns, joined by one bus in the centre gap
+    # The straps run on across the outer gaps to the ring plates, so that the units of the first
+    # and last rows see the same strap fringe as the rest of the core.
     for {set col 1} {$col <= 32} {incr col} {
         set x [unit_x $side $col]
-        rect m4 [expr {$x - $pad_half}] [expr {[unit_y 1] - $plate_half}] [expr {$x + $pad_half}] [expr {[unit_y 32] + $plate_half}]
+        rect m4 [expr {$x - $pad_half}] [expr {[unit_y 0] + $strap_stop}] [expr {$x + $pad_half}] [expr {[unit_y 33] - $strap_stop}]
+    }
+
+    # Grounded Metal3 strip under the bus, on the Metal2 shield of the centre gap
+    set strip_y [expr {([unit_y 16] + [unit_y 17]) / 2.0}]
+    rect m3 [expr {[unit_x $side 0] - $plate_half}] [expr {$strip_y - $strip_half}] \
+        [expr {[unit_x $side 33] + $plate_half}] [expr {$strip_y + $strip_half}]
+    for {set col 0} {$col < 33} {incr col} {
+        via2_at [expr {[unit_x $side $col] + $unit_pitch_x / 2.0}] $strip_y
     }
     set bus_y1 [expr {([unit_y 16] + [unit_y 17]) / 2.0 - 0.3}]
     set bus_y2 [expr {$bus_y1 + 0.6}]

@@ -126,11 +126,22 @@ own device generators and reads every switch size from `spice/cdac.spice`.
 Each side is a 34 × 34 grid of units: a ring of grounded dummies around a
 common-centroid core of 1024, where bits 9 to 2 are point-symmetric about the
 centre and the centre four hold bit 1, bit 0 and the dummy unit. Bottom plates
-drop onto Metal1 bit lanes that run under grounded Metal2 in every gap, the top
-plates are strapped in Metal4, and the switch slices sit under each array. The
-cell is 269.5 × 148.9 µm (`doc/plots/cdac_layout.png`, from
-`scripts/plot_layout.py`). Sign-off extracts it with capacitance only, and every
-converter bench simulates that extraction.
+drop onto Metal1 bit lanes that run under grounded Metal2 in every gap, and the
+switch slices sit under each array. The top plates are strapped in Metal4 over
+every core column, and the straps run across the outer gaps to the ring plates.
+They meet a bus in the 2.0 µm centre gap, which runs over a grounded Metal3
+strip on the Metal2 shield. Even so, a unit of the outer columns couples
+0.014 fF less to its top plate and a unit of the two centre rows 0.031 fF more,
+so the placement gives bits 9, 8 and 7 units of both kinds in proportion to
+their size. The cell has no Metal5 and no shield there, and nothing may be
+routed in Metal5 over the array. The cell is 269.5 × 149.1 µm
+(`doc/plots/cdac_layout.png`, from `scripts/plot_layout.py`). Sign-off extracts
+it with capacitance only, and every converter bench simulates that extraction.
+On the extracted array the model bench's block runs read every carry within
+0.034 LSB at tt and ff_hot and within 0.101 LSB at ss_cold. The largest is the
+carry into bit 1 at ss_cold, which the earlier array read the same. On this
+array `signoff run signoff/cdac.toml` ends in SIGNOFF PASS with dnl_msb at
+0.171 LSB.
 
 ## Control
 
