@@ -1,68 +1,7 @@
 borsar supply current with the control as kit cells
 .include benches/dc_inputs.inc
 .include benches/converter_gates.inc
-* The kit cells of the control make each time point about four times as
-* costly, so this deck takes KLU, device bypass, a 2 ns maximum step and two
-* whole frames (988 and 330, the largest DATA change of the sequence) to stay
-* within a whole-converter deck's CPU budget. The code of every frame is
-* printed against its ideal code to show that the conversion still holds.
 .options method=gear klu bypass=1
-.csparam frames=2
-
-.control
-set num_threads=1
-save i(vvdd) i(vvref) i(vvdd_control) i(vclk) v(code) v(vinp_source) v(vinn_source) v(vref_source) v(xadc.st)
-let t0 = 120n
-let t_end = t0 + (frames + 1)*800n
-tran 2n $&t_end
-
-* FRAME START CHECK
-meas tran t_first_sample when v(xadc.st)=0.8 rise=1
-if abs(t_first_sample - t0) > 5n
-  echo "power: the first frame started at $&t_first_sample s, not at $&t0 s"
-  quit 1
-end
-
-* WHOLE FRAMES AFTER THE RESET FRAME
-* vvdd feeds the control through vvdd_control, so vdd_ua holds control_ua.
-let t_from = t0 + 800n
-meas tran charge_vdd integ i(vvdd) from=$&t_from to=$&t_end
-meas tran charge_vref integ i(vvref) from=$&t_from to=$&t_end
-meas tran charge_control integ i(vvdd_control) from=$&t_from to=$&t_end
-let vdd_ua = -charge_vdd/(t_end - t_from)*1e6
-let vref_ua = -charge_vref/(t_end - t_from)*1e6
-let control_ua = charge_control/(t_end - t_from)*1e6
-echo "vdd_ua = $&vdd_ua"
-echo "vref_ua = $&vref_ua"
-echo "control_ua = $&control_ua"
-
-* CLOCK PIN CHARGE
-* The CLK source charges the clock pins of the flops. The placed control's
-* clock buffers take that charge from VDD, so it counts as supply current.
-let clock_draw = -i(vclk)*(-i(vclk) gt 0)
-meas tran charge_clock integ clock_draw from=$&t_from to=$&t_end
-let clock_ua = charge_clock/(t_end - t_from)*1e6
-echo "clock_ua = $&clock_ua"
-let total_ua = vdd_ua + vref_ua + clock_ua
-echo "supply_ua = $&total_ua"
-
-* CODES
-meas tran vref_level find v(vref_source) at=10n
-let lsb_level = 2*vref_level/1024
-let frame = 1
-while frame <= frames
-  let t_read = t0 + frame*800n + 19.5*40n
-  meas tran code_read find v(code) at=$&t_read
-  let code_value = floor(code_read + 0.5)
-  let t_sample = t0 + frame*800n + 8*40n
-  meas tran input_p find v(vinp_source) at=$&t_sample
-  meas tran input_n find v(vinn_source) at=$&t_sample
-  let ideal_code = floor((input_p - input_n + vref_level)/lsb_level)
-  let error = abs(code_value - ideal_code)
-  let input_mv = (input_p - input_n)*1000
-  echo "frame $&frame input_mv $&input_mv ideal $&ideal_code code $&code_value"
-  echo "error_lsb = $&error"
-  let frame = frame + 1
-end
-.endc
+.csparam accuracy=1
+.include benches/power.inc
 .end

@@ -3,6 +3,7 @@ borsar mid-scale code under VDD ripple
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
 .options method=gear
+.csparam max_step=0.5n
 
 .include benches/ripple_frames.inc
 .end

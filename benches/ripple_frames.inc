@@ -5,7 +5,7 @@ vinn vinn_source 0 {vcm-(-vref+512.5*lsb)/2}
 .control
 set num_threads=1
 save v(code) v(xadc.st)
-tran 0.5n 8.92u
+tran 0.5n 8.92u 0 $&max_step
 
 * FRAME START CHECK
 let t0 = 120n
@@ -32,4 +32,5 @@ while frame <= 10
   end
   let frame = frame + 1
 end
+rusage totaltime tranpoints
 .endc
