@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates flow test check clean
+.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence flow test check clean
 
 all: netlists rtl gates layout
 
@@ -136,6 +136,15 @@ ripple-gates: netlists rtl gates layout
 	@echo tt ss_cold ff_hot | tr " " "\n" | xargs -P 3 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml ripple_gates --corner {} --out $(BUILD)/ripple-gates/{} \
 	    > $(BUILD)/ripple-gates/{}.log 2>&1; echo "ripple_gates {}: $$(grep "code_shift_lsb" $(BUILD)/ripple-gates/{}.log | tr "\n" " ")"'
+
+# KIT-CELL CONVERGENCE, OUTSIDE CI
+# The power deck again at half its maximum step and reltol. Both must give the
+# same codes and supply currents within 1 %.
+convergence: netlists rtl gates layout
+	@mkdir -p $(BUILD)/convergence
+	@echo power power_half | tr " " "\n" | xargs -P 2 -I{} sh -c \
+	  '$(SIGNOFF) sim signoff/borsar.toml {} --corner tt --out $(BUILD)/convergence/{} \
+	    > $(BUILD)/convergence/{}.log 2>&1; echo "{}: $$(grep -E "_ua =|error_lsb" $(BUILD)/convergence/{}/spec/{}/tt/run.log | tr "\n" " ")"'
 
 # CONTROL FLOW, OUTSIDE SIGNOFF
 flow:

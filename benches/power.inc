@@ -5,6 +5,9 @@ set num_threads=1
 save i(vvdd) i(vvref) i(vvdd_control) i(vclk) v(code) v(vinp_source) v(vinn_source) v(vref_source) v(xadc.st)
 let t0 = 120n
 let t_end = t0 + (frames + 1)*800n
+* The kit flops need short steps across the 1 ns clock edges. With 0.5 ns
+* steps a synchroniser flop passed its input at a falling edge, and at 0.2 ns
+* and reltol 1e-3 the frame of 330 read 331. power_half runs at half of both.
 let max_step = 0.1n*accuracy
 let relative_tolerance = 5e-4*accuracy
 option reltol=$&relative_tolerance
