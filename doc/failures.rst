@@ -257,8 +257,28 @@ frame that had read 1023 to 512, with every decision, latch clock and driver
 input as expected. The two runs of one deck disagree, so the failure may be
 numerical (2924 kit MOSFETs without junction capacitance under KLU, after a
 failed operating point) rather than in the control, but that is not shown.
-The case stands in the pending list until the bench is run through at every
+The case stood in the pending list until the bench was run through at every
 corner.
+
+The cause was found at the start of the ff_hot run. Its operating point
+converges by gmin stepping with RST_N low, and every flop is in reset. In a
+400 ns copy of the deck at ff_hot, with the two synchroniser flops saved, the
+second flop's output rose at 61 ns, just after the falling clock edge at
+60 ns, instead of at the rising edge at 80 ns. The solver had crossed that
+1 ns clock edge in steps of 0.65 ns, and the flop passed its input while its
+clock fell. The first frame then started at the rising edge at 80 ns. A
+maximum step of 0.2 ns at reltol 1e-4, or of 0.1 ns at ngspice's default
+reltol, released the synchroniser at 81 ns and started the frame at 121 ns.
+The review had seen the same kind of jump at tt under ripple, a flop output
+falling through a whole supply in one 0.32 ns step at a clock edge. So the
+kit flops need several steps on every clock edge, and the failure belongs to
+the simulation, not to the control.
+
+The step alone is not enough. On the current control, the power deck at a
+0.2 ns step and the default reltol of 1e-3 read the frame of 330 as 331,
+while at 0.1 ns and reltol 5e-4 both of its frames were exact. Every deck
+with the kit cells now runs at 0.1 ns and reltol 5e-4, and ``make
+convergence`` runs the power deck again at half of both.
 
 Forced code held to the end of the frame
 ----------------------------------------
