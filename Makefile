@@ -85,7 +85,7 @@ LINEARITY_CORNER ?= ff_hot
 linearity: netlists rtl layout
 	$(SIGNOFF) sim signoff/borsar.toml model --corner $(LINEARITY_CORNER) --out $(BUILD)/model.$(LINEARITY_CORNER)
 	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/sine_record.txt \
-	  doc/plots/spectrum_$(LINEARITY_CORNER).png --title "borsar model at $(LINEARITY_CORNER), parameters from the extracted array (model bench)"
+	  doc/plots/spectrum_$(LINEARITY_CORNER).png --title "borsar model at $(LINEARITY_CORNER) (model bench, extracted array), comparator noise an estimate from .noise"
 	$(PYTHON) scripts/model_ramp.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/parameters.txt \
 	  $(BUILD)/ramp.$(LINEARITY_CORNER) --per-code 64 --plot doc/plots/linearity_$(LINEARITY_CORNER).png \
 	  --title "borsar model at $(LINEARITY_CORNER): 64 ramp samples a code, parameters from the model bench run"

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import re
 import sys
 
@@ -53,15 +54,37 @@ def read_codes(path, points=POINTS):
     return np.array(codes, dtype=float)
 
 
+def check_record(codes, fundamental_bin, half_width=SIGNAL_HALF_WIDTH):
+    points = len(codes)
+    if points != POINTS:
+        raise RecordError(f"the record holds {points} codes, not {POINTS}")
+    nan = int(np.isnan(codes).sum())
+    if nan:
+        raise RecordError(f"the record holds {nan} NaN values, the first at index "
+                          f"{int(np.flatnonzero(np.isnan(codes))[0])}")
+    infinite = int(np.isinf(codes).sum())
+    if infinite:
+        raise RecordError(f"the record holds {infinite} infinite values, the first at index "
+                          f"{int(np.flatnonzero(np.isinf(codes))[0])}")
+    if np.all(codes == codes[0]):
+        raise RecordError(f"the record is constant at {codes[0]:g}, so it holds no signal")
+
+    # A bin that shares a factor with the record length visits only a few phases of the sine, so
+    # the record tests few codes and its quantisation error is not the converter's.
+    common = math.gcd(fundamental_bin, points)
+    if common != 1:
+        raise RecordError(f"fundamental bin {fundamental_bin} shares the factor {common} with "
+                          f"{points}, so the record repeats after {points // common} codes")
+    if not half_width < fundamental_bin < points // 2 - half_width:
+        raise RecordError(f"fundamental bin {fundamental_bin} leaves no room for its "
+                          f"{half_width} bins either side below Nyquist")
+
+
 def sndr(codes, fundamental_bin, half_width=SIGNAL_HALF_WIDTH):
     """SNDR in dB of a coherent record, rectangular window."""
     codes = np.asarray(codes, dtype=float)
     points = len(codes)
-    if points != POINTS:
-        raise RecordError(f"the record holds {points} codes, not {POINTS}")
-    if not half_width < fundamental_bin < points // 2 - half_width:
-        raise RecordError(f"fundamental bin {fundamental_bin} leaves no room for its "
-                          f"{half_width} bins either side below Nyquist")
+    check_record(codes, fundamental_bin, half_width)
 
     # One-sided power, DC and Nyquist counted once
     spectrum = np.fft.rfft(codes)
@@ -85,6 +108,12 @@ def enob(sndr_db):
     return (sndr_db - 1.76) / 6.02
 
 
+def end_counts(codes):
+    """Codes at 0 and at full scale."""
+    codes = np.asarray(codes)
+    return int(np.sum(codes == 0)), int(np.sum(codes == FULL_SCALE))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR and ENOB of a 1024-point record of codes")
     parser.add_argument("codes", help="file of codes, one a line, or frame lines as the model writes them")
@@ -92,12 +121,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        value = sndr(read_codes(arguments.codes), arguments.bin)
+        codes = read_codes(arguments.codes)
+        value = sndr(codes, arguments.bin)
     except (OSError, RecordError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1
     print(f"sndr_db = {value:.3f}")
     print(f"enob_bits = {enob(value):.3f}")
+    at_zero, at_full_scale = end_counts(codes)
+    print(f"codes_at_0 = {at_zero}")
+    print(f"codes_at_{FULL_SCALE} = {at_full_scale}")
     return 0
 
 

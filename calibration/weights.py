@@ -17,6 +17,10 @@ BITS = 10
 MAX_CODE_DISTANCE = 512  # a code further from the input lifts a top plate to 2.4 V
 PADDING_FRAMES = 2       # the frame after reset and the first one in DAC-force mode are never strobed
 
+# A carry step above 1.5 LSB leaves a code wider than 1.5 LSB whatever the weights, which is more
+# than the 0.5 LSB of DNL that dnl_msb allows.
+MAX_CARRY_LSB = 1.5
+
 DECISION_LINE = re.compile(r"^frame (\d+) (decision|code) (\d+)$")
 
 
@@ -117,6 +121,26 @@ class ModelRunner:
 
 
 # THRESHOLD SEARCH
+def bracket_failure(decide, codes, at_low, unbracketed, span_lsb, repeats):
+    """Tells a stuck decision from transitions that lie beyond the bracket."""
+    ends = votes(decide, [-VREF + 8 * LSB, VREF - 8 * LSB], [512, 512], repeats) > 0.5
+    if ends.all():
+        return "the decision is stuck at 1: code 512 decides 1 with the held input at both ends of the range"
+    if not ends.any():
+        return "the decision is stuck at 0: code 512 decides 0 with the held input at both ends of the range"
+
+    failed = np.flatnonzero(unbracketed)
+    sides = {"below" if at_low[index] else "above" for index in failed}
+    if len(failed) == len(codes) and len(sides) == 1:
+        return (f"every code has no transition within {span_lsb:g} LSB of its ideal input: all lie "
+                f"{sides.pop()} it, an offset of more than {span_lsb:g} LSB")
+    index = failed[0]
+    side = "below" if at_low[index] else "above"
+    return (f"code {codes[index]} has no transition within {span_lsb:g} LSB of "
+            f"{transition(codes[index]):.6f} V: it lies {side} it, and {len(failed)} of "
+            f"{len(codes)} codes are out of reach")
+
+
 def votes(decide, inputs, codes, repeats):
     """Share of decisions 1 for each (input, code) pair."""
     trials = [(volts, code) for volts, code in zip(inputs, codes) for _ in range(repeats)]
@@ -132,14 +156,14 @@ def thresholds(decide, codes, span_lsb=16.0, coarse_repeats=5, fine_repeats=16,
 
     # Bracket
     ends = votes(decide, np.concatenate([low, high]), np.concatenate([codes, codes]), coarse_repeats)
+    at_low, at_high = ends[:len(codes)] > 0.5, ends[len(codes):] > 0.5
     for index, code in enumerate(codes):
-        at_low, at_high = ends[index] > 0.5, ends[len(codes) + index] > 0.5
-        if at_low and not at_high:
+        if at_low[index] and not at_high[index]:
             raise DecisionError(f"contradictory decisions for code {code}: above the transition at "
                                 f"{low[index]:.6f} V and below it at {high[index]:.6f} V")
-        if at_low == at_high:
-            raise DecisionError(f"code {code} has no transition within {span_lsb:g} LSB of "
-                                f"{transition(code):.6f} V")
+    unbracketed = at_low == at_high
+    if unbracketed.any():
+        raise DecisionError(bracket_failure(decide, codes, at_low, unbracketed, span_lsb, coarse_repeats))
 
     # Bisection by majority
     while np.max(high - low) > LSB / 4:
@@ -192,6 +216,20 @@ def weights(decide, tolerance_lsb=1.0, **search):
     return weight, carry, offset
 
 
+def carry_faults(carry):
+    """Notes on carries whose step is negative, and errors on those that no weights can calibrate."""
+    notes, errors = [], []
+    for bit, step in enumerate(carry):
+        if step > MAX_CARRY_LSB:
+            errors.append(f"the carry into bit {bit} steps {step:.3f} LSB, so one code spans "
+                          f"{step:.3f} LSB of input whatever the weights, and the array can't be "
+                          f"calibrated (at most {MAX_CARRY_LSB:g} LSB)")
+        elif step < 0:
+            notes.append(f"the carry into bit {bit} steps {step:.3f} LSB, so the raw codes are "
+                         "not monotonic there, which the weights correct")
+    return notes, errors
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Capacitor weights from DAC-force decisions on the model")
     parser.add_argument("--parameters", required=True, help="model parameter file")
@@ -216,7 +254,13 @@ def main(argv=None):
         print(f"carry_step_{bit}_lsb = {carry[bit]:.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"frames = {runner.frames}")
-    return 0
+
+    notes, errors = carry_faults(carry)
+    for note in notes:
+        print(f"note: {note}")
+    for error in errors:
+        print(f"weights: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

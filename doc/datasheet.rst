@@ -182,19 +182,19 @@ A blank cell is a corner at which the row is not judged.
      - 60.60 dB
      - 60.54 dB
      - 60.26 dB
-     - model, parameters from the extracted array
+     - model, parameters from the extracted array, comparator noise an estimate from .noise
    * - sndr_typical (stretch)
      - 58 dB
      - 60.60 dB
      -
      -
-     - model
+     - model, comparator noise an estimate from .noise
    * - ENOB, (SNDR - 1.76)/6.02
      -
      - 9.77 bits
      - 9.76 bits
      - 9.72 bits
-     - model
+     - model, comparator noise an estimate from .noise
    * - model_agreement: model against transistors, eight inputs
      - 1 LSB
      - 0
@@ -285,6 +285,12 @@ A blank cell is a corner at which the row is not judged.
      -
      - 0
      - whole converter, extracted array
+   * - carry_dnl (project row): DNL of each carry, largest (bit 8)
+     - 0.25 LSB
+     - 0.451
+     - 0.334
+     - 0.557
+     - model bench's array run, extracted array, ``signoff sim`` on its own; not met
    * - cdac: DRC and LVS
      - 0 errors, match
      - 0 errors, 2134 devices matched
@@ -309,18 +315,19 @@ Linearity and spectrum
 
 The model bench's record at ff_hot, its worst corner, and the DNL and INL of
 a slow ramp through the model with the same parameters (64 samples a code)
-come from ``make linearity`` (``scripts/plot_spectrum.py`` and
-``scripts/model_ramp.py``), with parameters from block runs on the extracted
-array.
+come from the steps of ``make linearity`` (the model bench alone at ff_hot,
+then ``scripts/plot_spectrum.py`` and ``scripts/model_ramp.py``), with
+parameters from block runs on the extracted array and the repaired ripple and
+kT/C terms.
 
 .. image:: plots/spectrum_ff_hot.png
 
 .. image:: plots/linearity_ff_hot.png
 
-The ramp gives a largest DNL of -0.55 LSB and INL within 0.35 LSB at ff_hot.
+The ramp gives a largest DNL of -0.53 LSB and INL within 0.36 LSB at ff_hot.
 The two deep DNL points are the carries into bit 8 (codes 256 and 768). The
-block run reads the bit-8 step 0.4 to 0.55 LSB short of the bits below it at
-every corner, against 0.14 LSB at the MSB carry that dnl_msb holds. No code is
+block run reads the bit-8 step 0.33 to 0.56 LSB short of the bits below it at
+every corner (carry_dnl), against 0.14 LSB at the MSB carry that dnl_msb holds. No code is
 missing, and the carries bench converts the centres either side of those
 carries to their own codes at every corner. The ramp's DNL includes the
 comparator noise, which adds about 0.1 LSB.
@@ -368,12 +375,18 @@ extracted array, control as 262 kit cells):
      - 132 uA
      - 182.8 uA
 
-Noise at -0.5 dBFS, referred to the input, from ``make noise-budget``: the
-model bench at each corner, with parameters from the extracted array, and
-``scripts/noise_budget.py`` on its parameters. The quantisation term is that
-of an ideal quantiser on the same 1024-point record, the array term comes
-from a model run with its noise and ripple off, and the last row is the
-model's own SNDR run.
+Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py``
+on the parameters of the model bench run alone at each corner (``signoff
+sim``, parameters from the extracted array), which is what ``make
+noise-budget`` does. The quantisation term is that of an ideal quantiser on
+the same 1024-point record, the array term comes from a model run with its
+noise and ripple off, and the last row is the model's own SNDR run. The kT/C
+term is sqrt(2kT/C) of one top node, 8.29 pF at tt, 9.74 pF at ss_cold and
+7.10 pF at ff_hot with the array's wiring and the preamplifier's gate,
+referred through the input gain. The supply term is the rms of the
+threshold's shift at eight ripple phases, each bisected to 72 nV against the
+clean flip of the same firing. These runs are newer than the SNDR rows of the
+table above, which still carry the earlier ripple and kT/C terms.
 
 .. list-table::
    :header-rows: 1
@@ -387,29 +400,29 @@ model's own SNDR run.
      - 0.682
      - 0.682
    * - Array weights and gain
-     - 0.269
-     - 0.270
-     - 0.333
+     - 0.274
+     - 0.264
+     - 0.317
    * - Comparator, estimate from .noise
      - 0.146
      - 0.118
      - 0.179
-   * - Sampling kT/C
-     - 0.039
-     - 0.030
-     - 0.047
+   * - Sampling kT/C, top node
+     - 0.043
+     - 0.035
+     - 0.053
    * - Supply ripple, 100 mV pp at fclk/4
-     - 0.044
-     - 0.045
-     - 0.047
+     - 0.0002
+     - 0.0000
+     - 0.0003
    * - Root sum of squares
-     - 0.749
-     - 0.744
-     - 0.782
+     - 0.750
+     - 0.741
+     - 0.774
    * - Model SNDR run
-     - 0.748 (60.60 dB)
-     - 0.753 (60.54 dB)
-     - 0.777 (60.26 dB)
+     - 0.743 (60.65 dB)
+     - 0.736 (60.74 dB)
+     - 0.776 (60.28 dB)
 
 Crossings and mismatch
 ----------------------

@@ -167,11 +167,13 @@ eased.
      - The model takes the comparator threshold at eight ripple phases,
        20 ns apart, from a block run under the 100 mV pp ripple, and its SNDR
        run draws the phase afresh for every frame. The plates are at balance
-       whenever the latch fires, so one table serves every code. The shift
-       stays within 0.03 LSB at every corner, below the run's 0.05 LSB
-       resolution, and the README's noise budget carries it as a supply term.
-       The whole-converter ripple bench reads 0 LSB at mid-scale. Near full
-       scale no ripple run on transistors was made.
+       whenever the latch fires, so one table serves every code. Each phase's
+       flip is bisected to 72 nV and less the clean flip of the same firing.
+       The largest shift is 0.00013 LSB (model bench, ``signoff sim`` at tt,
+       ss_cold and ff_hot), at the simulator's accuracy, so the supply term
+       of the noise budget is negligible. The whole-converter ripple bench
+       reads 0 LSB at mid-scale. Near full scale no ripple run on transistors
+       was made.
    * - R3
      - Random comparator offset had no budget and no mismatch run. A 10 mV
        sigma latch offset behind a gain of 5 and 2 mV sigma on the pair

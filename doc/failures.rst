@@ -214,6 +214,33 @@ so that both codes leave the plates within an LSB of balance. There the
 nonlinear capacitance holds the charge that it had at sampling, and the steps
 come out binary to within 0.06 LSB at tt.
 
+Model ripple shift read from the ramp's steps
+---------------------------------------------
+
+The model's supply term, 0.044 to 0.047 mV rms, came from its own
+measurement. The comparator run ramped the plates by 1/80 LSB a clock and
+took the flip of every fourth firing, so each ripple phase class was resolved
+to 1/20 LSB only, and its flips under ripple equalled those without ripple
+within 20 nV. The shift subtracted the mean of the four clean classes rather
+than the clean flip of the same class, which left exactly ±0.5 and ±1.5 ramp
+steps (±14.65 and ±43.94 uV at tt), and every class was filed 40 ns early.
+The ripple runs now hold each of the four firings of a ripple period at its
+own plate level and bisect it to 72 nV, with and without ripple, and each
+phase's shift is its firing's flip under ripple less its own clean flip. The
+largest shift is 0.00013 LSB (model bench at ff_hot), at the simulator's
+accuracy, and the supply term of the noise budget falls to 0.0003 mV rms or
+less.
+
+Model kT/C on the array's capacitance
+-------------------------------------
+
+The model drew kT/C from 1024 units of a capacitance typed into
+``model/parameters.py``, added at the input before input_gain. The sampled
+node is the top plate, with the array's wiring and the preamplifier's gate
+on it. The array run now moves a known charge onto the top plates and reads
+the top node's capacitance, 8.29 pF at tt, 9.74 pF at ss_cold and 7.10 pF at
+ff_hot, and the model draws sqrt(2kT/C) on the plate voltage.
+
 Slow-driver faults that the frame never sees
 --------------------------------------------
 

@@ -27,7 +27,7 @@ module borsar_model (
   real threshold;              // comparator threshold, clean supply
   real comparator_noise;       // rms, estimate from .noise
   real ripple_shift [8];       // threshold shift against ripple phase, 20 ns steps
-  real array_capacitance;      // one side, for kT/C
+  real top_capacitance;        // one top node, differential mode, for kT/C
   real temperature;            // degrees C
   bit  ripple_on;
   bit  noise_on;
@@ -46,35 +46,67 @@ module borsar_model (
 
   // PARAMETER FILE
   // Icarus reads %s into a vector, not a string, so names are compared as
-  // vectors.
+  // vectors. Slots 0 to 9 are the bit steps and 10 to 17 the ripple shifts.
+  localparam int PARAMETERS = 24;
+
   task read_parameters(input string path);
     int            file;
     reg [8*40-1:0] name;
     real           value;
     int            index;
+    int            slot;
     int            count;
+    bit            seen [PARAMETERS];
 
     count = 0;
+    foreach (seen[k]) seen[k] = 1'b0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: can't open parameter file %s", path);
     while (count < 100 && $fscanf(file, "%s %f\n", name, value) == 2) begin
       count++;
-      if ($sscanf(name, "bit_step_%d", index) == 1 && index >= 0 && index < 10)
+      if ($sscanf(name, "bit_step_%d", index) == 1 && index >= 0 && index < 10) begin
+        slot = index;
         bit_step[index] = value;
-      else if ($sscanf(name, "ripple_shift_%d", index) == 1 && index >= 0 && index < 8)
+      end else if ($sscanf(name, "ripple_shift_%d", index) == 1 && index >= 0 && index < 8) begin
+        slot = 10 + index;
         ripple_shift[index] = value;
-      else if (name == "plate_zero")        plate_zero = value;
-      else if (name == "input_gain")        input_gain = value;
-      else if (name == "threshold")         threshold = value;
-      else if (name == "comparator_noise")  comparator_noise = value;
-      else if (name == "array_capacitance") array_capacitance = value;
-      else if (name == "temperature")       temperature = value;
-      else $fatal(1, "model: unknown parameter %0s in %s", name, path);
+      end else if (name == "plate_zero") begin
+        slot = 18;
+        plate_zero = value;
+      end else if (name == "input_gain") begin
+        slot = 19;
+        input_gain = value;
+      end else if (name == "threshold") begin
+        slot = 20;
+        threshold = value;
+      end else if (name == "comparator_noise") begin
+        slot = 21;
+        comparator_noise = value;
+      end else if (name == "top_capacitance") begin
+        slot = 22;
+        top_capacitance = value;
+      end else if (name == "temperature") begin
+        slot = 23;
+        temperature = value;
+      end else
+        $fatal(1, "model: unknown parameter %0s in %s", name, path);
+      if (seen[slot]) $fatal(1, "model: parameter %0s is given twice in %s", name, path);
+      seen[slot] = 1'b1;
     end
     if (!$feof(file)) $fatal(1, "model: unreadable line in %s after %0d parameters", path, count);
     $fclose(file);
-    if (count != 24) $fatal(1, "model: %s holds %0d parameters, not 24", path, count);
+    for (int k = 0; k < PARAMETERS; k++)
+      if (!seen[k]) $fatal(1, "model: %s has no %0s", path, parameter_name(k));
+    if (top_capacitance <= 0.0) $fatal(1, "model: top_capacitance in %s is not positive", path);
   endtask
+
+  function automatic string parameter_name(input int slot);
+    string names [6] = '{"plate_zero", "input_gain", "threshold", "comparator_noise",
+                         "top_capacitance", "temperature"};
+    if (slot < 10) return $sformatf("bit_step_%0d", slot);
+    if (slot < 18) return $sformatf("ripple_shift_%0d", slot - 10);
+    return names[slot - 18];
+  endfunction
 
   initial begin
     string path;
@@ -92,21 +124,24 @@ module borsar_model (
 
   // SAMPLING
   // The top plates are cut from VREF when sample_top falls, which fixes the
-  // charge. Each side adds kT/C of its own array.
+  // charge. Each top node then holds kT/C of its own capacitance, which the
+  // differential plate voltage carries at every trial.
   real sampled_input;
+  real sampled_noise;
 
   always @(negedge sample_top) begin
     sampled_input = vinp - vinn;
+    sampled_noise = 0.0;
     if (noise_on)
-      sampled_input += normal()
-        * $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / array_capacitance);
+      sampled_noise = normal()
+        * $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / top_capacitance);
   end
 
   // TRIAL
   real plate;
 
   function automatic real plate_voltage(input logic [9:0] code);
-    real sum = plate_zero + input_gain * sampled_input;
+    real sum = plate_zero + input_gain * sampled_input + sampled_noise;
     for (int k = 0; k < 10; k++)
       if (code[k]) sum -= bit_step[k];
     return sum;

@@ -28,6 +28,13 @@ def sine_frames(vref):
     return frames
 
 
+def carry_dnl(values, vref):
+    """DNL of the carry into each bit: its step less the lower steps, less one LSB."""
+    unit = values["input_gain"] * 2 * vref / 1024
+    steps = [values[f"bit_step_{bit}"] for bit in range(10)]
+    return [(steps[bit] - sum(steps[:bit])) / unit - 1 for bit in range(10)]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ["SIGNOFF_VREF"])
@@ -50,8 +57,18 @@ def main():
     print(f"msb_weight_lsb = {values['bit_step_9'] / unit:.3f}")
     print(f"gain_plate_per_input = {values['input_gain']:.4f}")
     print(f"array_fit_misfit_lsb = {values['fit_misfit_lsb']:.4f}")
+    print(f"top_capacitance_pf = {values['top_capacitance'] * 1e12:.3f}")
+
+    # Every carry is printed under one name, so that sign-off judges each.
+    carries = carry_dnl(values, vref)
+    print("carry DNL into bits 0 to 9 (LSB): " + " ".join(f"{dnl:+.3f}" for dnl in carries))
+    for dnl in carries:
+        print(f"carry_dnl_lsb = {abs(dnl):.3f}")
+
     shifts = [values[f"ripple_shift_{index}"] / unit for index in range(8)]
-    print("ripple threshold shift by phase (LSB): " + " ".join(f"{shift:.3f}" for shift in shifts))
+    print("ripple threshold shift by phase, 0 to 140 ns (LSB): "
+          + " ".join(f"{shift:+.6f}" for shift in shifts))
+    print(f"ripple_shift_max_lsb = {max(abs(shift) for shift in shifts):.6f}")
 
     # RECORD
     missing = [frame for frame in range(1, RECORD + 1)
@@ -68,6 +85,9 @@ def main():
         return 1
     print(f"sndr_db = {value:.3f}")
     print(f"enob_bits = {measurement.enob(value):.3f}")
+    at_zero, at_full_scale = measurement.end_counts(codes)
+    print(f"codes_at_0 = {at_zero}")
+    print(f"codes_at_1023 = {at_full_scale}")
     return 0
 
 

@@ -13,13 +13,14 @@ BLOCKS = ROOT / "model" / "blocks"
 
 LSB_STEPS_PER_RAMP = 160
 RIPPLE_VOLTS = 0.05
-GAIN_INPUT_VOLTS = 0.9
+BOLTZMANN = 1.380649e-23
 
-# MIM unit at each cap corner: 2 fF/um2 on (1.5 + 0.15) um squared, scaled as the kit's corners
-# scale it. Only kT/C uses it, which is 0.04 mV at 85 C.
-UNIT_FARADS = {"high": 6.79e-15, "low": 4.31e-15}
-UNIT_FARADS_TYPICAL = 5.45e-15
-UNITS_A_SIDE = 1024
+# Each phase flip is bisected from 1 LSB either side of zero plate, to 2^-16 of that span, or
+# 72 nV. Every step runs two ripple periods and reads the second: at tt four periods gave the
+# same flips, and so did eight with an imbalance added to the preamp load.
+BISECTION_STEPS = 16
+RIPPLE_PERIODS = 2
+CHARGE_AMPS = 1e-6
 
 
 class ParameterError(RuntimeError):
@@ -87,22 +88,42 @@ def carry_codes(bit):
     return above - 1, above
 
 
+# The carries of bits 8 and 7 far out in both halves, so that the gain fit spans -0.9 to +0.9 V.
+# They take no part in the steps.
+GAIN_CARRIES = {"low_8": 256, "low_7": 128, "high_7": 896}
+
+
+def array_runs():
+    """(name, code below, code above) of every array run, the step runs first."""
+    runs = [(str(bit),) + carry_codes(bit) for bit in range(10)]
+    return runs + [(name, above - 1, above) for name, above in GAIN_CARRIES.items()]
+
+
 def array_control(vref):
     lsb = 2 * vref / 1024
     lines = [".control", "set num_threads=1", "save v(topp) v(topn)"]
-    for bit in range(10):
-        below, above = carry_codes(bit)
-        lines.append(f"\n* CARRY INTO BIT {bit}")
+    for name, below, above in array_runs():
+        lines.append(f"\n* CARRY {name}, CODES {below} AND {above}")
         lines.append(f"alterparam vd_sample = {(above - 512) * lsb:.9g}")
         for index in range(10):
             lines.append(f"alterparam below_{index} = {(below >> index) & 1}")
             lines.append(f"alterparam above_{index} = {(above >> index) & 1}")
-        lines += ["reset", "tran 0.1n 190n",
+        charged = name == "9"
+        lines.append(f"alterparam charge_amps = {CHARGE_AMPS if charged else 0:g}")
+        lines += ["reset", f"tran 0.1n {230 if charged else 190}n",
                   "let plate = v(topn) - v(topp)",
                   "meas tran plate_below find plate at=140n",
                   "meas tran plate_above find plate at=180n",
-                  f"echo \"parameter plate_below_{bit} $&plate_below\"",
-                  f"echo \"parameter plate_above_{bit} $&plate_above\""]
+                  f"echo \"parameter plate_below_{name} $&plate_below\"",
+                  f"echo \"parameter plate_above_{name} $&plate_above\""]
+
+        # The MSB carry holds code 512 at a zero input, near balance, while a known charge is
+        # moved from TOPP to TOPN, which gives the top node's capacitance.
+        if charged:
+            lines += ["meas tran plate_uncharged find plate at=188n",
+                      "meas tran plate_charged find plate at=228n",
+                      "echo \"parameter plate_uncharged $&plate_uncharged\"",
+                      "echo \"parameter plate_charged $&plate_charged\""]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -110,9 +131,14 @@ def array_control(vref):
 def array_parameters(folder, vref):
     text = (deck_head("borsar model: array carries") + (BLOCKS / "array_steps.sp").read_text()
             + array_control(vref) + ".end\n")
-    values = run_deck("array_steps", text, folder)
-    require(values, [f"plate_{side}_{bit}" for side in ("below", "above") for bit in range(10)],
-            "array_steps")
+    return array_values(run_deck("array_steps", text, folder), vref)
+
+
+def array_values(values, vref):
+    """Steps, gain fit and top capacitance from the readings of the array runs."""
+    runs = array_runs()
+    require(values, [f"plate_{side}_{name}" for side in ("below", "above") for name, _, _ in runs]
+            + ["plate_uncharged", "plate_charged"], "array_steps")
 
     # Each carry gives the step of its bit less the steps of every bit below it.
     steps = []
@@ -120,15 +146,15 @@ def array_parameters(folder, vref):
         carry = values[f"plate_below_{bit}"] - values[f"plate_above_{bit}"]
         steps.append(carry + sum(steps))
 
-    # The plate at code 0 and the input gain are fitted to all twenty readings.
+    # The plate at code 0 and the input gain are fitted to every reading.
     lsb = 2 * vref / 1024
     rows, targets = [], []
-    for bit in range(10):
-        for side, code in zip(("below", "above"), carry_codes(bit)):
-            vd = (carry_codes(bit)[1] - 512) * lsb
+    for name, below, above in runs:
+        vd = (above - 512) * lsb
+        for side, code in (("below", below), ("above", above)):
             code_sum = sum(steps[index] for index in range(10) if (code >> index) & 1)
             rows.append([1.0, vd])
-            targets.append(values[f"plate_{side}_{bit}"] + code_sum)
+            targets.append(values[f"plate_{side}_{name}"] + code_sum)
     fit, residuals, rank, _ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(targets), rcond=None)
     if rank != 2:
         raise ParameterError("array_steps: the plate and gain fit is singular")
@@ -137,12 +163,20 @@ def array_parameters(folder, vref):
         result[f"bit_step_{bit}"] = steps[bit]
     misfit = numpy.abs(numpy.array(rows) @ fit - numpy.array(targets)).max()
     result["fit_misfit_lsb"] = float(misfit / (fit[1] * lsb))
+
+    # The deck's pulse carries its current for 10 ns, edges included. Each side gets the charge, so
+    # the differential plate moves by 2Q/C.
+    moved = values["plate_charged"] - values["plate_uncharged"]
+    charge = CHARGE_AMPS * 10e-9
+    if not moved > 0:
+        raise ParameterError(f"array_steps: the plate moved {moved:.4g} V under a charge of "
+                             f"{charge:.3g} C a side, so the top node's capacitance can't be read")
+    result["top_capacitance"] = 2 * charge / moved
     return result
 
 
 # COMPARATOR
-# Runs 0 and 1 ramp up and down at the corner's supply, run 2 ramps up at the ripple's mean, and
-# runs 3 and 4 ramp up under ripple that rises at 0 and 20 ns.
+# Runs 0 and 1 ramp up and down at the corner's supply, and give the threshold.
 FLIP_CLASSES = """let plate = v(topn) - v(topp)
 let half = v(vdd)[0]/2
 let class = 0
@@ -174,28 +208,82 @@ while class < 4
 end
 """
 
+# The phase runs hold each of the four firing classes (firing k, at 40k + 20 ns, is in class
+# k mod 4) at its own plate level, at the ripple's mean, without ripple and under ripple that
+# rises at 0 and at 20 ns. Each class's level is bisected to its flip.
+PHASE_RUNS = (("clean", 0.0, 0.0), ("rising_0", RIPPLE_VOLTS, 0.0), ("rising_20", RIPPLE_VOLTS, 20e-9))
 
-def comparator_control(vdd):
+
+def class_decisions(name):
+    """Reads each class's decision in the last ripple period into variable NAME_CLASS."""
+    lines = ["linearize v(decision) v(vdd)", "let half = v(vdd)[0]/2"]
+    for phase_class in range(4):
+        firing = 4 * (RIPPLE_PERIODS - 1) + phase_class
+        lines += ["let now = 0",
+                  f"if v(decision)[{round((firing * 40 + 38) / 0.2)}] gt half",
+                  "  let now = 1",
+                  "end",
+                  f"set {name}_{phase_class} = \"$&now\""]
+    return lines
+
+
+def phase_control(run, ripple, origin, mean, lsb):
+    lines = [f"\n* RUN {run}: PHASE FLIPS",
+             "alterparam span = 0", f"alterparam vsupply = {mean:.6g}",
+             f"alterparam ripple = {ripple:.6g}", f"alterparam ripple_origin = {origin:.6g}"]
+    transient = ["reset", f"tran 0.2n {RIPPLE_PERIODS * 160}n"]
+    for phase_class in range(4):
+        lines += [f"set low_{phase_class} = {-lsb:.6g}", f"set high_{phase_class} = {lsb:.6g}"]
+
+    # Ends of the bracket
+    for end in ("low", "high"):
+        lines += [f"alterparam level_{phase_class} = ${end}_{phase_class}" for phase_class in range(4)]
+        lines += transient + class_decisions(f"at_{end}")
+        lines += [f"echo \"parameter at_{end}_{run}_{phase_class} $at_{end}_{phase_class}\""
+                  for phase_class in range(4)]
+        lines.append("destroy all")
+
+    # Bisection
+    lines.append(f"repeat {BISECTION_STEPS}")
+    for phase_class in range(4):
+        lines += [f"  let middle = ($low_{phase_class} + $high_{phase_class})/2",
+                  f"  set middle_{phase_class} = \"$&middle\"",
+                  f"  alterparam level_{phase_class} = $middle_{phase_class}"]
+    lines += ["  " + line for line in transient + class_decisions("now")]
+    for phase_class in range(4):
+        lines += [f"  if now eq $at_low_{phase_class}",
+                  f"    set low_{phase_class} = \"$middle_{phase_class}\"",
+                  "  else",
+                  f"    set high_{phase_class} = \"$middle_{phase_class}\"",
+                  "  end"]
+    lines += ["  destroy all", "end"]
+    for phase_class in range(4):
+        lines += [f"let flip = ($low_{phase_class} + $high_{phase_class})/2",
+                  f"echo \"parameter phase_flip_{run}_{phase_class} $&flip\""]
+    return lines
+
+
+def comparator_control(vdd, vref):
+    lsb = 2 * vref / 1024
     mean = min(max(vdd, 1.67), 1.93)
-    settings = [
-        {"direction": 1, "ripple": 0, "vsupply": vdd, "ripple_origin": 0},
-        {"direction": -1, "ripple": 0, "vsupply": vdd, "ripple_origin": 0},
-        {"direction": 1, "ripple": 0, "vsupply": mean, "ripple_origin": 0},
-        {"direction": 1, "ripple": RIPPLE_VOLTS, "vsupply": mean, "ripple_origin": 0},
-        {"direction": 1, "ripple": RIPPLE_VOLTS, "vsupply": mean, "ripple_origin": 20e-9},
-    ]
     lines = [".control", "set num_threads=1", "save v(decision) v(topn) v(topp) v(vdd)"]
-    for run, setting in enumerate(settings):
-        lines.append(f"\n* RUN {run}")
-        for name, value in setting.items():
+    for run, direction in enumerate((1, -1)):
+        lines.append(f"\n* RUN {run}: RAMP")
+        for name, value in (("direction", direction), ("span", 1), ("ripple", 0), ("vsupply", vdd),
+                            ("ripple_origin", 0)):
             lines.append(f"alterparam {name} = {value:.6g}")
         lines += ["reset", "tran 0.2n 6.44u", "linearize v(decision) v(topn) v(topp) v(vdd)"]
         lines.append(FLIP_CLASSES.format(run=run, cycles=LSB_STEPS_PER_RAMP))
+        lines.append("destroy all")
+    for run, (_, ripple, origin) in enumerate(PHASE_RUNS, start=2):
+        lines += phase_control(run, ripple, origin, mean, lsb)
 
     # The latch is clocked, so .noise can't see it. Behind a preamp gain of about 12 its share is
     # small, and the estimate is the preamp's over its own band, plate resistors included.
-    lines += ["* NOISE ESTIMATE",
-              "alterparam ripple = 0", f"alterparam vsupply = {vdd:.6g}", "reset", "op",
+    lines += ["\n* NOISE ESTIMATE",
+              "alterparam ripple = 0", f"alterparam vsupply = {vdd:.6g}"]
+    lines += [f"alterparam level_{phase_class} = 0" for phase_class in range(4)]
+    lines += ["reset", "op",
               "ac dec 20 1meg 10g",
               "let gain = mag(v(pre_p) - v(pre_n))/mag(v(topn) - v(topp))",
               "meas ac gain_low find gain at=1meg",
@@ -208,33 +296,43 @@ def comparator_control(vdd):
     return "\n".join(lines) + "\n"
 
 
-def comparator_parameters(folder, vdd):
+def comparator_parameters(folder, vdd, vref):
     text = (deck_head("borsar model: comparator threshold, ripple and noise")
-            + (BLOCKS / "comparator_ripple.sp").read_text() + comparator_control(vdd) + ".end\n")
-    values = run_deck("comparator_ripple", text, folder)
-    names = ["comparator_noise"] + [f"{kind}_{run}_{phase_class}" for kind in ("flip", "flips")
-                                    for run in range(5) for phase_class in range(4)]
+            + (BLOCKS / "comparator_ripple.sp").read_text() + comparator_control(vdd, vref) + ".end\n")
+    return comparator_values(run_deck("comparator_ripple", text, folder))
+
+
+def comparator_values(values):
+    """Threshold, noise and ripple shifts from the readings of the comparator runs."""
+    phase_runs = range(2, 2 + len(PHASE_RUNS))
+    names = (["comparator_noise"]
+             + [f"{kind}_{run}_{phase_class}" for kind in ("flip", "flips") for run in (0, 1)
+                for phase_class in range(4)]
+             + [f"{kind}_{run}_{phase_class}" for kind in ("phase_flip", "at_low", "at_high")
+                for run in phase_runs for phase_class in range(4)])
     require(values, names, "comparator_ripple")
-    for run in range(5):
+    for run in (0, 1):
         for phase_class in range(4):
             count = values[f"flips_{run}_{phase_class}"]
             if count != 1:
                 raise ParameterError(f"comparator_ripple: run {run}, phase class {phase_class} "
                                      f"flipped {count:.0f} times on its ramp, not once")
+    for run in phase_runs:
+        for phase_class in range(4):
+            if values[f"at_low_{run}_{phase_class}"] == values[f"at_high_{run}_{phase_class}"]:
+                raise ParameterError(f"comparator_ripple: run {run}, phase class {phase_class} "
+                                     "decides the same at both ends of its bracket")
 
-    def flip(run, phase_class):
-        return values[f"flip_{run}_{phase_class}"]
-
-    threshold = sum(flip(run, phase_class) for run in (0, 1) for phase_class in range(4)) / 8
-    clean = sum(flip(2, phase_class) for phase_class in range(4)) / 4
+    threshold = sum(values[f"flip_{run}_{phase_class}"] for run in (0, 1) for phase_class in range(4)) / 8
     result = {"threshold": threshold, "comparator_noise": values["comparator_noise"]}
 
-    # Firing k of a run happens at 40k + 20 ns, so its ripple phase is 40k + 20 ns less the
-    # origin, modulo 160 ns, in steps of 20 ns.
-    for run, origin_ns in ((3, 0), (4, 20)):
+    # Class c fires at 40c + 20 ns modulo 160 ns, so its ripple phase is that less the origin. Its
+    # shift is its flip under ripple less its own flip without.
+    for run, (_, _, origin) in enumerate(PHASE_RUNS[1:], start=3):
         for phase_class in range(4):
-            phase = (40 * phase_class + 20 - origin_ns) % 160
-            result[f"ripple_shift_{phase // 20}"] = flip(run, phase_class) - clean
+            phase = round(40 * phase_class + 20 - origin * 1e9) % 160
+            result[f"ripple_shift_{phase // 20}"] = (values[f"phase_flip_{run}_{phase_class}"]
+                                                     - values[f"phase_flip_2_{phase_class}"])
     return result
 
 
@@ -243,24 +341,42 @@ def parameters(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environment("SIGNOFF_VDD"))
-    temperature = float(environment("SIGNOFF_TEMP"))
-    cap = os.environ.get("SIGNOFF_CAP", "")
+    vref = float(environment("SIGNOFF_VREF"))
 
-    result = array_parameters(folder, float(environment("SIGNOFF_VREF")))
-    result.update(comparator_parameters(folder, vdd))
-    result["array_capacitance"] = UNITS_A_SIDE * UNIT_FARADS.get(cap, UNIT_FARADS_TYPICAL)
-    result["temperature"] = temperature
+    result = array_parameters(folder, vref)
+    result.update(comparator_parameters(folder, vdd, vref))
+    result["temperature"] = float(environment("SIGNOFF_TEMP"))
     return result
 
 
+NAMES = (["plate_zero", "input_gain"] + [f"bit_step_{bit}" for bit in range(10)]
+         + ["threshold", "comparator_noise"] + [f"ripple_shift_{index}" for index in range(8)]
+         + ["top_capacitance", "temperature"])
+
+
 def write_parameters(values, path):
-    order = (["plate_zero", "input_gain"] + [f"bit_step_{bit}" for bit in range(10)]
-             + ["threshold", "comparator_noise"] + [f"ripple_shift_{index}" for index in range(8)]
-             + ["array_capacitance", "temperature"])
-    missing = [name for name in order if name not in values]
+    missing = [name for name in NAMES if name not in values]
     if missing:
         raise ParameterError(f"no value for {', '.join(missing)}")
-    Path(path).write_text("".join(f"{name} {values[name]:.9g}\n" for name in order))
+    Path(path).write_text("".join(f"{name} {values[name]:.9g}\n" for name in NAMES))
+
+
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in NAMES:
+            raise ParameterError(f"{path}, line {number}: unreadable parameter line '{line}'")
+        if fields[0] in values:
+            raise ParameterError(f"{path}, line {number}: {fields[0]} is given twice")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ParameterError(f"{path}, line {number}: unreadable value '{fields[1]}'") from None
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ParameterError(f"{path}: no value for {', '.join(missing)}")
+    return values
 
 
 def main():

@@ -11,18 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "analysis"))
 import model_bench  # noqa: E402
+import parameters  # noqa: E402
 import run_model  # noqa: E402
 import sndr as measurement  # noqa: E402
-
-BOLTZMANN = 1.380649e-23
-
-
-def read_parameters(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        values[name] = float(value)
-    return values
 
 
 def record_noise_mv(codes, signal_rms):
@@ -34,7 +25,7 @@ def budget(path, folder, vref):
     frames = model_bench.sine_frames(vref)
     signal_rms = vref * 10 ** (model_bench.LEVEL_DBFS / 20) / math.sqrt(2)
     lsb = 2 * vref / 1024
-    values = read_parameters(path)
+    values = parameters.read_parameters(path)
     gain = values["input_gain"]
 
     # QUANTISATION ON THIS RECORD
@@ -49,10 +40,12 @@ def budget(path, folder, vref):
     outputs = run_model.run_frames(folder, path, frames, seed=model_bench.SEED, ripple=True, name="full")
     total, total_db = record_noise_mv([outputs[frame][1] for frame in range(1, len(frames))], signal_rms)
 
+    # The comparator, kT/C and ripple terms sit at the top plates and are referred to the input.
+    kt_c = math.sqrt(2 * parameters.BOLTZMANN * (values["temperature"] + 273.15) / values["top_capacitance"])
     terms = {
         "quantisation": quantisation,
         "comparator": values["comparator_noise"] / gain * 1e3,
-        "kt_c": math.sqrt(2 * BOLTZMANN * (values["temperature"] + 273.15) / values["array_capacitance"]) * 1e3,
+        "kt_c": kt_c / gain * 1e3,
         "array": math.sqrt(max(static ** 2 - quantisation ** 2, 0.0)),
         "supply": math.sqrt(sum((values[f"ripple_shift_{index}"] / gain * 1e3) ** 2 for index in range(8)) / 8),
     }
@@ -70,8 +63,12 @@ def main():
 
     for run in arguments.runs:
         corner, path = run.split("=", 1)
-        terms, total_db = budget(Path(path).resolve(), Path(arguments.folder) / corner, arguments.vref)
-        listed = " ".join(f"{name} {value:.3f}" for name, value in terms.items())
+        try:
+            terms, total_db = budget(Path(path).resolve(), Path(arguments.folder) / corner, arguments.vref)
+        except (parameters.ParameterError, run_model.ModelError, measurement.RecordError) as error:
+            print(f"noise_budget: {corner}: {error}")
+            return 1
+        listed = " ".join(f"{name} {value:.4f}" for name, value in terms.items())
         print(f"{corner} (mV rms): {listed}; model SNDR {total_db:.2f} dB")
     return 0
 

@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="sine_record.txt of a model bench run")
     parser.add_argument("plot", help="PNG to write")
-    parser.add_argument("--title", default="")
+    parser.add_argument("--title", default="borsar model record, comparator noise an estimate from .noise")
     parser.add_argument("--bin", type=int, default=13)
     arguments = parser.parse_args()
 

@@ -78,6 +78,25 @@ class SndrTest(unittest.TestCase):
         with self.assertRaisesRegex(sndr.RecordError, "largest bin is 17"):
             sndr.sndr(record, BIN)
 
+    def test_bin_sharing_a_factor_with_the_length(self):
+        # Bin 16 visits 64 phases only, and an ideal quantiser would read 62.3 dB
+        for cycles, factor in ((16, 16), (26, 2)):
+            record = np.floor(512 + sine(512 * 10 ** (-0.5 / 20), cycles=cycles, phase=0.1))
+            with self.assertRaisesRegex(sndr.RecordError, f"bin {cycles} shares the factor {factor} with 1024"):
+                sndr.sndr(record, cycles)
+
+    def test_nan_infinite_and_constant_records(self):
+        record = quantised_sine()
+        for value, message in ((np.nan, "holds 1 NaN values, the first at index 300"),
+                               (np.inf, "holds 1 infinite values, the first at index 300"),
+                               (-np.inf, "holds 1 infinite values, the first at index 300")):
+            broken = record.copy()
+            broken[300] = value
+            with self.assertRaisesRegex(sndr.RecordError, message):
+                sndr.sndr(broken, BIN)
+        with self.assertRaisesRegex(sndr.RecordError, "constant at 511, so it holds no signal"):
+            sndr.sndr(np.full(POINTS, 511.0), BIN)
+
     def test_dc_is_left_out(self):
         noise = shaped_noise(rms=1.0)
         record = 900 + sine(20.0) + noise
@@ -107,11 +126,20 @@ class RecordFileTest(unittest.TestCase):
         result = self.run_command(self.write(self.frame_lines(record)))
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = result.stdout.splitlines()
-        self.assertEqual(len(lines), 2)
+        self.assertEqual(len(lines), 4)
         self.assertRegex(lines[0], r"^sndr_db = \d+\.\d{3}$")
         value = float(lines[0].split("=")[1])
         self.assertAlmostEqual(value, fitted_sndr(record), delta=0.001)
         self.assertAlmostEqual(float(lines[1].split("=")[1]), (value - 1.76) / 6.02, delta=0.001)
+        self.assertEqual(lines[2:], ["codes_at_0 = 0", "codes_at_1023 = 0"])
+
+    def test_codes_at_the_ends(self):
+        record = quantised_sine()
+        record[100:105] = 0
+        record[600:603] = 1023
+        result = self.run_command(self.write(self.frame_lines(record)))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.splitlines()[2:], ["codes_at_0 = 5", "codes_at_1023 = 3"])
 
     def test_bare_codes(self):
         record = quantised_sine()

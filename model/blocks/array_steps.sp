@@ -2,10 +2,9 @@
 * The array with its switches, drivers, top switches and comparator load samples vd_sample, then
 * holds the code below a carry (bits below_k) from clock 9 and the code above it (bits above_k)
 * from clock 10, each read 20 ns into its clock, when the latch would fire. The input sits on the
-* carry,
-* so the plates stay near balance, where the preamp's gate capacitance holds the charge it had
-* at sampling and the decisions are made. Driver inputs switch in 0.1 ns, as the control's
-* bridges do.
+* carry, so the plates stay near balance, where the preamp's gate capacitance holds the charge it
+* had at sampling and the decisions are made. Driver inputs switch in 0.1 ns, as the control's
+* bridges do. The MSB run goes on to 230 ns, and moves charge_amps for 10 ns from TOPP to TOPN.
 .param vd_sample=0
 .param below_0=0 above_0=0
 .param below_1=0 above_1=0
@@ -17,6 +16,7 @@
 .param below_7=0 above_7=0
 .param below_8=0 above_8=0
 .param below_9=0 above_9=0
+.param charge_amps=0
 .param lsb={2*vref/1024} vcm={vref/2}
 
 * SUPPLIES AND SOURCES
@@ -81,5 +81,9 @@ xbias vref 0 nbias bias
 xlatch outp outn 0 decision decision_b vdd 0 latch
 cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 cwire_pre_n outn 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
+
+* TOP-PLATE CHARGE
+icharge_p topp 0 pwl(0 0 190n 0 191n {charge_amps} 200n {charge_amps} 201n 0)
+icharge_n 0 topn pwl(0 0 190n 0 191n {charge_amps} 200n {charge_amps} 201n 0)
 
 * The runs, one for each carry, are typed out by model/parameters.py.

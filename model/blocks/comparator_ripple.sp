@@ -1,8 +1,9 @@
 * COMPARATOR THRESHOLD AND RIPPLE
 * Preamp, latch, bias and decoupling, with each top plate 1 kohm from its source onto 5.6 pF of
-* MIM. The latch fires every 40 ns while the input ramps by 1/80 LSB a clock, so the decision
-* flips once on each ramp. Under ripple, every fourth firing sees the same ripple phase, so each
-* phase has its own flip, 0.05 LSB apart.
+* MIM. The latch fires every 40 ns. For the threshold the input ramps by 1/80 LSB a clock, so the
+* decision flips once on each ramp. For the ripple the ramp is off, and each of the four firings
+* of a ripple period sees its own plate level (level_0 to level_3), which changes 5 ns after the
+* firing before it.
 .param lsb={2*vref/1024}
 .param span=1
 .param ramp_time=6.4u
@@ -10,6 +11,7 @@
 .param vsupply={vdd}
 .param ripple=0
 .param ripple_origin=0
+.param level_0=0 level_1=0 level_2=0 level_3=0
 
 * SUPPLIES
 vdd vdd 0 pulse({vsupply-ripple} {vsupply+ripple} {ripple_origin} 1n 1n 79n 160n)
@@ -21,8 +23,12 @@ xbias vref 0 nbias bias
 * TOP PLATES
 vramp_n ramp_n 0 dc {vref} pwl(0 {vref - direction*span*lsb/2} {ramp_time} {vref + direction*span*lsb/2}) ac 0.5
 vramp_p ramp_p 0 dc {vref} pwl(0 {vref + direction*span*lsb/2} {ramp_time} {vref - direction*span*lsb/2}) ac 0.5 180
-rsource_n ramp_n topn 1k
-rsource_p ramp_p topp 1k
+vlevel_n level_n ramp_n dc 0 pwl(0 {level_0/2} 25n {level_0/2} 25.5n {level_1/2} 65n {level_1/2}
++ 65.5n {level_2/2} 105n {level_2/2} 105.5n {level_3/2} 145n {level_3/2} 145.5n {level_0/2} 160n {level_0/2} r=0)
+vlevel_p ramp_p level_p dc 0 pwl(0 {level_0/2} 25n {level_0/2} 25.5n {level_1/2} 65n {level_1/2}
++ 65.5n {level_2/2} 105n {level_2/2} 105.5n {level_3/2} 145n {level_3/2} 145.5n {level_0/2} 160n {level_0/2} r=0)
+rsource_n level_n topn 1k
+rsource_p level_p topp 1k
 xplate_n topn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 xplate_p topp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 

@@ -43,8 +43,8 @@ row at every corner.
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
 | dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.144 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
 | supply_current: VDD, VREF and clock pins | 300 µA | 182.8 µA (VDD 147.3, of which the control 21.1; VREF 32.0; clock pins 3.4) over two whole frames | tt | power bench, extracted array, control as 262 kit cells |
-| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 60.60, 60.54 and 60.26 dB (ENOB 9.77, 9.76, 9.72) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
-| sndr_typical (stretch) | 58 dB | 60.60 dB | tt | model bench |
+| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 60.60, 60.54 and 60.26 dB (ENOB 9.77, 9.76, 9.72); 60.65, 60.74 and 60.28 dB with the repaired ripple and kT/C terms (Model section) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
+| sndr_typical (stretch) | 58 dB | 60.60 dB; 60.65 dB with the repaired terms | tt | model bench, comparator noise an estimate from .noise |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
 | logic_bench | 0 failures | 0 failures | Icarus | logic command |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
@@ -57,6 +57,7 @@ row at every corner.
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
 | dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
 | dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB; peak top plate 2.21 V at ss_cold, 2.15 V at ff, 85 C, 1.62 V | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
+| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | not met: 0.451, 0.334 and 0.557 LSB at the bit-8 carry, every other carry within 0.15 LSB (model bench alone, not yet in a CI run) | tt, ss_cold, ff_hot | model bench's array run, extracted array |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 
 The four planted faults are each caught in the same run: a copied input on
@@ -79,9 +80,10 @@ Other runs, outside CI:
   array): at tt, seed 1 reads 988, 330 and 843 one code high and the other
   seeds are exact; at ss_cold, seed 1 reads 843 one code high and the other
   seeds are exact. Every input stays within dc_typical's 1 LSB.
-- Model linearity and spectrum at ff_hot, the worst SNDR corner
-  (`make linearity`): largest DNL -0.55 LSB at the carries into bit 8, INL
-  within 0.35 LSB, no missing code.
+- Model linearity and spectrum at ff_hot, the worst SNDR corner (the steps
+  of `make linearity` on the model bench run of the Model section): largest
+  DNL -0.53 LSB at the carries into bit 8, INL within 0.36 LSB, no missing
+  code.
 - Ripple with the control as kit cells (`make ripple-gates`, the current
   control): ss_cold reads 512 at all nine phases. At tt five of the nine
   phases read 1023, 1023, 7, 3 and 1020, but a rerun of the same deck to the
@@ -258,66 +260,105 @@ the documents:
 simulation. It runs in Icarus around the same `rtl/control.sv` and replaces
 the analog blocks by their equations:
 
-- At the falling edge of sample_top it holds Vd = VINP - VINN, plus a seeded
-  kT/C draw of both array sides.
+- At the falling edge of sample_top it holds Vd = VINP - VINN, and draws the
+  kT/C noise of the two top nodes, sqrt(2kT/C) with C the capacitance of one
+  top node.
 - At each trial the differential top-plate voltage is
-  v = plate_zero + input_gain * Vd - (sum of step_k over the set bits).
+  v = plate_zero + input_gain * Vd + kT/C draw - (sum of step_k over the set bits).
 - The latch decides v - threshold - ripple_shift(phase) + noise > 0, where the
   noise is a seeded Gaussian draw. Its rms is an estimate from .noise, because
   ngspice has no periodic noise analysis and its devices are silent in
   transient.
 
 `model/parameters.py` takes the 24 parameters from block runs at the corner
-that signoff gives, through its header and netlist, with the extracted array:
+that signoff gives, through its header and netlist, with the extracted array.
+The model stops on a parameter file that lacks a name or gives one twice.
 
 - Array, switches, drivers, top switches and comparator load. The input is
-  placed on the carry into each bit, and the plates are read 20 ns into the
-  clocks of the codes on either side, when the latch would fire. Both codes
-  leave the plates within an LSB of balance, where the preamplifier's
-  nonlinear gate capacitance holds its sampled charge. Each carry gives one
-  bit's step less the steps below it, and plate_zero and input_gain are fitted
-  to all twenty readings.
+  placed on the carry into each bit near mid-scale, and the plates are read
+  20 ns into the clocks of the codes on either side, when the latch would
+  fire. Both codes leave the plates within an LSB of balance, where the
+  preamplifier's nonlinear gate capacitance holds its sampled charge. Each
+  carry gives one bit's step less the steps below it. Three more carries,
+  bit 8 at -0.6 V and bit 7 at -0.9 V and +0.9 V, join the fit of plate_zero
+  and input_gain, so that it spans both halves of the range. After its
+  readings the MSB run moves 10 fC from TOPP to TOPN, and the plate's step
+  gives top_capacitance, the capacitance of one top node with the array, its
+  wiring and the preamplifier's gate.
 - Preamplifier, latch, bias and decoupling. The threshold is the mean flip of
-  a slow ramp up and down at the corner's supply. Under a 100 mV pp square
-  ripple at fclk/4 around the ripple bench's clamped mean, each of the eight
-  ripple phases (20 ns apart) gets its own flip, 0.05 LSB apart. The noise is
-  the preamplifier's output noise over its own band referred through its gain.
+  a slow ramp up and down at the corner's supply. For the ripple, the four
+  firings of a 160 ns period each get their own plate level, which is
+  bisected to the flip to 72 nV. This is done without ripple and under a
+  100 mV pp square ripple at fclk/4, rising at 0 and at 20 ns, all around the
+  ripple bench's clamped mean. The shift at each of the eight phases is the
+  firing's flip under ripple less its own flip without. The noise is the
+  preamplifier's output noise over its own band referred through its gain.
   The latch is clocked, so .noise can't see it, and behind a gain of 12 it is
   left out.
 
 The `model` bench converts a 1024-point coherent sine (fin = 13 fs/1024,
 -0.5 dBFS) with the ripple phase drawn afresh for every frame, and prints
-`sndr_db` and `enob_bits` from `analysis/sndr.py`. The `agreement` bench runs
-the dc deck on transistors and the model on the input that the sources held at
-each sampling instant, with the model's noise off, and prints their difference
-for each input. Every bench runs its own block simulations.
+`sndr_db`, `enob_bits` and the codes at 0 and 1023 from `analysis/sndr.py`.
+It also prints `carry_dnl_lsb` once for each bit, the absolute DNL of the
+carry into it, (step_k - sum of the lower steps)/(input_gain * LSB) - 1, from
+its own array run, with `top_capacitance_pf` and `ripple_shift_max_lsb`. The
+`agreement` bench runs the dc deck on transistors and the model on the input
+that the sources held at each sampling instant, with the model's noise off,
+and prints their difference for each input. Every bench runs its own block
+simulations.
+
+The model bench alone (`signoff sim signoff/borsar.toml model --corner C`,
+extracted array) gave these block figures:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| top_capacitance_pf | 8.290 | 9.739 | 7.099 |
+| Largest carry DNL (carry_dnl, 0.25 LSB) | -0.451 (bit 8) | -0.334 (bit 8) | -0.557 (bit 8) |
+| Largest ripple shift, LSB | 0.00008 | 0 | 0.00013 |
+| Largest fit residual, LSB | 0.0001 | 0.087 (bit-1 carry) | 0.0002 |
+
+The carry_dnl row fails at bit 8 at every corner with the array as drawn. The
+ripple shifts are at the level of the simulator's accuracy. The nominal
+comparator is symmetric, so its threshold does not move with the supply, and
+at tt a run with `reltol=1e-4` and a 0.05 ns step gave 0.00004 LSB, one
+bisection step. Mismatch would let the supply move the threshold, which the
+model does not cover. At ss_cold the fit's residuals near mid-scale scatter
+by up to 0.087 LSB, while the far carries now fall within 0.018 LSB. The
+earlier fit, on the carries from 0 to +0.6 V alone, missed the bit-7 carry at
+-0.9 V by 0.087 LSB there.
 
 The noise budget at -0.5 dBFS, referred to the input, comes from
-`make noise-budget`, which runs the model bench at each corner on these
-sources and hands its parameters to `scripts/noise_budget.py`. Quantisation is
-that of an ideal quantiser on the same record, and the array term comes from
-a model run with its noise and ripple off. Its SNDR figures equal those of the
-`make check` run. The supply term is new since the plan.
+`scripts/noise_budget.py` on the parameters of those three model bench runs,
+which is what `make noise-budget` does after running the bench at each
+corner. Quantisation is that of an ideal quantiser on the same record, and the
+array term comes from a model run with its noise and ripple off. The kT/C term
+is sqrt(2kT/C) of the top node referred through input_gain. These SNDR
+figures are newer than those of the Results table, whose run had the earlier
+ripple and kT/C terms.
 
 | Source (mV rms) | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Quantisation | 0.676 | 0.682 | 0.682 | 0.682 |
 | Comparator, estimate from .noise | ≤ 0.40 | 0.146 | 0.118 | 0.179 |
-| Sampling kT/C | 0.04 | 0.039 | 0.030 | 0.047 |
-| Array weights, settling and reference | ≤ 0.30 | 0.269 | 0.270 | 0.333 |
-| Supply ripple, 100 mV pp at fclk/4 | | 0.044 | 0.045 | 0.047 |
-| Root sum of squares | ≤ 0.84 | 0.749 | 0.744 | 0.782 |
-| Model SNDR run | | 0.748 (60.60 dB) | 0.753 (60.54 dB) | 0.777 (60.26 dB) |
+| Sampling kT/C, top node | 0.04 | 0.043 | 0.035 | 0.053 |
+| Array weights, settling and reference | ≤ 0.30 | 0.274 | 0.264 | 0.317 |
+| Supply ripple, 100 mV pp at fclk/4 | | 0.0002 | 0.0000 | 0.0003 |
+| Root sum of squares | ≤ 0.84 | 0.750 | 0.741 | 0.774 |
+| Model SNDR run | | 0.743 (60.65 dB) | 0.736 (60.74 dB) | 0.776 (60.28 dB) |
 
-The array term at ff_hot is 10 % over its plan, mostly from the bit-8 carry,
+The array term at ff_hot is 6 % over its plan, mostly from the bit-8 carry,
 and the comparator's share is well under its plan, so the total stays inside.
 
 ## Measurement and calibration
 
 `analysis/sndr.py` takes a record of 1024 codes, one a line or as the model's
-frame lines, and prints `sndr_db` and `enob_bits`. It uses a rectangular
-window, counts the fundamental and three bins either side as signal, leaves
-out DC, and stops if the largest bin is not the fundamental's (13 by default).
+frame lines, and prints `sndr_db`, `enob_bits` and the number of codes at 0
+and at 1023. It uses a rectangular window, counts the fundamental and three
+bins either side as signal, leaves out DC, and stops if the largest bin is
+not the fundamental's (13 by default). It refuses a bin that shares a factor
+with 1024, which samples only a few phases of the sine (bin 16 would give an
+ideal quantiser 62.3 dB), and a record that holds NaN or infinite values or
+is constant, each with its own message.
 
 `calibration/weights.py` measures the weight of every bit in DAC-force
 frames on the model. For codes 0, 2^k - 1 and 2^k it finds the held input at
@@ -330,6 +371,16 @@ stays within 512 codes of the held input's own code, because a code at the
 far end lifts a top plate to 2.2 V at 1.62 V (dac_force bench). The tests plant bit 8 at 255.4 units and
 bit 3 at 8.2 in the model and hold every weight to 0.035 LSB without noise and
 to 0.15 LSB with 0.24 LSB rms of comparator noise (`tests/test_weights.py`).
+
+When a code has no transition within 16 LSB of its ideal input, the routine
+tells a decision stuck at 1 or at 0 (code 512 decides the same with the input
+at both ends of the range) from transitions that lie beyond the search, and
+says on which side. It exits non-zero when a carry steps more than 1.5 LSB,
+because that code stays wider than 1.5 LSB whatever the weights, which is
+more DNL than the 0.5 LSB of dnl_msb. A negative carry step only makes the raw
+codes non-monotonic, which the weights correct, so it gives a note. Bit 8 at
+260 units gives a carry of 5 LSB into bit 8, which fails, and -3 LSB into
+bit 9, which is noted.
 
     python3 calibration/weights.py --parameters tests/cases/planted_weights.txt
 
