@@ -375,10 +375,9 @@ extracted array, control as 262 kit cells):
      - 132 uA
      - 182.8 uA
 
-Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py``
-on the parameters of the model bench run alone at each corner (``signoff
-sim``, parameters from the extracted array), which is what ``make
-noise-budget`` does. The quantisation term is that of an ideal quantiser on
+Noise at -0.5 dBFS, referred to the input, from ``make noise-budget``: the
+model bench at each corner, with parameters from the extracted array, and
+``scripts/noise_budget.py`` on its parameters. The quantisation term is that of an ideal quantiser on
 the same 1024-point record, the array term comes from a model run with its
 noise and ripple off, and the last row is the model's own SNDR run. The kT/C
 term is sqrt(2kT/C) of one top node, 8.29 pF at tt, 9.74 pF at ss_cold and

@@ -320,17 +320,25 @@ extracted array) gave these block figures:
 The carry_dnl row fails at bit 8 at every corner with the array as drawn. The
 ripple shifts are at the level of the simulator's accuracy. The nominal
 comparator is symmetric, so its threshold does not move with the supply, and
-at tt a run with `reltol=1e-4` and a 0.05 ns step gave 0.00004 LSB, one
-bisection step. Mismatch would let the supply move the threshold, which the
-model does not cover. At ss_cold the fit's residuals near mid-scale scatter
-by up to 0.087 LSB, while the far carries now fall within 0.018 LSB. The
-earlier fit, on the carries from 0 to +0.6 V alone, missed the bit-7 carry at
--0.9 V by 0.087 LSB there.
+a run of the comparator deck alone at tt with `reltol=1e-4` and a 0.05 ns
+maximum step (outside any target) gave 0.00004 LSB, one bisection step.
+Mismatch would let the supply move the threshold, which the model does not
+cover. At ss_cold the fit's residuals near mid-scale scatter by up to
+0.087 LSB, while the far carries fall within 0.018 LSB. Fitted to the carries
+from 0 to +0.6 V alone, as before, the same readings miss the bit-7 carry at
+-0.9 V by 0.087 LSB.
+
+The block runs take about 6 min a corner on a loaded machine, some 40 %
+more than before the ripple bisection and the three gain carries. The
+agreement bench at tt with them reads 0 LSB on all eight inputs
+(`signoff sim`, 17 min on that machine). A first run stopped at the bench's
+20-minute time-out, which is now 30 minutes.
 
 The noise budget at -0.5 dBFS, referred to the input, comes from
-`scripts/noise_budget.py` on the parameters of those three model bench runs,
-which is what `make noise-budget` does after running the bench at each
-corner. Quantisation is that of an ideal quantiser on the same record, and the
+`make noise-budget`, which runs the model bench at each corner on these
+sources and hands its parameters to `scripts/noise_budget.py`. It goes on
+past the missed carry_dnl row, and its runs gave the same parameters as the
+model bench runs above. Quantisation is that of an ideal quantiser on the same record, and the
 array term comes from a model run with its noise and ripple off. The kT/C term
 is sqrt(2kT/C) of the top node referred through input_gain. These SNDR
 figures are newer than those of the Results table, whose run had the earlier
