@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence flow test check clean
+.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence offcentre flow test check clean
 
 all: netlists rtl gates layout
 
@@ -141,6 +141,15 @@ ripple-gates: netlists rtl gates layout
 	@echo tt ss_cold ff_hot | tr " " "\n" | xargs -P 3 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml ripple_gates --corner {} --out $(BUILD)/ripple-gates/{} \
 	    > $(BUILD)/ripple-gates/{}.log 2>&1; echo "ripple_gates {}: $$(grep "code_shift_lsb" $(BUILD)/ripple-gates/{}.log | tr "\n" " ")"'
+
+# OFF-CENTRE INPUTS AT THE CARRIES, OUTSIDE CI
+OFFCENTRE_RUNS := tt:tt ff_hot:ff_hot ff_hot_1v62:ff_hot:vdd=1.62
+offcentre: netlists rtl layout
+	@mkdir -p $(BUILD)/offcentre
+	@echo $(OFFCENTRE_RUNS) | tr " " "\n" | xargs -P 3 -I{} sh -c 'set -- $$(echo "{}" | tr ":" " "); \
+	    name=$$1; corner=$$2; shift 2; options=""; for item in "$$@"; do options="$$options --at $$item"; done; \
+	    $(SIGNOFF) sim signoff/borsar.toml offcentre --corner $$corner $$options --out $(BUILD)/offcentre/$$name \
+	    > $(BUILD)/offcentre/$$name.log 2>&1; echo "offcentre $$name: $$(grep "error_lsb" $(BUILD)/offcentre/$$name.log)"'
 
 # KIT-CELL CONVERGENCE, OUTSIDE CI
 # The power deck again at half its maximum step and reltol. Both must give the
