@@ -61,5 +61,5 @@ while frame <= frames
   echo "error_lsb = $&error"
   let frame = frame + 1
 end
-rusage totaltime tranpoints
+rusage time tranpoints
 .endc

@@ -32,5 +32,5 @@ while frame <= 10
   end
   let frame = frame + 1
 end
-rusage totaltime tranpoints
+rusage time tranpoints
 .endc
