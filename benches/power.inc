@@ -61,5 +61,6 @@ while frame <= frames
   echo "error_lsb = $&error"
   let frame = frame + 1
 end
-rusage time tranpoints
+rusage time
+rusage tranpoints
 .endc

@@ -32,5 +32,6 @@ while frame <= 10
   end
   let frame = frame + 1
 end
-rusage time tranpoints
+rusage time
+rusage tranpoints
 .endc

@@ -173,33 +173,33 @@ A blank cell is a corner at which the row is not judged.
      - whole converter, extracted array
    * - dnl_msb: DNL at the MSB transition, 10 mismatch samples
      - 0.5 LSB
-     - 0.144
+     - 0.171
      -
      -
      - array bench, extracted array
    * - supply_current: VDD, VREF and clock pins
      - 300 uA
-     - 182.8 uA
+     - 175.4 uA
      -
      -
      - whole converter, extracted array, control as kit cells
    * - sndr: -0.5 dBFS, fin = 13 fs/1024
      - 55 dB
-     - 60.60 dB
-     - 60.54 dB
-     - 60.26 dB
+     - 61.19 dB
+     - 61.14 dB
+     - 61.07 dB
      - model, parameters from the extracted array, comparator noise an estimate from .noise
    * - sndr_typical (stretch)
      - 58 dB
-     - 60.60 dB
+     - 61.19 dB
      -
      -
      - model, comparator noise an estimate from .noise
    * - ENOB, (SNDR - 1.76)/6.02
      -
-     - 9.77 bits
-     - 9.76 bits
-     - 9.72 bits
+     - 9.87 bits
+     - 9.86 bits
+     - 9.85 bits
      - model, comparator noise an estimate from .noise
    * - model_agreement: model against transistors, eight inputs
      - 1 LSB
@@ -257,8 +257,8 @@ A blank cell is a corner at which the row is not judged.
      - comparator, schematic
    * - preamp_overshoot (project row)
      - 100 mV
-     - 58.2 mV
-     - 55.5 mV
+     - 58.1 mV
+     - 55.4 mV
      - 73.6 mV
      - whole converter, extracted array
    * - carries (project row): code centres either side of the bit 7, 8, 9 carries
@@ -297,12 +297,12 @@ A blank cell is a corner at which the row is not judged.
      -
      - 0
      - whole converter, extracted array
-   * - carry_dnl (project row): DNL of each carry, largest (bit 8)
+   * - carry_dnl (project row): largest DNL of the ten carries
      - 0.25 LSB
-     - 0.451
-     - 0.334
-     - 0.557
-     - model bench's array run, extracted array, ``signoff sim`` on its own; not met
+     - 0.028
+     - 0.101
+     - 0.034
+     - model bench's array run, extracted array
    * - cdac: DRC and LVS
      - 0 errors, match
      - 0 errors, 2134 devices matched
@@ -311,54 +311,46 @@ A blank cell is a corner at which the row is not judged.
      - cdac configuration, drawn array
 
 The supply current is taken over two whole frames (988 and 330) at tt. Of it,
-the control's kit cells draw 21.1 uA and their clock pins 3.4 uA. The
+the control's kit cells draw 15.9 uA and their clock pins 3.0 uA. The
 peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
-after a forced far code (see DAC-force mode).
+after a forced far code at ss_cold, 2.14 V at ff, 85 C, 1.62 V (see DAC-force
+mode).
 
-The logic and flow rows come from ``signoff sim signoff/borsar.toml logic``
-and ``flow`` on the current control, whose reference buses are both formed
-from one flop per bit. The supply-current figures were made with the control
-before that change and have not been made again.
-
-The planted faults are each caught in the same run. A copied input on the bit-3
-driver chain drops the model's SNDR to 43.3 to 43.6 dB, a standard-threshold
-shorting pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a
-forced code taken from the pins fails 794 checks of the logic bench, and
-joined bit-1 and bit-0 plates fail LVS. Each is a patch under
-``tests/faults/`` that ``signoff run`` applies to a copy. A fifth, a DAC-force
-frame whose references are not released at clock 19, fails 675 checks of the
-logic bench, and the forced-code fault refreshed for the current control fails
-776. Both were applied by hand to a copy of these sources, and the faults
-check of ``signoff run`` has not been run on them yet.
+The planted faults are each caught in the same run. A copied input on the
+bit-3 driver chain drops the model's SNDR to 44.07 to 44.35 dB, a
+standard-threshold shorting pfet reads the full-scale centres 1 LSB off at
+ff, 85 C and 1.62 V, a forced code taken from the pins fails 776 checks of
+the logic bench, a DAC-force frame whose references are not released at
+clock 19 fails 675, and joined bit-1 and bit-0 plates fail LVS. Each is a
+patch under ``tests/faults/`` that ``signoff run`` applies to a copy.
 
 Linearity and spectrum
 ----------------------
 
 The model bench's record at ff_hot, its worst corner, and the DNL and INL of
 a slow ramp through the model with the same parameters (64 samples a code)
-come from the steps of ``make linearity`` (the model bench alone at ff_hot,
-then ``scripts/plot_spectrum.py`` and ``scripts/model_ramp.py``), with
-parameters from block runs on the extracted array and the repaired ripple and
-kT/C terms.
+come from ``scripts/plot_spectrum.py`` and ``scripts/model_ramp.py`` on the
+model bench's ff_hot run of the CI run above (``make linearity`` runs the same
+steps on a fresh model bench run). The parameters come from block runs on the
+extracted array, and the comparator noise is an estimate from .noise.
 
 .. image:: plots/spectrum_ff_hot.png
 
 .. image:: plots/linearity_ff_hot.png
 
-The ramp gives a largest DNL of -0.53 LSB and INL within 0.36 LSB at ff_hot.
-The two deep DNL points are the carries into bit 8 (codes 256 and 768). The
-block run reads the bit-8 step 0.33 to 0.56 LSB short of the bits below it at
-every corner (carry_dnl), against 0.14 LSB at the MSB carry that dnl_msb holds. No code is
-missing, and the carries bench converts the centres either side of those
-carries to their own codes at every corner. The ramp's DNL includes the
-comparator noise, which adds about 0.1 LSB.
+The ramp gives a largest DNL of 0.126 LSB and INL within 0.130 LSB at ff_hot,
+with no missing code. Most of that DNL is the comparator noise, which adds
+about 0.1 LSB. The block run reads every carry within 0.034 LSB at ff_hot and
+within 0.101 LSB at every corner (carry_dnl).
 
 The frame below is the waveform bench at tt (``make plots``, extracted
 array): the reset frame, then inputs 988 and 330.
 
 .. image:: plots/frames_tt.png
 
-The drawn array, 269.5 x 148.9 um (``make layout-plot``):
+The drawn array, 269.5 x 149.1 um (``make layout-plot``). Nothing is drawn in
+Metal5 over the array, and a chip must route no Metal5 across it, because the
+top plates are strapped in Metal4 without a shield above:
 
 .. image:: plots/cdac_layout.png
 
@@ -366,7 +358,7 @@ Budgets
 -------
 
 Supply current at tt, 1.8 V and 27 C, over two whole frames (power bench,
-extracted array, control as 262 kit cells):
+extracted array, control as 176 kit cells, CI run):
 
 .. list-table::
    :header-rows: 1
@@ -378,35 +370,34 @@ extracted array, control as 262 kit cells):
    * - Converter: preamplifier, bias, latch, drivers
      - VDD
      - 90 uA
-     - 126.3 uA
+     - 123.1 uA
    * - Control as kit cells
      - VDD
      - 20 uA
-     - 21.1 uA
+     - 15.9 uA
    * - Clock pins of the control's flops
      - VDD
      - included above
-     - 3.4 uA
+     - 3.0 uA
    * - Array switching and bias branch
      - VREF
      - 22 uA
-     - 32.0 uA
+     - 33.5 uA
    * - Total
      -
      - 132 uA
-     - 182.8 uA
+     - 175.4 uA
 
-Noise at -0.5 dBFS, referred to the input, from ``make noise-budget``: the
-model bench at each corner, with parameters from the extracted array, and
-``scripts/noise_budget.py`` on its parameters. The quantisation term is that of an ideal quantiser on
-the same 1024-point record, the array term comes from a model run with its
-noise and ripple off, and the last row is the model's own SNDR run. The kT/C
-term is sqrt(2kT/C) of one top node, 8.29 pF at tt, 9.74 pF at ss_cold and
-7.10 pF at ff_hot with the array's wiring and the preamplifier's gate,
-referred through the input gain. The supply term is the rms of the
-threshold's shift at eight ripple phases, each bisected to 72 nV against the
-clean flip of the same firing. These runs are newer than the SNDR rows of the
-table above, which still carry the earlier ripple and kT/C terms.
+Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py`` on
+the parameters of the CI run's model bench at each corner (``make
+noise-budget`` runs the same steps on fresh model bench runs). The
+quantisation term is that of an ideal quantiser on the same 1024-point record,
+the array term comes from a model run with its noise and ripple off, and the
+last row is the model's own SNDR run. The kT/C term is sqrt(2kT/C) of one top
+node, 8.31 pF at tt, 9.76 pF at ss_cold and 7.12 pF at ff_hot with the array's
+wiring and the preamplifier's gate, referred through the input gain. The
+supply term is the rms of the threshold's shift at eight ripple phases, each
+bisected to 72 nV against the clean flip of the same firing.
 
 .. list-table::
    :header-rows: 1
@@ -420,13 +411,13 @@ table above, which still carry the earlier ripple and kT/C terms.
      - 0.682
      - 0.682
    * - Array weights and gain
-     - 0.274
-     - 0.264
-     - 0.317
+     - 0.041
+     - 0.113
+     - 0.035
    * - Comparator, estimate from .noise
      - 0.146
      - 0.118
-     - 0.179
+     - 0.180
    * - Sampling kT/C, top node
      - 0.043
      - 0.035
@@ -436,36 +427,36 @@ table above, which still carry the earlier ripple and kT/C terms.
      - 0.0000
      - 0.0003
    * - Root sum of squares
-     - 0.750
-     - 0.741
-     - 0.774
+     - 0.700
+     - 0.702
+     - 0.708
    * - Model SNDR run
-     - 0.743 (60.65 dB)
-     - 0.736 (60.74 dB)
-     - 0.776 (60.28 dB)
+     - 0.699 (61.19 dB)
+     - 0.702 (61.14 dB)
+     - 0.708 (61.07 dB)
 
 Crossings and mismatch
 ----------------------
 
 The shortest bench of every block was run outside CI at the crossings that
-the specification's ranges allow (``make crossings``, ``doc/crossings.rst``):
-ss at -40 C, ff at 85 C and ss at 85 C, all at 1.62 V, both passive
-crossings, and for the comparator sf and fs at -40 C and 85 C at 1.62 V and
-1.98 V. Every block works and every row that its bench carries is met there.
-Top plates stay within 0.45 to 1.68 V in normal frames, and the lowest bottom
-plate is -0.21 V at -40 C.
+the specification's ranges allow (``make crossings``, ``doc/crossings.rst``,
+on the array before its carry repair): ss at -40 C, ff at 85 C and ss at
+85 C, all at 1.62 V, both passive crossings, and for the comparator sf and fs
+at -40 C and 85 C at 1.62 V and 1.98 V. Every block works and every row that
+its bench carries is met there. Top plates stay within 0.45 to 1.68 V in
+normal frames, and the lowest bottom plate is -0.21 V at -40 C. On the
+repaired array the offcentre deck converts 255.25, 767.75, 255.75, 767.25,
+191.3 and 831.3 LSB to their own codes at tt, ff_hot and ff, 85 C, 1.62 V
+(``make offcentre``).
 
 Five fixed mismatch seeds of the whole converter (``make mismatch``, dc
-bench) keep every input within 1 LSB at tt and ss_cold. The comparator's
-random offset is 0.177, 0.166 and 0.210 LSB sigma over 20 samples at tt,
-ss_cold and ff_hot (schematic), and the MSB DNL of the extracted array is
-0.144 LSB worst of 10 samples.
+bench, on the array before its carry repair) keep every input within 1 LSB at
+tt and ss_cold. The comparator's random offset is 0.177, 0.166 and 0.210 LSB
+sigma over 20 samples at tt, ss_cold and ff_hot (schematic), and the MSB DNL
+of the extracted array is 0.171 LSB worst of 10 samples (CI run).
 
 The ripple bench with the control as kit cells (``make ripple-gates``) runs
-outside CI. It reads 512 at all nine phases at ss_cold. At tt five of the
-nine phases read 1023, 1023, 7, 3 and 1020 instead of 512, though a rerun of
-the same deck to the first of those frames read 512, and the ff_hot run
-stopped after a failed operating point. The supply_ripple figures above come
-from the control in Icarus, whose outputs keep a fixed level. Until the
-kit-cell runs agree, the supply-ripple row is not shown for the control as it
-will be built, and it stands in the pending list.
+outside CI at a 0.1 ns maximum step and reltol 5e-4, the settings of the
+power deck. It reads 512 at all nine phases at tt, ss_cold and ff_hot, so the
+supply_ripple row holds for the control as it will be built as well as for
+the control in Icarus.

@@ -51,19 +51,37 @@ eased.
          at ss_cold (eleven frames), fullscale 122 s at ff, 85 C, 1.62 V
          (four frames), one array sample 29 s, one comparator sample 23 s;
        - dac_force 118 s at ss_cold (eight frames, most of them forced);
-       - power 372 s at tt, the only corner it runs, with the control as
-         2924 kit MOSFETs over two whole frames;
        - model 138 s at ff_hot and agreement 364 s at ss_cold, each with its
          own block runs (about 130 s), the agreement with the nine-frame dc
          deck;
        - logic 3.3 s, and the flow 2 min 9 s of wall time on 3 cores;
        - ``signoff extract`` of the drawn array 2.8 s.
 
-       Every whole-converter deck stays under 8 minutes. The ripple bench
-       with the control as kit cells takes over 30 minutes a corner and runs
-       outside CI (``make ripple-gates``). A whole ``.ci/run`` on a fresh clone
-       took 25 min on 8 cores, of which the converter's spec runs took
-       1181 s and its three planted faults 249 s.
+       Every whole-converter deck stays under 8 minutes. The decks with
+       the control as kit cells (176 cells, 2289 MOSFETs) run at a 0.1 ns
+       maximum step and reltol 5e-4 (finding E) and have budgets of their
+       own:
+
+       - power at tt, two whole frames: 26 min of CPU in the CI run, with
+         ``minutes = 90``;
+       - power_half at tt, at half the step and reltol, outside CI: about
+         45 min, with ``minutes = 120``;
+       - ripple_gates, eleven frames, outside CI: 92, 95 and 90 min at tt,
+         ss_cold and ff_hot, with ``minutes = 240``.
+
+       These kit-cell times were taken with every core busy. The model's
+       block runs now bisect the ripple shift and fit three more carries,
+       so the model and agreement benches take about 40 % longer than
+       above. TIMING_ALONE
+
+       The last whole ``.ci/run`` on a fresh clone took 77 min on 8 cores
+       (363 min of user CPU), of which the converter's spec runs took
+       3655 s and its four planted faults 694 s. It ran beside the three
+       ripple_gates runs, which held three cores throughout, and every
+       deck of that run read 2 to 3 times its CPU time when run alone
+       (carries 15 min against 331 s), so the figure says little of CI on
+       an idle machine. The run before the kit-cell decks' new settings took
+       25 min.
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which
@@ -117,14 +135,14 @@ eased.
      - Budget corrected to 132 uA. The power bench is to simulate the
        control as kit standard cells.
      - The power bench simulates the whole converter with the control
-       synthesised by Yosys into 262 ``sky130_fd_sc_hd`` cells (2924
+       synthesised by Yosys into 176 ``sky130_fd_sc_hd`` cells (2289
        MOSFETs, the kit's own SPICE, which carries no junction areas) and
        prints VDD, VREF, the control's own current and the clock pins'
-       charge: 182.8 uA at tt over two whole frames (VDD 147.3, of which the
-       control 21.1, VREF 32.0 and the clock pins 3.4), against 300 uA
-       (``signoff run``, extracted array). The supply_ripple row still runs
-       the control in Icarus, and its run with the kit cells is outside CI,
-       as the pending list says.
+       charge: 175.4 uA at tt over two whole frames (VDD 139.0, of which the
+       control 15.9, VREF 33.5 and the clock pins 3.0), against 300 uA
+       (``signoff run`` in CI, extracted array). The ripple bench with the
+       kit cells reads 0 LSB at every phase and corner outside CI (``make
+       ripple-gates``).
    * - 7
      - A latch clocked in every clock sits metastable during sampling, where
        its input is exactly zero.
@@ -194,7 +212,7 @@ eased.
        netlist, built from source in CI.
      - ``signoff/cdac.toml`` (kind analog) runs DRC in KLayout and Magic,
        LVS and the array bench on the extracted ``cdac``: 0 DRC errors, an
-       LVS match and dnl_msb of 0.144 LSB worst of 10 samples
+       LVS match and dnl_msb of 0.171 LSB worst of 10 samples
        (``signoff run signoff/cdac.toml``). The converter configuration
        simulates the same extraction, built from ``layout/cdac.tcl`` in CI.
        The planted fault ``bridged_lsb_plates`` joins the bit-1 and bit-0
@@ -281,3 +299,116 @@ a reading of the latch found a third risk.
        shortest delay) over 20 samples at tt, ss_cold and ff_hot. It reads
        0 ns there and at every crossing, sf and fs at -40 C and 85 C and at
        1.62 and 1.98 V included (``doc/crossings.rst``).
+
+Faults found at the review of the whole specification
+-----------------------------------------------------
+
+With every row met, the review ran 128 whole-converter conversions that no
+bench uses, reran the ripple bench with the control as kit cells, and read the
+extraction of the drawn array, the model, its measurement code and the
+control. It found faults D to H.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D
+     - At ff_hot and at ff, 85 C, 1.62 V, 255.25 LSB converted to 254,
+       255.75 to 256 and 191.3 to 190. On the drawn array the Metal4 straps
+       stopped at the edge of the core and the top-plate bus in the centre
+       gap coupled more to the two centre rows, so bit 8, with 23 % edge
+       units and no centre-row unit, was 2.7 fF light. Its carry read
+       -0.45 LSB at tt and -0.56 LSB at ff_hot.
+     - serious
+     - The straps run into the dummy ring, a grounded Metal3 strip lies
+       under the centre-gap bus on the Metal2 shield, and four quad
+       exchanges give bits 9, 8 and 7 their share of outer-column and
+       centre-row units. Nothing is drawn in Metal5 over the array.
+     - Project row ``carry_dnl``: the DNL of every carry from the model
+       bench's block run of the extracted array, at most 0.25 LSB at every
+       corner. It reads at most 0.028, 0.101 and 0.034 LSB at tt,
+       ss_cold and ff_hot, with the carry into bit 8 at 0.017, 0.067 and
+       0.021 LSB (``signoff run`` in CI, extracted array). The
+       ``offcentre`` deck converts 255.25,
+       767.75, 255.75, 767.25, 191.3 and 831.3 LSB exactly at tt, ff_hot and
+       ff, 85 C, 1.62 V (``signoff sim``, extracted array).
+   * - E
+     - With the control as kit cells under the ripple, tt read 7 and 3 for
+       512 and ff_hot started its first frame 40 ns early. A kit flop output
+       fell through the whole supply in one time step at a clock edge, and
+       the control reset or skipped clocks.
+     - serious
+     - The kit flops need several steps on every 1 ns clock edge. At ff_hot
+       a 0.65 ns step across the falling edge at 60 ns let the second
+       synchroniser flop pass its input, and a 0.1 or 0.2 ns maximum step
+       released it at the right edge. At a 0.2 ns step and the default
+       reltol the power deck read 330 as 331. Every deck with the kit cells
+       runs at a 0.1 ns maximum step and reltol 5e-4.
+     - ``make ripple-gates`` reads 512 at all nine phases at tt, ss_cold and
+       ff_hot. The power deck of the CI run reads 988 and 330 exactly and
+       175.43 uA, and the same deck at half the step and reltol
+       (``power_half``, ``make convergence``) the same codes and 175.55 uA.
+       Their CPU times are under finding 2.
+   * - F
+     - The model's ripple shifts were the ramp's own class stagger
+       (±0.5 and ±1.5 ramp steps, the same with no ripple) filed 40 ns early.
+       kT/C was drawn from a typed-in capacitance, a repeated parameter name
+       left another at zero, and the gain was fitted to one half of the range.
+     - moderate
+     - Each firing's flip is bisected to 72 nV with and without ripple and
+       filed at its own phase. kT/C is drawn on the top node's capacitance
+       from the block run (8.29, 9.74 and 7.10 pF at tt, ss_cold and
+       ff_hot). The reader stops on a repeated or missing name, and the gain
+       is fitted to carries in both halves.
+     - The model bench prints ``ripple_shift_max_lsb``, at most 0.00013 LSB,
+       so the supply term of the noise budget is negligible, and
+       ``top_capacitance_pf``. ``tests/test_model.py`` feeds a repeated and a
+       missing name. The SNDR is 61.19, 61.14 and 61.07 dB at tt,
+       ss_cold and ff_hot (``signoff run`` in CI), with the comparator
+       noise an estimate from .noise.
+   * - G
+     - Six slips in the control's switch phases left logic_bench and
+       logic_reset at zero, the reset test hung on a stuck VALID, and
+       ``tests/run_logic.sh`` exited 0 on failures.
+     - serious
+     - The logic bench checks every drive output in the middle of every half
+       clock, in normal and DAC-force frames, and that sample_in is never
+       high with a hi or lo bit. The reset test checks the outputs' values in
+       reset and has a 40-clock watchdog. The script exits non-zero only when
+       a bench cannot compile, run or print its figure.
+     - The six slips give 675, 1537, 1514, 3017, 6152 and 4607 failures of
+       the logic bench, on copies of the control. The first is the planted
+       fault ``forced_frame_unreleased``, and row ``logic_reset_values`` holds
+       the reset test's value errors and time-outs. In the CI run
+       logic_bench, logic_reset and logic_reset_values read 0, and the
+       faults check catches both logic faults (675 and 776 failures).
+   * - H
+     - The decision reached 31 flops through different logic, 1.8 ns apart
+       at the slow corner, so a late decision could set hi[k] and lo[k]
+       together and join VREF to VSS. Its hold was checked against the wrong
+       edge.
+     - moderate
+     - One flop a bit holds the array code, and hi and lo are formed from it
+       and conv, so both switches of a bit can never be on together. The
+       decision counts from latch_clk, its hold is checked against the
+       capturing edge, and latch_clk is bounded to 2 ns of insertion delay.
+     - The logic bench moves the decision 1 ps before, at and 1 ps after
+       every capturing edge and flips the decided bit at random; the earlier
+       control fails it with 1079 failures. The flow bench of the CI run
+       gives setup slack 1.489 and 1.760 ns and hold slack 0.161 and
+       0.123 ns at the slow and fast corners, 0 violations. The
+       decision's hold against its capturing edge is 0.71 and 0.19 ns
+       (``signoff sim signoff/borsar.toml flow``, read with OpenSTA).
+
+Smaller findings of the same review are repaired too. ``analysis/sndr.py``
+refuses a bin that shares a factor with 1024, NaN, infinite and constant
+records, and prints the codes at 0 and 1023. ``calibration/weights.py`` tells a
+stuck decision from an offset beyond its search and exits non-zero on a carry
+that no weights can calibrate. Each has its tests. The datasheet labels the
+comparator noise an estimate in every SNDR row, and gives TEST_CODE's window
+counted from VALID.

@@ -306,6 +306,10 @@ The step alone is not enough. On the current control, the power deck at a
 while at 0.1 ns and reltol 5e-4 both of its frames were exact. Every deck
 with the kit cells now runs at 0.1 ns and reltol 5e-4, and ``make
 convergence`` runs the power deck again at half of both.
+At these settings ``make ripple-gates`` reads 512 at all nine phases at tt,
+ss_cold and ff_hot, and the power deck at half of both gives the same codes
+and 175.55 uA against 175.43 uA. Each ripple corner costs about 90 min of
+CPU, so that bench stays outside CI.
 
 Forced code held to the end of the frame
 ----------------------------------------

@@ -28,86 +28,85 @@ VINN ──TG──┤                          │          │   │ latch    
 
 ## Results
 
-The figures below come from one `.ci/run` (`make check`) on a fresh clone of these sources, whose
-`signoff run signoff/borsar.toml` and `signoff run signoff/cdac.toml` both
-end in SIGNOFF PASS. In every converter bench the array is the drawn `cdac`,
-extracted with capacitance only, and the other blocks are schematic with
-estimated wire loads. The model's figures use parameters from block runs on
-the same extracted array at the same corner. `doc/datasheet.rst` gives every
-row at every corner.
+The figures below come from one `.ci/run` (`make check`) on a fresh clone of
+these sources, whose `signoff run signoff/borsar.toml` and `signoff run
+signoff/cdac.toml` both end in SIGNOFF PASS. In every converter bench the
+array is the drawn `cdac`, extracted with capacitance only, and the other
+blocks are schematic with estimated wire loads. The model's figures use
+parameters from block runs on the same extracted array at the same corner.
+`doc/datasheet.rst` gives every row at every corner.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, extracted array |
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
-| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.144 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD, VREF and clock pins | 300 µA | 182.8 µA (VDD 147.3, of which the control 21.1; VREF 32.0; clock pins 3.4) over two whole frames | tt | power bench, extracted array, control as 262 kit cells |
-| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 60.60, 60.54 and 60.26 dB (ENOB 9.77, 9.76, 9.72); 60.65, 60.74 and 60.28 dB with the repaired ripple and kT/C terms (Model section) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
-| sndr_typical (stretch) | 58 dB | 60.60 dB; 60.65 dB with the repaired terms | tt | model bench, comparator noise an estimate from .noise |
+| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.171 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
+| supply_current: VDD, VREF and clock pins | 300 µA | 175.4 µA (VDD 139.0, of which the control 15.9; VREF 33.5; clock pins 3.0) over two whole frames | tt | power bench, extracted array, control as 176 kit cells |
+| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.19, 61.14 and 61.07 dB (ENOB 9.87, 9.86, 9.85) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
+| sndr_typical (stretch) | 58 dB | 61.19 dB | tt | model bench, comparator noise an estimate from .noise |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
-| logic_bench | 0 failures | 0 failures in 807604 checks | Icarus | logic command |
+| logic_bench | 0 failures | 0 failures | Icarus | logic command |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
 | logic_reset_values (project row): outputs off their reset values, watchdog time-outs | 0 | 0 | Icarus | logic command |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.489 and 1.760 ns, hold 0.161 and 0.123 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
 | comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
-| preamp_overshoot (project row) | 100 mV above VDD | 58.2, 55.5 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
+| preamp_overshoot (project row) | 100 mV above VDD | 58.1, 55.4 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
 | carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, extracted array |
+| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | largest 0.028, 0.101 and 0.034 LSB | tt, ss_cold, ff_hot | model bench's array run, extracted array |
 | fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, extracted array |
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
 | dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
-| dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB; peak top plate 2.21 V at ss_cold, 2.15 V at ff, 85 C, 1.62 V | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
-| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | not met: 0.451, 0.334 and 0.557 LSB at the bit-8 carry, every other carry within 0.15 LSB (model bench alone, not yet in a CI run) | tt, ss_cold, ff_hot | model bench's array run, extracted array |
+| dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 
-The logic, logic_reset_values and flow rows come from `signoff sim` runs of
-their benches on the current control, which forms both reference buses from
-one flop per bit (see Control). The supply_current row and the ripple-gates
-run below were made with the control before that change and have not been
-run again.
+The five planted faults are each caught in the same run: a copied input on
+the bit-3 driver chain by sndr (44.07 to 44.35 dB), a standard-threshold
+shorting pfet by fullscale_fast_hot_low (1 LSB), a forced code taken straight
+from the pins by logic_bench (776 failures), a DAC-force frame whose
+references are not released at clock 19 by logic_bench (675 failures), and
+joined bit-1 and bit-0 plates by LVS.
 
-The planted faults are each caught in the same run: a copied input on
-the bit-3 driver chain by sndr (43.3 dB), a standard-threshold shorting pfet
-by fullscale_fast_hot_low (1 LSB), a forced code taken straight from the pins
-by logic_bench (794 failures), and joined bit-1 and bit-0 plates by LVS. The
-fifth, a DAC-force frame whose references are not released at clock 19, and
-the forced-code fault refreshed for the current control were applied by hand
-to a copy of these sources and run through `tests/run_logic.sh`: logic_bench
-counts 675 and 776 failures. The faults check of `signoff run` has not been run
-on them yet.
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together. The whole `.ci/run`
-took 25 min on 8 cores.
+budget leaves 0.5 LSB for offset and gain together. The whole `.ci/run` took
+77 min on 8 cores (363 min of user CPU), run beside three ripple-gates runs
+that held three cores throughout. Of it, the converter's spec runs took
+3655 s and its four planted faults 694 s. The power deck alone took 26 min of
+CPU.
 
 Other runs, outside CI:
 
-- Crossings (`make crossings`, `doc/crossings.rst`): every block works and
-  every row that its bench carries is met at ss -40 C, ff 85 C and ss 85 C at
-  1.62 V, at both passive crossings, and for the comparator at sf and fs at
-  -40 C and 85 C and at 1.62 and 1.98 V.
-- Whole-converter mismatch (`make mismatch`, dc bench, seeds 1 to 5, extracted
-  array): at tt, seed 1 reads 988, 330 and 843 one code high and the other
-  seeds are exact; at ss_cold, seed 1 reads 843 one code high and the other
-  seeds are exact. Every input stays within dc_typical's 1 LSB.
-- Model linearity and spectrum at ff_hot, the worst SNDR corner (the steps
-  of `make linearity` on the model bench run of the Model section): largest
-  DNL -0.53 LSB at the carries into bit 8, INL within 0.36 LSB, no missing
-  code.
-- Ripple with the control as kit cells (`make ripple-gates`, the current
-  control): ss_cold reads 512 at all nine phases. At tt five of the nine
-  phases read 1023, 1023, 7, 3 and 1020, but a rerun of the same deck to the
-  first of those frames read 512, and the ff_hot run stopped because its first
-  frame started 40 ns early after a failed operating point. The same bench
-  with the control in Icarus reads 0 LSB everywhere. The cause is not found
-  (`doc/failures.rst`), and the case stands in `signoff/pending`.
+- Ripple with the control as kit cells (`make ripple-gates`, 0.1 ns maximum
+  step and reltol 5e-4): 512 at all nine phases, 0 LSB, at tt, ss_cold and
+  ff_hot. Each corner took about 90 min of CPU.
+- Convergence of the kit-cell decks (`make convergence`): the power deck at
+  half its step and reltol reads the same codes and 175.55 µA against the CI
+  run's 175.43 µA.
+- Off-centre inputs at the carries (`make offcentre`, extracted array):
+  255.25, 767.75, 255.75, 767.25, 191.3 and 831.3 LSB convert to their own
+  codes at tt, ff_hot and ff, 85 C, 1.62 V.
+- Model linearity and spectrum at ff_hot (`scripts/plot_spectrum.py` and
+  `scripts/model_ramp.py` on the model bench's ff_hot run of the CI run):
+  largest DNL 0.126 LSB and INL within 0.130 LSB, with the comparator noise,
+  and no missing code.
+- Crossings (`make crossings`, `doc/crossings.rst`, before the array repair):
+  every block works and every row that its bench carries is met at ss -40 C,
+  ff 85 C and ss 85 C at 1.62 V, at both passive crossings, and for the
+  comparator at sf and fs at -40 C and 85 C and at 1.62 and 1.98 V.
+- Whole-converter mismatch (`make mismatch`, dc bench, seeds 1 to 5, before
+  the array repair): at tt, seed 1 reads 988, 330 and 843 one code high and
+  the other seeds are exact; at ss_cold, seed 1 reads 843 one code high and
+  the other seeds are exact. Every input stays within dc_typical's 1 LSB.
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
-  0.012 LSB at the worst crossing, against 0.25 LSB (extracted array).
+  0.012 LSB at the worst crossing, against 0.25 LSB (extracted array, before
+  the array repair).
 
 Every row that is not met or not built is listed with its reason in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. It is empty: every row of the
+specification and every project row is built and met.
 
 ## Blocks
 
@@ -236,17 +235,22 @@ kit's `.option scale=1.0u` turns into 0.42 × 0.15 µm, so they pass through
 unchanged. The kit's cells carry no junction areas or perimeters, so their
 drain and source junctions are left out. We take them as the kit gives them.
 
-The netlist above is what `make gates` gives for the current control. The
-power bench figures below were made with the earlier netlist of 262 cells,
-58 registers and 2924 MOSFETs, which held both reference buses in flops of
-their own, and have not been made again.
+The power bench runs the whole converter with these cells over the reset
+frame and two input frames, 988 and 330, the largest DATA change of the
+sequence, and both convert to their ideal codes. Every deck with the kit cells
+runs at a 0.1 ns maximum step and reltol 5e-4, because the kit flops need
+several time steps on every 1 ns clock edge (`doc/failures.rst`). The power
+deck at half of both (`make convergence`) gives the same codes and a supply
+current within 0.1 %:
 
-The power bench runs the whole converter with these cells over the reset frame
-and four input frames (988, 330, 37 and 690), and every frame converts to its
-ideal code. The cells make each time point about four times as costly, so the
-deck uses KLU, device bypass and a 2 ns maximum step. Even so, one run took
-11 min of user CPU at tt with the DAC-force mode in the control, over the
-8-minute budget of a whole-converter deck, and this is on the pending list.
+| Power deck at tt | Maximum step | reltol | Codes | Supply | Control | CPU |
+|---|---|---|---|---|---|---|
+| `power` (CI run) | 0.1 ns | 5e-4 | 988, 330 | 175.43 µA | 15.94 µA | 26 min |
+| `power_half` | 0.05 ns | 2.5e-4 | 988, 330 | 175.55 µA | 16.22 µA | about 45 min |
+
+The CPU times were taken beside other simulations on 8 cores, so they read
+high. The ripple bench with the kit cells runs at the same settings and takes
+90 to 95 min of CPU a corner, so it stays outside CI (`make ripple-gates`).
 
 The netlist has no clock tree. The flops' clock pins hang on CLK, so their
 charge comes from the clock source, and the power bench prints it apart
@@ -299,6 +303,8 @@ the documents:
 | `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
 | `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
+| `make convergence` | the power deck at tt, and again at half its maximum step and reltol (`power_half`), in `build/convergence` |
+| `make offcentre` | quarter-LSB inputs either side of the carry into bit 8 and a point beside the carry into bit 6, at tt, ff_hot and ff, 85 C, 1.62 V |
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
 | `make noise-budget` | the model bench at tt, ss_cold and ff_hot, then the noise budget of the Model section (`scripts/noise_budget.py`) |
 | `make linearity` | the model bench at ff_hot, then `doc/plots/spectrum_ff_hot.png` and the DNL and INL of a model ramp with its parameters, `doc/plots/linearity_ff_hot.png` |
@@ -357,55 +363,47 @@ that the sources held at each sampling instant, with the model's noise off,
 and prints their difference for each input. Every bench runs its own block
 simulations.
 
-The model bench alone (`signoff sim signoff/borsar.toml model --corner C`,
-extracted array) gave these block figures:
+The model bench of the `.ci/run` above gave these block figures (extracted
+array):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top_capacitance_pf | 8.290 | 9.739 | 7.099 |
-| Largest carry DNL (carry_dnl, 0.25 LSB) | -0.451 (bit 8) | -0.334 (bit 8) | -0.557 (bit 8) |
+| top_capacitance_pf | 8.306 | 9.755 | 7.115 |
+| Largest carry DNL (carry_dnl, 0.25 LSB) | 0.028 (bit 3) | 0.101 (bit 1) | 0.034 (bit 3) |
 | Largest ripple shift, LSB | 0.00008 | 0 | 0.00013 |
-| Largest fit residual, LSB | 0.0001 | 0.087 (bit-1 carry) | 0.0002 |
+| Largest fit residual, LSB | 0.0001 | 0.082 | 0.0002 |
 
-The carry_dnl row fails at bit 8 at every corner with the array as drawn. The
-ripple shifts are at the level of the simulator's accuracy. The nominal
+The ripple shifts are at the level of the simulator's accuracy. The nominal
 comparator is symmetric, so its threshold does not move with the supply, and
 a run of the comparator deck alone at tt with `reltol=1e-4` and a 0.05 ns
 maximum step (outside any target) gave 0.00004 LSB, one bisection step.
 Mismatch would let the supply move the threshold, which the model does not
 cover. At ss_cold the fit's residuals near mid-scale scatter by up to
-0.087 LSB, while the far carries fall within 0.018 LSB. Fitted to the carries
-from 0 to +0.6 V alone, as before, the same readings miss the bit-7 carry at
--0.9 V by 0.087 LSB.
-
-The block runs take about 6 min a corner on a loaded machine, some 40 %
-more than before the ripple bisection and the three gain carries. The
-agreement bench at tt with them reads 0 LSB on all eight inputs
-(`signoff sim`, 17 min on that machine). A first run stopped at the bench's
-20-minute time-out, which is now 30 minutes.
+0.08 LSB, and the small carries scatter with them (bit 1 at 0.101 LSB, which
+the array before its repair read as 0.106 LSB), while the far carries fall
+within 0.018 LSB. The cause of that scatter at -40 C is not found. Fitted to
+the carries from 0 to +0.6 V alone, as before, the same readings miss the
+bit-7 carry at -0.9 V by 0.087 LSB.
 
 The noise budget at -0.5 dBFS, referred to the input, comes from
-`make noise-budget`, which runs the model bench at each corner on these
-sources and hands its parameters to `scripts/noise_budget.py`. It goes on
-past the missed carry_dnl row, and its runs gave the same parameters as the
-model bench runs above. Quantisation is that of an ideal quantiser on the same record, and the
+`scripts/noise_budget.py` on the parameters of the model bench runs of the
+`.ci/run` above (`make noise-budget` runs the same steps on fresh model bench
+runs). Quantisation is that of an ideal quantiser on the same record, and the
 array term comes from a model run with its noise and ripple off. The kT/C term
-is sqrt(2kT/C) of the top node referred through input_gain. These SNDR
-figures are newer than those of the Results table, whose run had the earlier
-ripple and kT/C terms.
+is sqrt(2kT/C) of the top node referred through input_gain.
 
 | Source (mV rms) | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Quantisation | 0.676 | 0.682 | 0.682 | 0.682 |
-| Comparator, estimate from .noise | ≤ 0.40 | 0.146 | 0.118 | 0.179 |
+| Comparator, estimate from .noise | ≤ 0.40 | 0.146 | 0.118 | 0.180 |
 | Sampling kT/C, top node | 0.04 | 0.043 | 0.035 | 0.053 |
-| Array weights, settling and reference | ≤ 0.30 | 0.274 | 0.264 | 0.317 |
+| Array weights, settling and reference | ≤ 0.30 | 0.041 | 0.113 | 0.035 |
 | Supply ripple, 100 mV pp at fclk/4 | | 0.0002 | 0.0000 | 0.0003 |
-| Root sum of squares | ≤ 0.84 | 0.750 | 0.741 | 0.774 |
-| Model SNDR run | | 0.743 (60.65 dB) | 0.736 (60.74 dB) | 0.776 (60.28 dB) |
+| Root sum of squares | ≤ 0.84 | 0.700 | 0.702 | 0.708 |
+| Model SNDR run | | 0.699 (61.19 dB) | 0.702 (61.14 dB) | 0.708 (61.07 dB) |
 
-The array term at ff_hot is 6 % over its plan, mostly from the bit-8 carry,
-and the comparator's share is well under its plan, so the total stays inside.
+With the repaired array the array term is well inside its plan at every
+corner, and quantisation dominates.
 
 ## Measurement and calibration
 
