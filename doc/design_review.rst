@@ -72,16 +72,20 @@ eased.
        These kit-cell times were taken with every core busy. The model's
        block runs now bisect the ripple shift and fit three more carries,
        so the model and agreement benches take about 40 % longer than
-       above. TIMING_ALONE
+       above. On this machine today, with at most two other simulations
+       running, the dc deck took 8.0 to 8.5 min of CPU at ss_cold and the
+       carries deck 9.5 min, against the 294 s and 331 s above. The dc
+       deck took 7.8 to 8.3 min with the array or the control of the
+       earlier sources put back, and 9.1 to 9.5 min with the earlier
+       sources whole (beside a CI run), so the machine is slower than
+       when the figures above were taken, and these changes do not
+       account for it. At today's speed the dc deck sits at the 8-minute
+       budget, and the pending list says so.
 
-       The last whole ``.ci/run`` on a fresh clone took 77 min on 8 cores
-       (363 min of user CPU), of which the converter's spec runs took
-       3655 s and its four planted faults 694 s. It ran beside the three
-       ripple_gates runs, which held three cores throughout, and every
-       deck of that run read 2 to 3 times its CPU time when run alone
-       (carries 15 min against 331 s), so the figure says little of CI on
-       an idle machine. The run before the kit-cell decks' new settings took
-       25 min.
+       A whole ``.ci/run`` on a fresh clone took 77 min on 8 cores (363
+       min of user CPU) beside the three ripple_gates runs, which held
+       three cores throughout. Its decks read up to 1.6 times their CPU
+       time alone (carries 15 min against 9.5 min). CI_TIME_FIGURE
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which

@@ -105,8 +105,10 @@ Other runs, outside CI:
   the array repair).
 
 Every row that is not met or not built is listed with its reason in
-`signoff/pending`, which CI prints. It is empty: every row of the
-specification and every project row is built and met.
+`signoff/pending`, which CI prints. Every row of the specification and every
+project row is built and met. The one entry is the CPU budget of the dc deck,
+which sits at its 8 minutes on this machine (`doc/design_review.rst`, finding
+2).
 
 ## Blocks
 
