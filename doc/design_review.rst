@@ -85,7 +85,11 @@ eased.
        A whole ``.ci/run`` on a fresh clone took 77 min on 8 cores (363
        min of user CPU) beside the three ripple_gates runs, which held
        three cores throughout. Its decks read up to 1.6 times their CPU
-       time alone (carries 15 min against 9.5 min). CI_TIME_FIGURE
+       time alone (carries 15 min against 9.5 min). The last ``.ci/run``,
+       alone on the machine, took 55 min on 8 cores (345 min of user
+       CPU), of which the converter's spec runs took 2575 s and its four
+       planted faults 539 s, inside the 60-minute bound and over the
+       30-minute aim. The power deck is the longest single run in it.
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which

@@ -71,11 +71,13 @@ joined bit-1 and bit-0 plates by LVS.
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together. The whole `.ci/run` took
-77 min on 8 cores (363 min of user CPU), run beside three ripple-gates runs
-that held three cores throughout. Of it, the converter's spec runs took
-3655 s and its four planted faults 694 s. The power deck alone took 26 min of
-CPU.
+budget leaves 0.5 LSB for offset and gain together. The last `.ci/run` on a
+fresh clone, alone on the machine, took 55 min on 8 cores (345 min of user
+CPU) and gave the same figures. Of it, the converter's spec runs took 2575 s
+and its four planted faults 539 s. That is inside the 60-minute bound but over
+the 30-minute aim, because this machine runs every deck slower than when CI
+took 25 min (review finding 2), and the power deck with the kit cells now
+takes 26 min of CPU.
 
 Other runs, outside CI:
 
