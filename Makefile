@@ -81,12 +81,10 @@ plots: netlists rtl layout
 
 # MODEL SPECTRUM AND LINEARITY
 # The model bench runs at ff_hot, its worst corner, and the ramp reuses that run's parameters.
-# A missed row of the bench still leaves its record and parameters, which the plots need.
 LINEARITY_CORNER ?= ff_hot
 linearity: netlists rtl layout
 	rm -rf $(BUILD)/model.$(LINEARITY_CORNER)
-	$(SIGNOFF) sim signoff/borsar.toml model --corner $(LINEARITY_CORNER) --out $(BUILD)/model.$(LINEARITY_CORNER) \
-	  || test -s $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/sine_record.txt
+	$(SIGNOFF) sim signoff/borsar.toml model --corner $(LINEARITY_CORNER) --out $(BUILD)/model.$(LINEARITY_CORNER)
 	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/sine_record.txt \
 	  doc/plots/spectrum_$(LINEARITY_CORNER).png --title "borsar model at $(LINEARITY_CORNER) (model bench, extracted array), comparator noise an estimate from .noise"
 	$(PYTHON) scripts/model_ramp.py $(BUILD)/model.$(LINEARITY_CORNER)/spec/model/$(LINEARITY_CORNER)/parameters.txt \
@@ -94,11 +92,10 @@ linearity: netlists rtl layout
 	  --title "borsar model at $(LINEARITY_CORNER): 64 ramp samples a code, parameters from the model bench run"
 
 # NOISE BUDGET FROM THE MODEL BENCH AT EACH CORNER
-# The budget goes on past a missed row (carry_dnl), but not past a run that wrote no parameters.
 noise-budget: netlists rtl layout
 	@echo tt ss_cold ff_hot | tr " " "\n" | xargs -P 3 -I{} sh -c \
-	  'rm -rf $(BUILD)/model.{}; $(SIGNOFF) sim signoff/borsar.toml model --corner {} --out $(BUILD)/model.{} > $(BUILD)/model.{}.log 2>&1; \
-	    test -s $(BUILD)/model.{}/spec/model/{}/parameters.txt || { cat $(BUILD)/model.{}.log; exit 1; }; grep "^row" $(BUILD)/model.{}.log'
+	  'rm -rf $(BUILD)/model.{}; $(SIGNOFF) sim signoff/borsar.toml model --corner {} --out $(BUILD)/model.{} > $(BUILD)/model.{}.log 2>&1 \
+	    || { cat $(BUILD)/model.{}.log; exit 1; }'
 	$(PYTHON) scripts/noise_budget.py $(foreach corner,tt ss_cold ff_hot,$(corner)=$(BUILD)/model.$(corner)/spec/model/$(corner)/parameters.txt) \
 	  --folder $(BUILD)/noise_budget
 
@@ -149,7 +146,7 @@ offcentre: netlists rtl layout
 	@echo $(OFFCENTRE_RUNS) | tr " " "\n" | xargs -P 3 -I{} sh -c 'set -- $$(echo "{}" | tr ":" " "); \
 	    name=$$1; corner=$$2; shift 2; options=""; for item in "$$@"; do options="$$options --at $$item"; done; \
 	    $(SIGNOFF) sim signoff/borsar.toml offcentre --corner $$corner $$options --out $(BUILD)/offcentre/$$name \
-	    > $(BUILD)/offcentre/$$name.log 2>&1; echo "offcentre $$name: $$(grep "error_lsb" $(BUILD)/offcentre/$$name.log)"'
+	    > $(BUILD)/offcentre/$$name.log 2>&1 || { cat $(BUILD)/offcentre/$$name.log; exit 1; }; echo "offcentre $$name: $$(grep "error_lsb" $(BUILD)/offcentre/$$name.log)"'
 
 # KIT-CELL CONVERGENCE, OUTSIDE CI
 # The power deck again at half its maximum step and reltol. Both must give the
@@ -158,7 +155,7 @@ convergence: netlists rtl gates layout
 	@mkdir -p $(BUILD)/convergence
 	@echo power power_half | tr " " "\n" | xargs -P 2 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml {} --corner tt --out $(BUILD)/convergence/{} \
-	    > $(BUILD)/convergence/{}.log 2>&1; echo "{}: $$(grep -E "_ua =|error_lsb" $(BUILD)/convergence/{}/spec/{}/tt/run.log | tr "\n" " ")"'
+	    > $(BUILD)/convergence/{}.log 2>&1 || { cat $(BUILD)/convergence/{}.log; exit 1; }; echo "{}: $$(grep -E "_ua =|error_lsb" $(BUILD)/convergence/{}/spec/{}/tt/run.log | tr "\n" " ")"'
 
 # CONTROL FLOW, OUTSIDE SIGNOFF
 flow:
