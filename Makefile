@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence offcentre flow test check clean
+.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence offcentre standby flow test check clean
 
 all: netlists rtl gates layout
 
@@ -49,9 +49,9 @@ layout-plot: layout
 # CONTROL
 rtl: $(BUILD)/rtl/control.vvp
 
-$(BUILD)/rtl/control.vvp: rtl/control.sv | tools
+$(BUILD)/rtl/control.vvp: rtl/clock_gate.sv rtl/control.sv | tools
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $<
+	$(IVERILOG) -g2012 -o $@ $^
 
 # CONTROL AS KIT CELLS
 # The power bench and ripple-gates simulate build/gates/control.spice, the
@@ -59,7 +59,7 @@ $(BUILD)/rtl/control.vvp: rtl/control.sv | tools
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 gates: $(BUILD)/gates/control.spice
 
-$(BUILD)/gates/control.v: rtl/control.sv scripts/synth_control.tcl | tools
+$(BUILD)/gates/control.v: rtl/clock_gate.sv rtl/control.sv scripts/synth_control.tcl | tools
 	@command -v $(YOSYS) >/dev/null || { echo "missing: yosys"; exit 1; }
 	@mkdir -p $(dir $@)
 	TMPDIR=/tmp LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib GATES_VERILOG=$@ \
@@ -156,6 +156,13 @@ convergence: netlists rtl gates layout
 	@echo power power_half | tr " " "\n" | xargs -P 2 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml {} --corner tt --out $(BUILD)/convergence/{} \
 	    > $(BUILD)/convergence/{}.log 2>&1 || { cat $(BUILD)/convergence/{}.log; exit 1; }; echo "{}: $$(grep -E "_ua =|error_lsb" $(BUILD)/convergence/{}/spec/{}/tt/run.log | tr "\n" " ")"'
+
+# STANDBY CURRENT AT TT AND FF_HOT, OUTSIDE CI
+standby: netlists rtl gates layout
+	@mkdir -p $(BUILD)/standby
+	@echo tt ff_hot | tr " " "\n" | xargs -P 2 -I{} sh -c \
+	  '$(SIGNOFF) sim signoff/borsar.toml standby --corner {} --out $(BUILD)/standby/{} \
+	    > $(BUILD)/standby/{}.log 2>&1 || { cat $(BUILD)/standby/{}.log; exit 1; }; echo "standby {}: $$(grep -E "_ua =" $(BUILD)/standby/{}/spec/standby/{}/run.log | tr "\n" " ")"'
 
 # CONTROL FLOW, OUTSIDE SIGNOFF
 flow:

@@ -22,10 +22,10 @@ vd_hi d_hi 0 pwl(0 0 200n 0 200.1n {vdd} 280n {vdd} 280.1n 0 360n 0 360.1n {vdd}
 vd_lo d_lo 0 pwl(0 0 120n 0 120.1n {vdd} 200n {vdd} 200.1n 0 280n 0 280.1n {vdd} 360n {vdd} 360.1n 0)
 
 * ARRAY, SWITCHES AND DRIVERS
-xdriver vdd 0 d_st d_sin d_conv d_latch
+xdriver vdd 0 d_st d_sin d_conv d_latch vdd vdd vdd
 + d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi9
 + d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo9
-+ st stb sin sinb conv convb lclk
++ st stb sin sinb conv convb lclk amp track bias_en
 + hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
 + hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
@@ -40,8 +40,8 @@ xcdac vinp vinn topp topn vref vdd 0 sin sinb conv convb
 xtop topp topn vref vdd 0 st stb top_switch
 
 * COMPARATOR LOAD
-xpre topn topp outp outn nbias vdd 0 preamp
-xbias vref 0 nbias bias
+xpre topn topp outp outn nbias amp track vdd 0 preamp
+xbias vref 0 nbias bias_en bias
 * The latch is held in reset, as it is outside clocks 9 to 18.
 xlatch outp outn 0 decision decision_b vdd 0 latch
 cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch

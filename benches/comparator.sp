@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vref_source vref_ext 0 {vref}
 rvref vref_ext vref 10
 xdecoupling vref 0 decoupling
-xbias vref 0 nbias bias
+xbias vref 0 nbias vdd bias
 
 * TOP PLATES
 * Each plate is 1 kohm from its source onto 5.6 pF of MIM, the array's own size at tt.
@@ -35,7 +35,7 @@ xplate_p topp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 vclk clk 0 pulse(0 {vdd} 19.75n 0.5n 0.5n 19.5n 40n)
 
 * COMPARATOR
-xpre topn topp pre_p pre_n nbias vdd 0 preamp
+xpre topn topp pre_p pre_n nbias vdd vdd vdd 0 preamp
 cwire_pre_p pre_p 0 10f $ preamp to latch route, about 60 um
 cwire_pre_n pre_n 0 10f $ preamp to latch route, about 60 um
 xlat pre_p pre_n clk decision decision_b vdd 0 latch

@@ -124,7 +124,7 @@ vtest_code9 test_code9 0 pwl(0 {vdd*bit(code0,9)}
 + {ts8} {vdd*bit(code7,9)} {ts8+tedge} {vdd*bit(code8,9)})
 
 * CONVERTER
-xadc vinp vinn vref clk rst_n vdd 0
+xadc vinp vinn vref clk rst_n en vdd 0
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid
 + test_mode test_code0 test_code1 test_code2 test_code3 test_code4 test_code5 test_code6 test_code7 test_code8 test_code9 test_decision
 + borsar

@@ -2,6 +2,7 @@
 
 .control
 set num_threads=1
+save @r.xadc.xpre.xloadp.rhead[i] @r.xadc.xpre.xloadn.rhead[i] @r.xadc.xbias.xref.rhead[i]
 save i(vvdd) i(vvref) i(vvdd_control) i(vclk) v(code) v(vinp_source) v(vinn_source) v(vref_source) v(xadc.st)
 let t0 = 120n
 let t_end = t0 + (frames + 1)*800n
@@ -32,6 +33,18 @@ let control_ua = charge_control/(t_end - t_from)*1e6
 echo "vdd_ua = $&vdd_ua"
 echo "vref_ua = $&vref_ua"
 echo "control_ua = $&control_ua"
+
+* BLOCK SHARES
+* The preamplifier draws from VDD only through its two loads, and the bias from VREF only
+* through its resistor.
+let preamp_draw = abs(@r.xadc.xpre.xloadp.rhead[i]) + abs(@r.xadc.xpre.xloadn.rhead[i])
+meas tran charge_preamp integ preamp_draw from=$&t_from to=$&t_end
+let bias_draw = abs(@r.xadc.xbias.xref.rhead[i])
+meas tran charge_bias integ bias_draw from=$&t_from to=$&t_end
+let preamp_ua = charge_preamp/(t_end - t_from)*1e6
+let bias_ua = charge_bias/(t_end - t_from)*1e6
+echo "preamp_ua = $&preamp_ua"
+echo "bias_ua = $&bias_ua"
 
 * CLOCK PIN CHARGE
 * The CLK source charges the clock pins of the flops. The placed control's

@@ -45,10 +45,10 @@ vd_hi0 d_hi0 0 pwl(0 0 400n 0 400.1n {vdd} 780n {vdd} 780.1n 0)
 vd_lo0 d_lo0 0 pwl(0 0 360n 0 360.1n {vdd} 400n {vdd} 400.1n 0 1160n 0 1160.1n {vdd} 1580n {vdd} 1580.1n 0 1960n 0 1960.1n {vdd} 2380n {vdd} 2380.1n 0 2760n 0 2760.1n {vdd} 3180n {vdd} 3180.1n 0 3560n 0 3560.1n {vdd} 3980n {vdd} 3980.1n 0 4360n 0 4360.1n {vdd} 4780n {vdd} 4780.1n 0)
 
 * ARRAY, SWITCHES AND DRIVERS
-xdriver vdd 0 d_st d_sin d_conv d_latch
+xdriver vdd 0 d_st d_sin d_conv d_latch vdd vdd vdd
 + d_hi0 d_hi1 d_hi2 d_hi3 d_hi4 d_hi5 d_hi6 d_hi7 d_hi8 d_hi9
 + d_lo0 d_lo1 d_lo2 d_lo3 d_lo4 d_lo5 d_lo6 d_lo7 d_lo8 d_lo9
-+ st stb sin sinb conv convb lclk
++ st stb sin sinb conv convb lclk amp track bias_en
 + hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
 + hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
@@ -63,8 +63,8 @@ xcdac vinp vinn topp topn vref vdd 0 sin sinb conv convb
 xtop topp topn vref vdd 0 st stb top_switch
 
 * COMPARATOR LOAD
-xpre topn topp outp outn nbias vdd 0 preamp
-xbias vref 0 nbias bias
+xpre topn topp outp outn nbias amp track vdd 0 preamp
+xbias vref 0 nbias bias_en bias
 * The latch is held in reset, as it is outside clocks 9 to 18.
 xlatch outp outn 0 decision decision_b vdd 0 latch
 cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch

@@ -12,6 +12,13 @@ rvref vref_source vref 10
 vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 vrst rst_n 0 pwl(0 0 10n 0 {10n+tedge} {vdd})
 
+* ENABLE
+* EN is high from the start. A deck that wakes the converter sets enable_time after
+* including this file, and EN then rises at that time.
+.param enable_time=0
+.param enable_start={enable_time > 0 ? 0 : vdd}
+ven en 0 pwl(0 {enable_start} {max(enable_time, tedge)} {enable_start} {max(enable_time, tedge) + tedge} {vdd})
+
 * INPUT SOURCE IMPEDANCE
 rinp vinp_source vinp 500
 rinn vinn_source vinn 500

@@ -9,7 +9,7 @@ import tempfile
 import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-MODEL_SOURCES = ["rtl/control.sv", "model/borsar_model.sv", "model/frames_tb.sv"]
+MODEL_SOURCES = ["rtl/clock_gate.sv", "rtl/control.sv", "model/borsar_model.sv", "model/frames_tb.sv"]
 
 VREF = 1.2
 LSB = 2 * VREF / 1024

@@ -406,3 +406,23 @@ every carry within 0.034 LSB at tt and ff_hot, with the carry into bit 8 at
 (-0.334 before), and the largest is the carry into bit 1 at -0.101 LSB, which
 the earlier array read as -0.106 LSB. The carries bench converts all ten of
 its inputs exactly at ff_hot.
+
+Bias kick from the duty-cycled tail
+-----------------------------------
+
+The first duty-cycled preamplifier had its switch under the tail device, with
+the tail gate on NBIAS all the time. When the switch opened, the tail's source
+floated up to about 0.3 V, and when it closed again the tail drew about
+0.2 pC from its gate. In the whole converter at tt NBIAS fell by 55 mV at
+clock 7 and rose by 50 mV at clock 19, and it recovered through the 40 kohm
+filter with a time constant of 160 ns. At the MSB decision NBIAS was still
+30 mV low, so the tail current was about a third below its value. A switch
+under the bias diode alone could not cancel this, because the charge comes
+from the tail's gate.
+
+The tail gate now reaches NBIAS through a small switch (tail_track), which
+the control opens half a clock before the tail switch turns off and closes
+half a clock after it turns on. The gate keeps its charge over the off time
+and returns to the same voltage, so the tail current is 116.6 uA from the
+first nanosecond of clock 7 and NBIAS stays within 1 mV of 691 mV over the
+whole frame (tt, whole converter, schematic).

@@ -5,7 +5,7 @@ CELL_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # DESIGN
 export DESIGN_NAME = control
 export PLATFORM = sky130hd
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/control.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/clock_gate.sv $(PROJECT_DIR)/rtl/control.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/control.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 40000
@@ -26,6 +26,12 @@ export PLACE_DENSITY = 0.55
 # PORT BUFFERS
 # Left to itself, buffer_ports picks the delay buffer clkdlybuf4s15_1 for every port.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# CLOCK TREE
+# CTS takes the clock gate and the latch_clk gate as two macro sinks of clk, and its latency
+# balancing delays the second to the insertion delay of the gated registers, so latch_clk would
+# trail them by the whole gated tree. The balancing is turned off.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 
 # TIMING REPAIR
 # Port budgets follow the clock tree, so repair runs after the SDC is read again with the tree built.

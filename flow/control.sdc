@@ -5,7 +5,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ENVIRONMENT
 set_load 0.02 [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {decision rst_n test_mode test_code[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {decision rst_n en test_mode test_code[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]
 set_max_transition 1.5 [current_design]
 
@@ -78,11 +78,11 @@ set_multicycle_path -hold -1 -through $gate_enable
 set_false_path -through $gate_enable -to [get_ports latch_clk]
 
 # ASYNCHRONOUS AND QUASI-STATIC INPUTS
-set_input_delay {*}$outside 0 [get_ports {rst_n test_mode test_code[*]}]
+set_input_delay {*}$outside 0 [get_ports {rst_n en test_mode test_code[*]}]
 
-# rst_n is released through the two-flop synchroniser, so only its delay is bounded.
-set_max_delay 20 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and en are released through the two-flop synchroniser, so only their delay is bounded.
+set_max_delay 20 -ignore_clock_latency -from [get_ports {rst_n en}]
+set_false_path -hold -from [get_ports {rst_n en}]
 
 # test_mode passes a two-flop synchroniser before it is used.
 set_max_delay 20 -ignore_clock_latency -from [get_ports test_mode]

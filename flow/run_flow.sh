@@ -59,7 +59,7 @@ for corner in slow fast; do
   grep -q 'ERROR' "$work/timing/$corner.log" && fail "timing at $corner reported an error, see $work/timing/$corner.log"
   test -f "$work/timing/$corner.check_setup.rpt" || fail "no check_setup report at $corner"
   test -s "$work/timing/$corner.check_setup.rpt" && fail "check_setup at $corner is not clean, see $work/timing/$corner.check_setup.rpt"
-  for check in setup hold; do
+  for check in setup hold decision_setup decision_hold clock_gate_setup clock_gate_hold; do
     slack=$(awk -v check=$check '$1 == check { print $2 }' "$work/timing/$corner.slack" 2> /dev/null || true)
     [[ $slack =~ $number ]] || fail "no $check slack at $corner in $work/timing/$corner.slack"
     # OpenSTA gives a huge slack when nothing is constrained.

@@ -7,6 +7,7 @@ module borsar_model (
   input  real        ripple_origin_ns,  // time at which the VDD ripple last rose
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       en,
   input  logic       test_mode,
   input  logic [9:0] test_code,
   output logic [9:0] data,
@@ -35,12 +36,12 @@ module borsar_model (
 
   // CONTROL
   logic       decision;
-  logic       sample_top, sample_in, conv, latch_clk;
+  logic       sample_top, sample_in, conv, latch_clk, amp_on, tail_track;
   logic [9:0] hi, lo;
 
   control u_control (
-    .clk, .rst_n, .decision, .test_mode, .test_code,
-    .sample_top, .sample_in, .conv, .latch_clk, .hi, .lo,
+    .clk, .rst_n, .en, .decision, .test_mode, .test_code,
+    .sample_top, .sample_in, .conv, .latch_clk, .amp_on, .tail_track, .hi, .lo,
     .data, .valid, .test_decision
   );
 
@@ -149,7 +150,9 @@ module borsar_model (
 
   // COMPARATOR
   // The latch fires on the rising edge of its clock and the SR latch keeps
-  // the decision until the next firing.
+  // the decision until the next firing. A firing with the preamplifier off
+  // gives an unknown decision, because the latch then resolves its own offset
+  // rather than the plates.
   function automatic real ripple_threshold(input real time_ns);
     real phase;
     int  index;
@@ -167,7 +170,7 @@ module borsar_model (
     plate = plate_voltage(hi);
     margin = plate - threshold - ripple_threshold($realtime);
     if (noise_on) margin += comparator_noise * normal();
-    decision <= #(REGENERATION_NS) margin > 0.0;
+    decision <= #(REGENERATION_NS) amp_on === 1'b1 ? margin > 0.0 : 1'bx;
   end
 
 endmodule

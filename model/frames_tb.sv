@@ -8,6 +8,7 @@ module frames_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       en = 1'b1;
   logic       test_mode = 1'b0;
   logic [9:0] test_code = 10'd0;
   real        vinp = 0.6;

@@ -5,8 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "control.sv", ROOT / "model" / "borsar_model.sv",
-           ROOT / "model" / "frames_tb.sv"]
+SOURCES = [ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "control.sv",
+           ROOT / "model" / "borsar_model.sv", ROOT / "model" / "frames_tb.sv"]
 
 
 class ModelError(RuntimeError):

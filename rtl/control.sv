@@ -4,6 +4,7 @@
 module control (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       en,
   input  logic       decision,
   input  logic       test_mode,
   input  logic [9:0] test_code,
@@ -11,6 +12,8 @@ module control (
   output logic       sample_in,
   output logic       conv,
   output logic       latch_clk,
+  output logic       amp_on,
+  output logic       tail_track,
   output logic [9:0] hi,
   output logic [9:0] lo,
   output logic [9:0] data,
@@ -19,19 +22,32 @@ module control (
 );
 
   localparam logic [4:0] LAST_SAMPLE = 5'd7;
+  localparam logic [4:0] AMP_FIRST = 5'd7;
   localparam logic [4:0] MSB_TRIAL = 5'd9;
   localparam logic [4:0] LSB_TRIAL = 5'd18;
   localparam logic [4:0] LAST_CLOCK = 5'd19;
 
   // RESET SYNCHRONISER
+  // EN low holds the control in reset like RST_N, and only these two flops
+  // and the clock gate keep the clock.
   logic [1:0] reset_sync;
+  logic       reset_request_n;
   logic       rst_sync_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+  assign reset_request_n = rst_n & en;
+
+  always_ff @(posedge clk or negedge reset_request_n)
+    if (!reset_request_n) reset_sync <= 2'b00;
+    else                  reset_sync <= {reset_sync[0], 1'b1};
 
   assign rst_sync_n = reset_sync[1];
+
+  // CLOCK GATE
+  // The gate opens at the falling edge after the release, so the first gated
+  // edge is the one after the release edge, as it was on the free clock.
+  logic gated_clk;
+
+  clock_gate u_clock_gate (.clk, .enable(rst_sync_n), .gated_clk);
 
   // FRAME COUNTER
   // The counter rests at the last clock in reset, so the first edge after
@@ -41,7 +57,7 @@ module control (
 
   assign next_index = (clock_index == LAST_CLOCK) ? 5'd0 : clock_index + 5'd1;
 
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) clock_index <= LAST_CLOCK;
     else             clock_index <= next_index;
 
@@ -55,14 +71,14 @@ module control (
   logic       frame_start;
   logic       mode_change;
 
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) mode_sync <= 2'b00;
     else             mode_sync <= {mode_sync[0], test_mode};
 
   assign frame_start = next_index == 5'd0;
   assign mode_change = frame_start && (mode_sync[1] != force_frame);
 
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       force_frame <= 1'b0;
       forced_code <= 10'd0;
@@ -100,9 +116,10 @@ module control (
   logic       latch_enable;
   logic       armed;  // frame started in the current mode
 
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       sample_top    <= 1'b0;
+      amp_on        <= 1'b0;
       conv_state    <= 1'b0;
       latch_enable  <= 1'b0;
       hi_state      <= 10'd0;
@@ -114,6 +131,11 @@ module control (
       sample_top   <= next_index <= LAST_SAMPLE;
       conv_state   <= next_index >= MSB_TRIAL;
       valid        <= 1'b0;
+
+      // The preamplifier tail turns on a clock before the top plates leave VREF,
+      // so its channel charge is drawn while they are still held and the sampled
+      // state is the same as with a tail that never turns off.
+      amp_on <= next_index >= AMP_FIRST && next_index <= LSB_TRIAL;
 
       // A forced frame evaluates the latch in clock 9 only.
       if (force_frame)
@@ -160,13 +182,19 @@ module control (
   logic input_hold;
   logic released;
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  always_ff @(negedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       input_hold <= 1'b0;
       released   <= 1'b0;
+      tail_track <= 1'b0;
     end else begin
       input_hold <= clock_index == LAST_SAMPLE;
       released   <= clock_index == LAST_CLOCK;
+
+      // The preamplifier's tail gate joins the bias half a clock after amp_on
+      // rises and leaves it half a clock before amp_on falls, so the tail
+      // switch never moves while the gate is on the shared bias line.
+      tail_track <= clock_index >= AMP_FIRST && clock_index < LSB_TRIAL;
     end
 
   // OUTPUTS

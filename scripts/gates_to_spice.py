@@ -5,6 +5,7 @@ import re
 import sys
 
 SUPPLY_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+REGISTER = re.compile(r"sky130_fd_sc_hd__(s?df|s?edf)\w+")  # flip-flops; latches and clock gates are not counted
 
 
 def kit_cells(path):
@@ -77,7 +78,8 @@ def main(verilog_path, kit_path, spice_path):
                 nodes.append(f"open{unconnected}")
         if connections:
             raise SystemExit(f"gates_to_spice: {instance} connects pins {sorted(connections)} that {cell} lacks")
-        lines.append(f"x{instance.lstrip(chr(92)).strip('_')} {' '.join(nodes)} {cell}")
+        # A cell kept inside a submodule is named with the hierarchy's dots, which SPICE reads as separators.
+        lines.append(f"x{re.sub(r'[^A-Za-z0-9_]', '_', instance.lstrip(chr(92))).strip('_')} {' '.join(nodes)} {cell}")
         used[cell] = used.get(cell, 0) + 1
         transistors += cells[cell]["transistors"]
 
@@ -88,7 +90,8 @@ def main(verilog_path, kit_path, spice_path):
         spice.write(f".ends {name}\n")
     for cell in sorted(used):
         print(f"{used[cell]:5d} {cell}")
-    print(f"{sum(used.values())} cells, {transistors} MOSFETs")
+    registers = sum(count for cell, count in used.items() if REGISTER.fullmatch(cell))
+    print(f"{sum(used.values())} cells, {registers} registers, {transistors} MOSFETs")
 
 
 if __name__ == "__main__":

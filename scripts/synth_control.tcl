@@ -2,7 +2,8 @@ yosys -import
 set liberty $::env(LIBERTY)
 
 read_liberty -lib $liberty
-read_slang rtl/control.sv
+# The clock gate is the kit cell in synthesis and a latch model in simulation.
+read_slang -D SYNTHESIS rtl/clock_gate.sv rtl/control.sv
 hierarchy -check -top control
 synth -top control -flatten
 

@@ -1,9 +1,18 @@
-.subckt preamp INP INN OUTP OUTN NBIAS VDD VSS
+.subckt preamp INP INN OUTP OUTN NBIAS AMP TRACK VDD VSS
 xinp drain_n INP tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ 384 um2 for 0.3 mV sigma, wider is slower to recover from overdrive
 xinn drain_p INN tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ 384 um2 for 0.3 mV sigma, wider is slower to recover from overdrive
 xcasn OUTN VDD drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields OUTN from the top-plate swing in Cgd, low threshold for headroom, narrow because its drain sets the bandwidth
 xcasp OUTP VDD drain_p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields OUTP from the top-plate swing in Cgd, low threshold for headroom, narrow because its drain sets the bandwidth
-xtail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve fingers of the 8/2 bias diode for 120 uA, long for output resistance
+xtail tail tail_gate tail_switch VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve fingers of the 8/2 bias diode for 120 uA, long for output resistance
 xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=71.8 $ 8.3 kohm for gain 12 and 1.17 V output CM at ss_cold, wide for matching
 xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=71.8 $ 8.3 kohm for gain 12 and 1.17 V output CM at ss_cold, wide for matching
+
+* TAIL SWITCH AND GATE HOLD
+* Switching the tail moves about 0.2 pC in its gate, which kicked NBIAS by 55 mV with a 160 ns
+* recovery. The tail gate is therefore cut from NBIAS half a clock before the tail turns off and
+* joined again half a clock after it turns on, so its own capacitance holds the gate charge over
+* the off time and the current returns at its old value. The bias diode carries one twelfth of
+* the tail switch, so the mirror sees the same drop on both sides.
+xamp tail_switch AMP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ about 20 ohm at ss_cold, 2.4 mV of the 0.27 V tail headroom
+xtrack tail_gate TRACK NBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current, small so it injects 0.2 mV onto the 1.6 pF gate
 .ends preamp

@@ -11,10 +11,11 @@ module logic_reset_tb;
   // TEST_CODE and the decision start unknown, and so do the flops until the first reset.
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       en = 1'b1;
   logic       decision = 1'bx;
   logic       test_mode = 1'b0;
   logic [9:0] test_code = 'x;
-  logic       sample_top, sample_in, conv, latch_clk, valid, test_decision;
+  logic       sample_top, sample_in, conv, latch_clk, amp_on, tail_track, valid, test_decision;
   logic [9:0] hi, lo, data;
 
   control dut (.*);
@@ -31,19 +32,21 @@ module logic_reset_tb;
   always @(posedge latch_clk) #3ns decision = 1'($urandom(decision_seed));
 
   // UNKNOWN OUTPUTS
-  wire [35:0] outputs = {sample_top, sample_in, conv, latch_clk, hi, lo, data, valid,
+  wire [37:0] outputs = {sample_top, sample_in, conv, latch_clk, amp_on, tail_track, hi, lo, data, valid,
                          test_decision};
-  string      names[36];
-  bit  [35:0] unknown = '0;
+  string      names[38];
+  bit  [37:0] unknown = '0;
   bit         started = 1'b0;
   int         samples = 0;
   int         strobes = 0;
 
   initial begin
-    names[35] = "sample_top";
-    names[34] = "sample_in";
-    names[33] = "conv";
-    names[32] = "latch_clk";
+    names[37] = "sample_top";
+    names[36] = "sample_in";
+    names[35] = "conv";
+    names[34] = "latch_clk";
+    names[33] = "amp_on";
+    names[32] = "tail_track";
     for (int bit_index = 0; bit_index < 10; bit_index++) begin
       names[22 + bit_index] = $sformatf("hi[%0d]", bit_index);
       names[12 + bit_index] = $sformatf("lo[%0d]", bit_index);
@@ -55,7 +58,7 @@ module logic_reset_tb;
 
   task automatic sample();
     samples++;
-    for (int index = 0; index < 36; index++)
+    for (int index = 0; index < 38; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1 && !unknown[index]) begin
         unknown[index] = 1'b1;
         $display("unknown %s = %b at %0t ns", names[index], outputs[index], $realtime);
@@ -70,8 +73,8 @@ module logic_reset_tb;
   always @(posedge valid) strobes++;
 
   // RESET VALUES
-  // Every output is low from the assertion of RST_N until the first frame
-  // starts at the third rising edge after its release.
+  // Every output is low from the assertion of RST_N or the fall of EN until
+  // the first frame starts at the third rising edge after both are high.
   int failures = 0;
   bit in_reset = 1'b0;
   int release_edges = 0;
@@ -83,18 +86,18 @@ module logic_reset_tb;
 
   task automatic check_reset_values(input string when);
     if (outputs !== '0)
-      for (int index = 0; index < 36; index++)
+      for (int index = 0; index < 38; index++)
         if (outputs[index] !== 1'b0) fail($sformatf("%s = %b %s", names[index], outputs[index], when));
   endtask
 
-  always @(negedge rst_n) begin
+  always @(negedge rst_n or negedge en) begin
     in_reset = 1'b1;
     release_edges = 0;
-    #1ps check_reset_values("just after RST_N fell");
+    #1ps check_reset_values(rst_n ? "just after EN fell" : "just after RST_N fell");
   end
 
   always @(posedge clk)
-    if (in_reset && rst_n) begin
+    if (in_reset && rst_n && en) begin
       release_edges++;
       if (release_edges == 3) in_reset = 1'b0;
     end
@@ -140,6 +143,11 @@ module logic_reset_tb;
     #(width) rst_n = 1'b1;
   endtask
 
+  task automatic pulse_standby(input realtime width);
+    en = 1'b0;
+    #(width) en = 1'b1;
+  endtask
+
   initial begin
     // Power-up with unknown state, then reset
     #(3 * PERIOD + 5ns);
@@ -169,6 +177,41 @@ module logic_reset_tb;
     frames(2);
     wait_rise(CONV, 40);
     #(7 * PERIOD + 13ns) pulse_reset(3ns);
+    frames(3);
+
+    // EN LOW
+    // Standby in a conversion, then RST_N pulsed and released while EN is low
+    wait_rise(CONV, 40);
+    #(3 * PERIOD + 7ns) en = 1'b0;
+    frames(1);
+    pulse_reset(2 * PERIOD);
+    frames(2);
+    en = 1'b1;
+    frames(3);
+
+    // EN low across a reset with TEST_CODE and the decision unknown, and EN
+    // raised before RST_N
+    test_code = 'x;
+    #(5 * PERIOD + 3ns) rst_n = 1'b0;
+    #(PERIOD) en = 1'b0;
+    #(2 * PERIOD) rst_n = 1'b1;
+    frames(1);
+    rst_n = 1'b0;
+    #(PERIOD) en = 1'b1;
+    #(PERIOD) rst_n = 1'b1;
+    frames(3);
+
+    // Standby in a DAC-force frame and a short EN pulse while sampling
+    test_code = 10'd211;
+    test_mode = 1'b1;
+    frames(3);
+    wait_rise(LATCH_CLK, 40);
+    #5ns pulse_standby(PERIOD + 7ns);
+    frames(3);
+    test_mode = 1'b0;
+    frames(2);
+    wait_rise(SAMPLE_TOP, 40);
+    #(2 * PERIOD + 13ns) pulse_standby(3ns);
     frames(3);
 
     // A run without strobes has not exercised the outputs

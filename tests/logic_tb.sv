@@ -13,6 +13,7 @@ module logic_tb;
   // MODEL
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       en = 1'b1;
   logic       test_mode = 1'b0;
   logic [9:0] test_code = 10'd0;
   real        vinp = 0.6;
@@ -30,6 +31,8 @@ module logic_tb;
   wire       sample_in = dut.sample_in;
   wire       conv = dut.conv;
   wire       latch_clk = dut.latch_clk;
+  wire       amp_on = dut.amp_on;
+  wire       tail_track = dut.tail_track;
   wire [9:0] hi = dut.hi;
   wire [9:0] lo = dut.lo;
 
@@ -71,10 +74,11 @@ module logic_tb;
   endfunction
 
   // REFERENCE FRAME
-  // Counted from the pins alone. Frame 0 starts at the third rising edge after
-  // the release of RST_N and runs in normal mode, because the mode flops are
-  // cleared in reset. Every later frame takes the TEST_MODE that stood at the
-  // rising edge two clocks before its start, and the TEST_CODE at its start.
+  // Counted from the pins alone. EN low is a reset like RST_N low. Frame 0
+  // starts at the third rising edge after the later of the two releases and
+  // runs in normal mode, because the mode flops are cleared in reset. Every
+  // later frame takes the TEST_MODE that stood at the rising edge two clocks
+  // before its start, and the TEST_CODE at its start.
   event    frame_started;
   realtime frame_start_time = 0.0;
   realtime reset_time = -1.0;
@@ -98,8 +102,12 @@ module logic_tb;
   int      code_strobes = 0;
   int      decision_strobes = 0;
   bit      edge_decisions = 1'b0;  // the bench moves the decision at the capturing edges
+  bit      after_standby = 1'b0;   // the last reset came from EN
+  int      standby_code_strobes = 0;
+  int      standby_decision_strobes = 0;
 
-  always @(negedge rst_n) begin
+  always @(negedge rst_n or negedge en) begin
+    after_standby = rst_n && !en;
     reset_time = $realtime;
     started = 1'b1;
     in_reset = 1'b1;
@@ -130,7 +138,7 @@ module logic_tb;
     expected_valid = 1'b0;
 
     if (in_reset) begin
-      if (rst_n) begin
+      if (rst_n && en) begin
         release_edges++;
         if (release_edges == 3) begin
           in_reset = 1'b0;
@@ -158,11 +166,13 @@ module logic_tb;
         expected_valid = 1'b1;
         if (!edge_decisions) expected_decision = frame_volts >= transition(frame_code);
         decision_strobes++;
+        if (after_standby && frame == 2) standby_decision_strobes++;
       end
       if (!frame_forced && frame_strobed && clock_number == 19) begin
         expected_valid = 1'b1;
         if (!edge_decisions) expected_data = ideal_code(frame_volts);
         code_strobes++;
+        if (after_standby && frame == 1) standby_code_strobes++;
       end
     end
   end
@@ -230,7 +240,7 @@ module logic_tb;
   // Made in the middle of each half clock, away from every edge.
   task automatic check_outputs(input bit low);
     string where;
-    bit sampling, input_on, converting, evaluating;
+    bit sampling, input_on, amplifying, tracking, converting, evaluating;
     logic [9:0] hi_expected;
 
     if (running)
@@ -238,7 +248,7 @@ module logic_tb;
                         frame_forced ? "DAC-force" : "normal", clock_number,
                         low ? "low" : "high", frame_volts, frame_code);
     else
-      where = "reset";
+      where = en ? "reset" : "standby";
 
     // Edge frames take their strobed values from the outputs.
     if (running && edge_decisions && !low && expected_valid) begin
@@ -251,7 +261,10 @@ module logic_tb;
       end
     end
 
-    check({"unknown output in ", where}, !$isunknown({valid, data, test_decision, hi, lo}));
+    // Icarus reads a concatenation of more than 32 bits as unknown in $isunknown,
+    // so amp_on is tested apart.
+    check({"unknown output in ", where},
+          !$isunknown({valid, data, test_decision, hi, lo}) && !$isunknown({amp_on, tail_track}));
     check($sformatf("valid %b in %s", valid, where), valid === expected_valid);
     check($sformatf("data %0d, not %0d, in %s", data, expected_data, where),
           data === 10'(expected_data));
@@ -261,6 +274,9 @@ module logic_tb;
     // Phases of the switches and the latch
     sampling = running && clock_number <= 7;
     input_on = sampling || (running && clock_number == 8 && !low);
+    amplifying = running && clock_number >= 7 && clock_number <= 18;
+    tracking = running && ((clock_number == 7 && low) || (clock_number >= 8 && clock_number <= 17) ||
+                           (clock_number == 18 && !low));
     converting = running && ((clock_number >= 9 && clock_number <= 18) ||
                              (clock_number == 19 && !low));
     evaluating = running && low && clock_number >= 9 && clock_number <= (frame_forced ? 9 : 18);
@@ -268,6 +284,12 @@ module logic_tb;
     check($sformatf("sample_in %b in %s", sample_in, where), sample_in === input_on);
     check($sformatf("conv %b in %s", conv, where), conv === converting);
     check($sformatf("latch_clk %b in %s", latch_clk, where), latch_clk === evaluating);
+    check($sformatf("amp_on %b in %s", amp_on, where), amp_on === amplifying);
+    check($sformatf("tail_track %b in %s", tail_track, where), tail_track === tracking);
+    if (!en)
+      check($sformatf("switches %b, hi %b, lo %b, valid %b in %s",
+                      {sample_top, sample_in, conv, latch_clk, amp_on, tail_track}, hi, lo, valid, where),
+            {sample_top, sample_in, conv, latch_clk, amp_on, tail_track, hi, lo, valid} === '0);
 
     hi_expected = converting ? array_code(low) : 10'd0;
     check($sformatf("hi %b, not %b, in %s", hi, hi_expected, where), hi === hi_expected);
@@ -291,9 +313,16 @@ module logic_tb;
       check($sformatf("sample_in with hi %b, lo %b", hi, lo), !(sample_in && (hi | lo) != 10'd0));
     end
 
+  // The tail gate holds its charge only while the tail switch is off.
+  always @(amp_on or tail_track)
+    if (started) begin
+      #1ps;
+      check("tail_track high with amp_on low", !(tail_track === 1'b1 && amp_on !== 1'b1));
+    end
+
   // Every output changes at most once in a time step, and only at a clock edge,
-  // at the assertion of reset or at a flip of the bench.
-  realtime changed[9];
+  // at the assertion of reset or EN low, or at a flip of the bench.
+  realtime changed[11];
 
   initial foreach (changed[index]) changed[index] = -1.0;
 
@@ -318,6 +347,8 @@ module logic_tb;
   always @(data)          check_edge("data", 6);
   always @(valid)         check_edge("valid", 7);
   always @(test_decision) check_edge("test_decision", 8);
+  always @(amp_on)        check_edge("amp_on", 9);
+  always @(tail_track)    check_edge("tail_track", 10);
 
   // STIMULUS
   // The input, mode and code of frame n+1 are set in clock 12 of frame n.
@@ -339,15 +370,22 @@ module logic_tb;
       if (wander) set_input(centre(100 + $urandom(wander_seed) % 600));
     end
 
-  task automatic reset_and_release(input realtime assert_offset, input int release_half);
+  // Pulls RST_N, or EN for a standby, low in a frame and lets it go at a given
+  // half clock of the frame grid at least two clocks later.
+  task automatic reset_and_release(input realtime assert_offset, input int release_half,
+                                   input bit standby = 1'b0);
     realtime elapsed, target;
     @(frame_started);
-    #(assert_offset) rst_n = 1'b0;
+    #(assert_offset);
+    if (standby) en = 1'b0;
+    else         rst_n = 1'b0;
     #(2 * PERIOD);
     elapsed = $realtime - frame_start_time;
     target = release_half * HALF + HALF / 2;
     while (target <= elapsed) target += FRAME_TIME;
-    #(target - elapsed) rst_n = 1'b1;
+    #(target - elapsed);
+    if (standby) en = 1'b1;
+    else         rst_n = 1'b1;
   endtask
 
   int carries[] = '{1, 128, 256, 384, 512, 640, 768, 896, 1023};
@@ -412,8 +450,11 @@ module logic_tb;
     end
 
     // RESET ASSERTED AND RELEASED AT EVERY HALF CLOCK
+    // The pins move a quarter clock into the frame, because the gated clock
+    // reaches the flops a delta after the bench has seen the edge.
     wander = 1'b1;
     for (int half = 0; half < 2 * FRAME; half++) begin
+      #(HALF / 2);
       test_mode = half[0];
       test_code = 10'(300 + half);
       if (half % 4 == 3)
@@ -423,6 +464,32 @@ module logic_tb;
       reset_and_release(((half * 7 + 3) % (2 * FRAME)) * HALF + 5ns, half);
       repeat (3) @(frame_started);
     end
+    wander = 1'b0;
+    repeat (2) @(frame_started);
+
+    // EN DROPPED AND RAISED AT EVERY HALF CLOCK
+    // In normal frames, then in DAC-force frames. After a standby the first
+    // forced frame follows a change of mode, so frame 2 is the first strobed.
+    wander = 1'b1;
+    for (int forced = 0; forced < 2; forced++) begin
+      #(HALF / 2);
+      test_mode = forced[0];
+      test_code = 10'd450;
+      repeat (3) @(frame_started);
+      for (int half = 0; half < 2 * FRAME; half++) begin
+        reset_and_release(half * HALF + 5ns, (half * 11 + 5) % (2 * FRAME), 1'b1);
+        repeat (3) @(frame_started);
+      end
+    end
+
+    // A standby of three frames
+    #(HALF / 2);
+    test_mode = 1'b0;
+    repeat (3) @(frame_started);
+    @(frame_started);
+    #(9 * PERIOD + 5ns) en = 1'b0;
+    #(3 * FRAME_TIME) en = 1'b1;
+    repeat (3) @(frame_started);
     wander = 1'b0;
     repeat (2) @(frame_started);
 
@@ -445,8 +512,14 @@ module logic_tb;
     check($sformatf("%0d code strobes", code_strobes), code_strobes >= 1140);
     check($sformatf("%0d decision strobes", decision_strobes), decision_strobes >= 120);
     check($sformatf("%0d flips", flips), flips >= 100);
+    check($sformatf("%0d code strobes in frame 1 after a standby", standby_code_strobes),
+          standby_code_strobes >= 2 * FRAME);
+    check($sformatf("%0d decision strobes in frame 2 after a standby", standby_decision_strobes),
+          standby_decision_strobes >= 2 * FRAME);
     $display("logic_tb: %0d checks, %0d code strobes, %0d decision strobes, %0d flips", checks,
              code_strobes, decision_strobes, flips);
+    $display("logic_tb: %0d code and %0d decision strobes after a standby", standby_code_strobes,
+             standby_decision_strobes);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -28,7 +28,7 @@ check_summary() {
 for tool in iverilog ngspice; do
   command -v "$tool" >/dev/null || fail "missing tool $tool"
 done
-for file in rtl/control.sv tests/cases/control_cosim.sp; do
+for file in rtl/clock_gate.sv rtl/control.sv tests/cases/control_cosim.sp; do
   [[ -f "$file" ]] || fail "missing file $file"
 done
 (( status == 0 )) || exit 1
@@ -37,8 +37,9 @@ done
 # The deck loads build/rtl/control.vvp, so it is rebuilt whenever the RTL is
 # newer, and a failed build removes it so that a stale copy never runs.
 built=1
-if [[ ! -f build/rtl/control.vvp || rtl/control.sv -nt build/rtl/control.vvp ]]; then
-  if ! iverilog -g2012 -o build/rtl/control.vvp rtl/control.sv; then
+if [[ ! -f build/rtl/control.vvp || rtl/control.sv -nt build/rtl/control.vvp ||
+      rtl/clock_gate.sv -nt build/rtl/control.vvp ]]; then
+  if ! iverilog -g2012 -o build/rtl/control.vvp rtl/clock_gate.sv rtl/control.sv; then
     rm -f build/rtl/control.vvp
     built=0
     fail "control.vvp does not compile"
@@ -46,7 +47,7 @@ if [[ ! -f build/rtl/control.vvp || rtl/control.sv -nt build/rtl/control.vvp ]];
 fi
 if (( built )); then
   ngspice -b tests/cases/control_cosim.sp > build/tests/control_cosim.log 2>&1 || fail "ngspice exited with $?"
-  grep -E "_ns = |_rises = |_code = |^FAIL|rror" build/tests/control_cosim.log
+  grep -E "_ns = |_rises = |_code = |_peak = |^FAIL|rror" build/tests/control_cosim.log
   check_summary cosim build/tests/control_cosim.log
 fi
 

@@ -29,7 +29,7 @@ for tool in iverilog vvp; do
 done
 
 # LOGIC BENCH AROUND THE MODEL
-if iverilog -g2012 -o "$out/logic_tb.vvp" rtl/control.sv model/borsar_model.sv tests/logic_tb.sv \
+if iverilog -g2012 -o "$out/logic_tb.vvp" rtl/clock_gate.sv rtl/control.sv model/borsar_model.sv tests/logic_tb.sv \
      > "$out/logic_tb.log" 2>&1; then
   vvp -n "$out/logic_tb.vvp" +parameters=tests/cases/ideal_parameters.txt +quiet \
     >> "$out/logic_tb.log" 2>&1 || fail "logic_tb exited with $?"
@@ -41,7 +41,7 @@ else
 fi
 
 # RESET TEST
-if iverilog -g2012 -o "$out/logic_reset_tb.vvp" rtl/control.sv tests/logic_reset_tb.sv \
+if iverilog -g2012 -o "$out/logic_reset_tb.vvp" rtl/clock_gate.sv rtl/control.sv tests/logic_reset_tb.sv \
      > "$out/logic_reset_tb.log" 2>&1; then
   vvp -n "$out/logic_reset_tb.vvp" >> "$out/logic_reset_tb.log" 2>&1 || fail "logic_reset_tb exited with $?"
   grep -E "^(unknown |FAIL|logic_reset_tb:)" "$out/logic_reset_tb.log" | head -n 40

@@ -57,10 +57,10 @@ vd_lo1 d_lo1 0 pwl(0 0 120n 0 120.1n {vdd*(1-below_1)} 160n {vdd*(1-below_1)} 16
 vd_lo0 d_lo0 0 pwl(0 0 120n 0 120.1n {vdd*(1-below_0)} 160n {vdd*(1-below_0)} 160.1n {vdd*(1-above_0)})
 
 * ARRAY, SWITCHES AND DRIVERS
-xdriver vdd 0 d_st d_sin d_conv d_latch
+xdriver vdd 0 d_st d_sin d_conv d_latch vdd vdd vdd
 + d_hi0 d_hi1 d_hi2 d_hi3 d_hi4 d_hi5 d_hi6 d_hi7 d_hi8 d_hi9
 + d_lo0 d_lo1 d_lo2 d_lo3 d_lo4 d_lo5 d_lo6 d_lo7 d_lo8 d_lo9
-+ st stb sin sinb conv convb lclk
++ st stb sin sinb conv convb lclk amp track bias_en
 + hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
 + hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
@@ -76,8 +76,8 @@ xtop topp topn vref vdd 0 st stb top_switch
 
 * COMPARATOR LOAD
 * The latch is held in reset, so the preamp outputs see its input gates only.
-xpre topn topp outp outn nbias vdd 0 preamp
-xbias vref 0 nbias bias
+xpre topn topp outp outn nbias amp track vdd 0 preamp
+xbias vref 0 nbias bias_en bias
 xlatch outp outn 0 decision decision_b vdd 0 latch
 cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 cwire_pre_n outn 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch

@@ -18,7 +18,7 @@ vdd vdd 0 pulse({vsupply-ripple} {vsupply+ripple} {ripple_origin} 1n 1n 79n 160n
 vref_source vref_ext 0 {vref}
 rvref vref_ext vref 10
 xdecoupling vref 0 decoupling
-xbias vref 0 nbias bias
+xbias vref 0 nbias vdd bias
 
 * TOP PLATES
 vramp_n ramp_n 0 dc {vref} pwl(0 {vref - direction*span*lsb/2} {ramp_time} {vref + direction*span*lsb/2}) ac 0.5
@@ -37,7 +37,7 @@ xplate_p topp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 vclk clk 0 pulse(0 {vdd} 19.75n 0.5n 0.5n 19.5n 40n)
 
 * COMPARATOR
-xpre topn topp pre_p pre_n nbias vdd 0 preamp
+xpre topn topp pre_p pre_n nbias vdd vdd vdd 0 preamp
 cwire_pre_p pre_p 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 cwire_pre_n pre_n 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 xlat pre_p pre_n clk decision decision_b vdd 0 latch
