@@ -149,11 +149,11 @@ offcentre: netlists rtl layout
 	    > $(BUILD)/offcentre/$$name.log 2>&1 || { cat $(BUILD)/offcentre/$$name.log; exit 1; }; echo "offcentre $$name: $$(grep "error_lsb" $(BUILD)/offcentre/$$name.log)"'
 
 # KIT-CELL CONVERGENCE, OUTSIDE CI
-# The power deck again at half its maximum step and reltol. Both must give the
-# same codes and supply currents within 1 %.
+# The power and standby decks again at half their maximum step and reltol. Each
+# pair must give the same codes and supply currents within 1 %.
 convergence: netlists rtl gates layout
 	@mkdir -p $(BUILD)/convergence
-	@echo power power_half | tr " " "\n" | xargs -P 2 -I{} sh -c \
+	@echo power power_half standby standby_half | tr " " "\n" | xargs -P 4 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml {} --corner tt --out $(BUILD)/convergence/{} \
 	    > $(BUILD)/convergence/{}.log 2>&1 || { cat $(BUILD)/convergence/{}.log; exit 1; }; echo "{}: $$(grep -E "_ua =|error_lsb" $(BUILD)/convergence/{}/spec/{}/tt/run.log | tr "\n" " ")"'
 

@@ -44,6 +44,13 @@ meas tran charge_bias integ bias_draw from=$&t_from to=$&t_end
 let preamp_ua = charge_preamp/(t_end - t_from)*1e6
 let bias_ua = charge_bias/(t_end - t_from)*1e6
 echo "preamp_ua = $&preamp_ua"
+* The preamplifier's draw while it is on, over clocks 10 to 17 of the last frame, is what it
+* would draw with its tail on all frame long.
+let t_on = t0 + frames*800n + 10*40n
+let t_off = t0 + frames*800n + 18*40n
+meas tran charge_preamp_on integ preamp_draw from=$&t_on to=$&t_off
+let preamp_on_ua = charge_preamp_on/(t_off - t_on)*1e6
+echo "preamp_on_ua = $&preamp_on_ua"
 echo "bias_ua = $&bias_ua"
 
 * CLOCK PIN CHARGE

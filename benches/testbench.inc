@@ -14,10 +14,13 @@ vrst rst_n 0 pwl(0 0 10n 0 {10n+tedge} {vdd})
 
 * ENABLE
 * EN is high from the start. A deck that wakes the converter sets enable_time after
-* including this file, and EN then rises at that time.
-.param enable_time=0
+* including this file, and EN rises then. It may also drop EN again from standby_time
+* to standby_end.
+.param enable_time=0 standby_time={enable_time + 1} standby_end={enable_time + 2}
 .param enable_start={enable_time > 0 ? 0 : vdd}
-ven en 0 pwl(0 {enable_start} {max(enable_time, tedge)} {enable_start} {max(enable_time, tedge) + tedge} {vdd})
+.param enable_rise={max(enable_time, tedge)}
+ven en 0 pwl(0 {enable_start} {enable_rise} {enable_start} {enable_rise + tedge} {vdd}
++ {standby_time} {vdd} {standby_time + tedge} 0 {standby_end} 0 {standby_end + tedge} {vdd})
 
 * INPUT SOURCE IMPEDANCE
 rinp vinp_source vinp 500

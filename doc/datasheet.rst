@@ -36,20 +36,26 @@ A frame is 20 clocks of 40 ns, so the macro converts at 1.25 MS/s.
    * - 0
      - top-plate and input switches close
      -
-   * - 1 to 7
+   * - 1 to 6
      - tracking
      -
+   * - 7
+     - tracking, preamplifier tail on
+     - tail gate joins NBIAS
    * - 8
      - top-plate switches open (sampling instant)
      - input switches open
    * - 9
      - MSB trial applied
      - latch evaluates bit 9
-   * - 10 to 18
+   * - 10 to 17
      - previous bit decided, next trial applied
      - latch evaluates
+   * - 18
+     - bit 1 decided, LSB trial applied
+     - latch evaluates bit 0, tail gate leaves NBIAS
    * - 19
-     - bit 0 decided, DATA and VALID updated
+     - bit 0 decided, DATA and VALID updated, preamplifier tail off
      - reference switches released
 
 Code k covers VINP - VINN from -1.2 V + k LSB to -1.2 V + (k + 1) LSB, with
@@ -79,9 +85,16 @@ Pins
    * - RST_N
      - input
      - asynchronous, active low, released through a two-flop synchroniser
+   * - EN
+     - input
+     - active high, low is standby. Asynchronous, released through the same
+       synchroniser. It must come from a register, free of glitches, and stay
+       low for at least one clock.
    * - DATA[9:0], VALID
      - output
-     - offset-binary code, and a strobe for one clock from the rising edge of clock 19
+     - offset-binary code, and a strobe for one clock from the rising edge of
+       clock 19. Both read 0 from the moment EN falls or RST_N is asserted, so
+       the last code must be read before.
    * - TEST_MODE, TEST_CODE[9:0]
      - input
      - DAC-force mode and its trial code
@@ -98,8 +111,11 @@ Timing
   the top-switch junctions (review case R1: seven of eight frames 7 to 42 LSB
   off at ss_cold).
 - The first frame starts at the third rising edge of CLK after RST_N is
-  released. VALID stays low in that frame and in the first frame after every
-  change of mode.
+  released or EN rises. VALID stays low in that frame and in the first frame
+  after every change of mode.
+- EN low opens every switch, clears VALID and DATA and cuts the preamplifier
+  and the bias at once, without a clock. A frame in progress is never
+  strobed.
 - DATA holds the last normal frame's code until the next normal frame ends.
 - In DAC-force mode VALID rises at the rising edge of clock 10, and the next
   frame starts, taking TEST_CODE, at the tenth rising edge after it. TEST_CODE
@@ -135,6 +151,41 @@ junctions are therefore forward biased by about 0.6 V for one clock only, and
 the normal frames that follow convert exactly. The weight routine
 (``calibration/weights.py``) therefore keeps TEST_CODE within 512 codes of the
 held input's own code, and so should any tester program.
+
+Standby and wake-up
+-------------------
+
+EN low puts the macro in standby. The control's reset synchroniser is cleared
+at once, so every switch opens, VALID and DATA read 0 and the preamplifier's
+tail turns off, and the control's clock gate shuts in the next low half of
+CLK. EN also cuts the bias branch through a switch under the bias diode, so
+the 10 uA from VREF stops and NBIAS rests at VREF. CLK may keep running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Response
+   * - EN falls
+     - switches open, VALID and DATA 0, tail and bias off, within gate delays
+   * - EN rises
+     - bias on; the first frame starts at the third rising edge of CLK
+   * - first frame
+     - converts, not strobed
+   * - second frame
+     - strobed at clock 19
+
+A frame that EN cuts short is never strobed. In standby the top plates float
+at the level that the last trial left, at most 1.44 V (wake bench, EN falling
+in clock 10), and the first frame after wake closes the top switches at
+clock 0. The first strobed frame after a wake converts exactly at tt, ss_cold
+and ff_hot, for a held input and for an input that moved during standby
+(wake_error).
+
+Within a frame the preamplifier's tail is on from the rising edge of clock 7
+to the rising edge of clock 19. Its gate joins NBIAS only from the falling
+edge of clock 7 to the falling edge of clock 18, so the gate holds its own
+charge while the tail switch moves and the tail current returns at once.
 
 Performance
 -----------
@@ -173,16 +224,34 @@ A blank cell is a corner at which the row is not judged.
      - whole converter, extracted array
    * - dnl_msb: DNL at the MSB transition, 10 mismatch samples
      - 0.5 LSB
-     - 0.171
+     - 0.205
      -
      -
      - array bench, extracted array
-   * - supply_current: VDD, VREF and clock pins
+   * - supply_current: VDD, VREF and clock pin
      - 300 uA
-     - 175.4 uA
+     - 132.6 uA
      -
      -
      - whole converter, extracted array, control as kit cells
+   * - standby_current (project row): VDD, VREF and clock pin, EN low
+     - 2 uA
+     - 1.19 uA
+     -
+     -
+     - whole converter, extracted array, control as kit cells
+   * - wake_error (project row): first strobed frame after EN rises, two wakes
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - whole converter, extracted array
+   * - Walden figure of merit, 1.8 V x supply_current / (2^ENOB x 1.25 MS/s)
+     -
+     - 203.8 fJ/step
+     -
+     -
+     - supply_current and sndr_typical
    * - sndr: -0.5 dBFS, fin = 13 fs/1024
      - 55 dB
      - 61.19 dB
@@ -227,13 +296,13 @@ A blank cell is a corner at which the row is not judged.
      - Icarus
    * - flow_setup_slack, slow and fast Liberty, 5 % derate
      - 0 ns
-     - 1.489 ns and 1.760 ns
+     - 1.622 ns and 1.964 ns
      -
      -
      - routed control
    * - flow_hold_slack, slow and fast Liberty, 5 % derate
      - 0 ns
-     - 0.161 ns and 0.123 ns
+     - 0.469 ns and 0.168 ns
      -
      -
      - routed control
@@ -245,9 +314,9 @@ A blank cell is a corner at which the row is not judged.
      - routed control
    * - comparator_offset (project row), 20 samples
      - 0.3 LSB sigma
-     - 0.177
-     - 0.166
-     - 0.210
+     - 0.164
+     - 0.124
+     - 0.172
      - comparator, schematic
    * - sr_overlap (project row), 20 samples
      - 0.05 ns
@@ -259,7 +328,7 @@ A blank cell is a corner at which the row is not judged.
      - 100 mV
      - 58.1 mV
      - 55.4 mV
-     - 73.6 mV
+     - 73.2 mV
      - whole converter, extracted array
    * - carries (project row): code centres either side of the bit 7, 8, 9 carries
      - 0.5 LSB
@@ -311,17 +380,20 @@ A blank cell is a corner at which the row is not judged.
      - cdac configuration, drawn array
 
 The supply current is taken over two whole frames (988 and 330) at tt. Of it,
-the control's kit cells draw 15.9 uA and their clock pins 3.0 uA. The
-peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
+the preamplifier draws 66.3 uA, the control's kit cells 20.8 uA and the clock
+pin 0.3 uA (see Budgets). The standby current is taken over eight clocks with
+EN low and CLK running. The peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
 after a forced far code at ss_cold, 2.14 V at ff, 85 C, 1.62 V (see DAC-force
 mode).
 
-The planted faults are each caught in the same run. A copied input on the
-bit-3 driver chain drops the model's SNDR to 44.07 to 44.35 dB, a
-standard-threshold shorting pfet reads the full-scale centres 1 LSB off at
-ff, 85 C and 1.62 V, a forced code taken from the pins fails 776 checks of
-the logic bench, a DAC-force frame whose references are not released at
-clock 19 fails 675, and joined bit-1 and bit-0 plates fail LVS. Each is a
+The planted faults are each caught. A copied input on the bit-3 driver chain
+drops the model's SNDR to 44.06 to 44.35 dB, a standard-threshold shorting
+pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a bias
+enable switch in the filter leg instead of under the diode leaves 11.23 uA
+in standby, a forced code taken from the pins fails 776 checks of the logic
+bench, a DAC-force frame whose references are not released at clock 19 fails
+924 (on a copy, after its patch was moved to the control's new falling-edge
+block), and joined bit-1 and bit-0 plates fail LVS. Each is a
 patch under ``tests/faults/`` that ``signoff run`` applies to a copy.
 
 Linearity and spectrum
@@ -330,7 +402,8 @@ Linearity and spectrum
 The model bench's record at ff_hot, its worst corner, and the DNL and INL of
 a slow ramp through the model with the same parameters (64 samples a code)
 come from ``scripts/plot_spectrum.py`` and ``scripts/model_ramp.py`` on the
-model bench's ff_hot run of the CI run above (``make linearity`` runs the same
+model bench's ff_hot run of the earlier CI run, whose model figures the run
+above repeats to 0.001 dB (``make linearity`` runs the same
 steps on a fresh model bench run). The parameters come from block runs on the
 extracted array, and the comparator noise is an estimate from .noise.
 
@@ -358,7 +431,10 @@ Budgets
 -------
 
 Supply current at tt, 1.8 V and 27 C, over two whole frames (power bench,
-extracted array, control as 176 kit cells, CI run):
+extracted array, control as 188 kit cells). The earlier CI run held the
+preamplifier's tail on all frame long and split only the supplies. The power
+bench reads the preamplifier and the bias through their own resistors, and
+the preamplifier again over clocks 10 to 17, while it is on.
 
 .. list-table::
    :header-rows: 1
@@ -366,30 +442,56 @@ extracted array, control as 176 kit cells, CI run):
    * - Item
      - Supply
      - Plan
-     - Measured
-   * - Converter: preamplifier, bias, latch, drivers
+     - Tail always on (earlier CI run)
+     - Duty-cycled (borsar run)
+   * - Preamplifier
+     - VDD
+     - 80 uA
+     -
+     - 66.3 uA (PREAMP_ON uA while on)
+   * - Latch and drivers
+     - VDD
+     - 10 uA
+     -
+     - 11.9 uA
+   * - Preamplifier, latch and drivers
      - VDD
      - 90 uA
      - 123.1 uA
-   * - Control as kit cells
+     - 78.2 uA
+   * - Control as kit cells, with the gated clock tree
      - VDD
      - 20 uA
      - 15.9 uA
-   * - Clock pins of the control's flops
-     - VDD
+     - 20.8 uA
+   * - Clock pin
+     - CLK
      - included above
      - 3.0 uA
-   * - Array switching and bias branch
+     - 0.3 uA
+   * - Bias branch
+     - VREF
+     - 10 uA
+     -
+     - 9.8 uA
+   * - Bias branch and array switching
      - VREF
      - 22 uA
      - 33.5 uA
+     - 33.3 uA
    * - Total
      -
      - 132 uA
      - 175.4 uA
+     - 132.6 uA
+
+In standby (standby bench, tt) the macro draws 1.19 uA: 0.88 uA from VDD, of
+which the control's synchroniser, clock gate and leakage take 0.85 uA, and
+0.31 uA of clock-pin charge. VREF carries under 0.1 nA. STANDBY_HOT_DS
 
 Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py`` on
-the parameters of the CI run's model bench at each corner (``make
+the parameters of the earlier CI run's model bench at each corner, which the
+borsar run repeats (``make
 noise-budget`` runs the same steps on fresh model bench runs). The
 quantisation term is that of an ideal quantiser on the same 1024-point record,
 the array term comes from a model run with its noise and ripple off, and the
@@ -440,7 +542,7 @@ Crossings and mismatch
 
 The shortest bench of every block was run outside CI at the crossings that
 the specification's ranges allow (``make crossings``, ``doc/crossings.rst``,
-on the array before its carry repair): ss at -40 C, ff at 85 C and ss at
+on the array before its carry repair and with the tail always on): ss at -40 C, ff at 85 C and ss at
 85 C, all at 1.62 V, both passive crossings, and for the comparator sf and fs
 at -40 C and 85 C at 1.62 V and 1.98 V. Every block works and every row that
 its bench carries is met there. Top plates stay within 0.45 to 1.68 V in
@@ -450,13 +552,14 @@ repaired array the offcentre deck converts 255.25, 767.75, 255.75, 767.25,
 (``make offcentre``).
 
 Five fixed mismatch seeds of the whole converter (``make mismatch``, dc
-bench, on the array before its carry repair) keep every input within 1 LSB at
-tt and ss_cold. The comparator's random offset is 0.177, 0.166 and 0.210 LSB
-sigma over 20 samples at tt, ss_cold and ff_hot (schematic), and the MSB DNL
-of the extracted array is 0.171 LSB worst of 10 samples (CI run).
+bench, on the array before its carry repair and with the tail always on) keep
+every input within 1 LSB at tt and ss_cold. The comparator's random offset is
+0.164, 0.124 and 0.172 LSB sigma over 20 samples at tt, ss_cold and ff_hot
+(schematic), and the MSB DNL of the extracted array is 0.205 LSB worst of 10
+samples (borsar run).
 
 The ripple bench with the control as kit cells (``make ripple-gates``) runs
 outside CI at a 0.1 ns maximum step and reltol 5e-4, the settings of the
-power deck. It reads 512 at all nine phases at tt, ss_cold and ff_hot, so the
-supply_ripple row holds for the control as it will be built as well as for
-the control in Icarus.
+power deck. On the control before EN and its clock gate it read 512 at all
+nine phases at tt, ss_cold and ff_hot. It has not been run again on this
+control.

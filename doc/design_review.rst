@@ -420,3 +420,66 @@ stuck decision from an offset beyond its search and exits non-zero on a carry
 that no weights can calibrate. Each has its tests. The datasheet labels the
 comparator noise an estimate in every SNDR row, and gives TEST_CODE's window
 counted from VALID.
+
+Review of the standby mode and the duty-cycled preamplifier
+-----------------------------------------------------------
+
+The EN pin, the clock gate, the bias cut and the duty-cycled preamplifier
+with its held tail gate change the architecture, so they were reviewed by a
+reviewer who had only the specification, the plan and a description of the
+change. The reviewer worked the wake-up, the held gate, the standby leakage
+paths and the control's timing by hand and with block decks of its own (not
+kept in the project), and found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M
+     - EN falls in clock 10 of a frame at ss_cold. The reference switches
+       open in the middle of a trial, the top plates float where it left
+       them and rise as the tail turns off (TOPN from 1.38 to 1.60 V in
+       300 ns against a 1.62 V supply). In a DAC-force frame with a code at
+       the far end of the range a top plate would stay near 2.4 V for the
+       whole standby instead of one clock.
+     - minor
+     - Standby keeps every switch open, so no path draws current and the
+       first frame after wake closes the top switches at clock 0. A forced
+       code within 512 codes of the input, which the weight routine and the
+       datasheet already require, lifts a plate no further than a normal
+       MSB trial.
+     - The wake bench drops EN in clock 10 of its fourth frame, moves the
+       input during the standby, wakes a second time and converts the new
+       input. It prints the top plates' peak in that standby.
+   * - N
+     - EN is a second asynchronous clear of about 50 flops. A runt on EN
+       that leaves the synchroniser's output half way could reset some flops
+       and not others, and a frame could end with a wrong code.
+     - minor
+     - EN stays asynchronous, because the chip may stop CLK in standby and
+       the switches must still open. The datasheet asks for EN from a
+       register, free of glitches and low for at least one clock, as for
+       RST_N.
+     - The reset test drops EN for 3 ns while sampling and in a DAC-force
+       frame, and counts unknown outputs and wrong values.
+   * - O
+     - The reset clears DATA, so DATA reads 0 from the moment EN falls, and
+       a host that drops EN before it reads DATA loses the last code.
+     - minor
+     - The datasheet says so in its pin table.
+     - The logic bench checks DATA against its reset value in standby.
+
+Checked and found sound: the held tail gate returns the tail current to
+within 0.13 % of an always-on tail at the MSB decision at tt, ss_cold, ff_hot,
+ff 85 C 1.62 V and ss 85 C 1.62 V, so neither leakage nor the gate switch's
+injection matters; the tail's channel charge drawn from the top plates at
+clock 7 has settled to 0.5 mV of common mode by the sampling instant at
+ss_cold; the stale gate after reset or wake costs the unstrobed first frame
+only; the clock gate cannot glitch when EN falls and opens only at the third
+rising edge; the standby leakage paths of the array, the top switches, the
+preamplifier and the latch are below 0.1 uA at tt.

@@ -48,9 +48,10 @@ def main(argv):
     axes[2].plot(time_us, data["v(xadc.pre_n)"], label="preamp out N")
     axes[2].plot(time_us, data["v(xadc.decision)"], label="decision", linewidth=0.8)
     axes[2].plot(time_us, data["v(xadc.lclk)"], label="latch clock", linewidth=0.6)
+    axes[2].plot(time_us, data["v(xadc.amp)"], label="tail switch", linewidth=0.6)
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (us)")
-    axes[2].legend(loc="upper right", fontsize=7, ncol=4)
+    axes[2].legend(loc="upper right", fontsize=7, ncol=5)
 
     figure.suptitle(argv[3], fontsize=9)
     figure.tight_layout()

@@ -238,31 +238,21 @@ def driver_netlist(loads):
         lines += pair_lines(f"HI{bit}", f"HI{bit}", f"HIB{bit}", loads)
         lines += pair_lines(f"LO{bit}", f"LO{bit}", f"LOB{bit}", loads)
 
-    lines.append("")
-    lines.append("* LATCH CLOCK")
-    clock_load = LATCH_CLOCK_FF + WIRE_FF["LCLK"]
-    lines += buffer_lines("latch", "D_LATCH", "LCLK", max(0.65, final_width(clock_load)),
-                          f"{fmt(clock_load)} fF of latch clock gates and route")
-    lines.append(f"cwire_lclk LCLK VSS {fmt(WIRE_FF['LCLK'])}f $ estimate: route to the latch")
-
-    lines.append("")
-    lines.append("* PREAMPLIFIER TAIL SWITCH AND GATE HOLD")
-    amp_load = AMP_GATE_FF + WIRE_FF["AMP"]
-    lines += buffer_lines("amp", "D_AMP", "AMP", final_width(amp_load),
-                          f"{fmt(amp_load)} fF of tail switch gate and route")
-    lines.append(f"cwire_amp AMP VSS {fmt(WIRE_FF['AMP'])}f $ estimate: route to the preamplifier")
-    track_load = TRACK_GATE_FF + WIRE_FF["TRACK"]
-    lines += buffer_lines("track", "D_TRACK", "TRACK", final_width(track_load),
-                          f"{fmt(track_load)} fF of tail gate switch and route")
-    lines.append(f"cwire_track TRACK VSS {fmt(WIRE_FF['TRACK'])}f $ estimate: route to the preamplifier")
-
-    lines.append("")
-    lines.append("* BIAS ENABLE")
-    enable_load = BIAS_GATE_FF + WIRE_FF["BIAS_EN"]
-    lines += buffer_lines("enable", "D_EN", "BIAS_EN", final_width(enable_load),
-                          f"{fmt(enable_load)} fF of bias switch gate and route")
-    lines.append(f"cwire_bias_en BIAS_EN VSS {fmt(WIRE_FF['BIAS_EN'])}f $ estimate: route to the bias")
-
+    # Section, stem, input, output, gate load, smallest final stage, what the output reaches
+    buffers = (
+        ("LATCH CLOCK", "latch", "D_LATCH", "LCLK", LATCH_CLOCK_FF, 0.65, "latch clock gates", "the latch"),
+        ("PREAMPLIFIER TAIL SWITCH AND GATE HOLD", "amp", "D_AMP", "AMP", AMP_GATE_FF, W_MIN,
+         "tail switch gate", "the preamplifier"),
+        (None, "track", "D_TRACK", "TRACK", TRACK_GATE_FF, W_MIN, "tail gate switch", "the preamplifier"),
+        ("BIAS ENABLE", "enable", "D_EN", "BIAS_EN", BIAS_GATE_FF, W_MIN, "bias switch gate", "the bias"),
+    )
+    for section, stem, inp, out, gate_load, smallest, gates, target in buffers:
+        if section:
+            lines += ["", f"* {section}"]
+        load = gate_load + WIRE_FF[out]
+        lines += buffer_lines(stem, inp, out, max(smallest, final_width(load)),
+                              f"{fmt(load)} fF of {gates} and route")
+        lines.append(f"cwire_{out.lower()} {out} VSS {fmt(WIRE_FF[out])}f $ estimate: route to {target}")
     lines.append(".ends driver")
     return lines
 

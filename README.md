@@ -28,12 +28,12 @@ VINN ──TG──┤                          │          │   │ latch    
 
 ## Results
 
-The figures below come from one `.ci/run` (`make check`) on a fresh clone of
-these sources, whose `signoff run signoff/borsar.toml` and `signoff run
-signoff/cdac.toml` both end in SIGNOFF PASS. In every converter bench the
-array is the drawn `cdac`, extracted with capacitance only, and the other
-blocks are schematic with estimated wire loads. The model's figures use
-parameters from block runs on the same extracted array at the same corner.
+The figures below come from `signoff run signoff/borsar.toml` and `signoff
+run signoff/cdac.toml` on these sources, the two runs that `.ci/run` (`make
+check`) repeats on a fresh clone. In every converter bench the array is the
+drawn `cdac`, extracted with capacitance only, and the other blocks are
+schematic with estimated wire loads. The model's figures use parameters from
+block runs on the same extracted array at the same corner.
 `doc/datasheet.rst` gives every row at every corner.
 
 | Row | Limit | Result | Corners | Source |
@@ -41,76 +41,108 @@ parameters from block runs on the same extracted array at the same corner.
 | dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, extracted array |
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
-| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.171 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD, VREF and clock pins | 300 µA | 175.4 µA (VDD 139.0, of which the control 15.9; VREF 33.5; clock pins 3.0) over two whole frames | tt | power bench, extracted array, control as 176 kit cells |
+| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.205 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
+| supply_current: VDD, VREF and clock pin | 300 µA | 132.6 µA over two whole frames (table below) | tt | power bench, extracted array, control as 188 kit cells |
 | sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.19, 61.14 and 61.07 dB (ENOB 9.87, 9.86, 9.85) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
 | sndr_typical (stretch) | 58 dB | 61.19 dB | tt | model bench, comparator noise an estimate from .noise |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
 | logic_bench | 0 failures | 0 failures | Icarus | logic command |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
 | logic_reset_values (project row): outputs off their reset values, watchdog time-outs | 0 | 0 | Icarus | logic command |
-| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.489 and 1.760 ns, hold 0.161 and 0.123 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
-| comparator_offset (project row) | 0.3 LSB sigma | 0.177, 0.166 and 0.210 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
+| flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.622 and 1.964 ns, hold 0.469 and 0.168 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
+| standby_current (project row): VDD, VREF and clock pin with EN low and CLK running | 2 µA | 1.19 µA over eight clocks | tt | standby bench, extracted array, control as 188 kit cells |
+| wake_error (project row): first strobed frame after EN rises | 1 LSB | 0 LSB after both wake-ups | tt, ss_cold, ff_hot | wake bench, extracted array, control in Icarus |
+| comparator_offset (project row) | 0.3 LSB sigma | 0.164, 0.124 and 0.172 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
-| preamp_overshoot (project row) | 100 mV above VDD | 58.1, 55.4 and 73.6 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
+| preamp_overshoot (project row) | 100 mV above VDD | 58.1, 55.4 and 73.2 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
 | carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, extracted array |
 | carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | largest 0.028, 0.101 and 0.034 LSB | tt, ss_cold, ff_hot | model bench's array run, extracted array |
 | fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, extracted array |
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
 | dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
 | dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
+| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 203.8 fJ/step | tt | signoff's goal formula on the two rows above |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
 
-The five planted faults are each caught in the same run: a copied input on
-the bit-3 driver chain by sndr (44.07 to 44.35 dB), a standard-threshold
-shorting pfet by fullscale_fast_hot_low (1 LSB), a forced code taken straight
-from the pins by logic_bench (776 failures), a DAC-force frame whose
-references are not released at clock 19 by logic_bench (675 failures), and
-joined bit-1 and bit-0 plates by LVS.
+The six planted faults are each caught in the same run: a copied input on the
+bit-3 driver chain by sndr (44.06 to 44.35 dB), a standard-threshold shorting
+pfet by fullscale_fast_hot_low (1 LSB), a bias enable switch placed in the
+filter leg instead of under the diode by standby_current (11.23 µA), a forced
+code taken straight from the pins by logic_bench (776 failures), a DAC-force
+frame whose references are not released at clock 19 by logic_bench (924
+failures), and joined bit-1 and bit-0 plates by LVS.
 
 Every project row keeps at least 20 % margin at every locked corner. The
-tightest is preamp_overshoot at ff_hot (26 %). The carries and full-scale rows
+tightest is preamp_overshoot at ff_hot (27 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together. The last `.ci/run` on a
-fresh clone, alone on the machine, took 55 min on 8 cores (345 min of user
-CPU) and gave the same figures. Of it, the converter's spec runs took 2575 s
-and its four planted faults 539 s. That is inside the 60-minute bound but over
-the 30-minute aim, because this machine runs every deck slower than when CI
-took 25 min (review finding 2), and the power deck with the kit cells now
-takes 26 min of CPU.
+budget leaves 0.5 LSB for offset and gain together. The borsar run took
+73 min on 8 cores beside other simulations (3183 s of spec runs and 1010 s of
+planted faults), inside the 60-minute bound of CI only when it runs alone, as
+the last CI run of the earlier sources did in 55 min.
 
-Other runs, outside CI:
+### Supply current by block
 
+The power bench reads each supply over two whole frames at tt, 1.8 V and
+27 C, and the preamplifier's and the bias's shares through their own
+resistors. It also reads the preamplifier over clocks 10 to 17, while it is
+on, which is what it would draw with its tail on all frame long. The earlier
+sources held the tail on for the whole frame, and their CI run split only
+the supplies:
+
+| Block | Supply | Earlier CI run, tail always on | This run, duty-cycled |
+|---|---|---|---|
+| Preamplifier | VDD | | 66.3 µA (PREAMP_ON µA while on) |
+| Latch and drivers | VDD | | 11.9 µA |
+| Preamplifier, latch and drivers | VDD | 123.1 µA | 78.2 µA |
+| Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.8 µA |
+| Clock pin | CLK | 3.0 µA | 0.3 µA |
+| Bias branch | VREF | | 9.8 µA |
+| Bias branch and array switching | VREF | 33.5 µA | 33.3 µA |
+| Total | | 175.4 µA | 132.6 µA |
+
+The preamplifier is on for 12 of the 20 clocks, which takes about 45 µA off
+the total. The aim was 130 µA, and the converter reaches 132.6 µA. The clock
+gate moved the charge of the control's clock pins from the CLK source into
+the control's own supply, and the gate and the synchroniser cost about 2 µA
+more. With sndr_typical at 61.19 dB the Walden figure of merit is
+203.8 fJ/step.
+
+### Other runs, outside CI
+
+- Standby at ff_hot (`make standby`): STANDBY_HOT.
+- Convergence of the kit-cell decks (`make convergence`): CONVERGENCE.
 - Ripple with the control as kit cells (`make ripple-gates`, 0.1 ns maximum
-  step and reltol 5e-4): 512 at all nine phases, 0 LSB, at tt, ss_cold and
-  ff_hot. Each corner took about 90 min of CPU.
-- Convergence of the kit-cell decks (`make convergence`): the power deck at
-  half its step and reltol reads the same codes and 175.55 µA against the CI
-  run's 175.43 µA.
-- Off-centre inputs at the carries (`make offcentre`, extracted array):
-  255.25, 767.75, 255.75, 767.25, 191.3 and 831.3 LSB convert to their own
-  codes at tt, ff_hot and ff, 85 C, 1.62 V.
+  step and reltol 5e-4), on the control before EN and its clock gate: 512 at
+  all nine phases, 0 LSB, at tt, ss_cold and ff_hot. Each corner took about
+  90 min of CPU. It was not run again on this control.
+- Off-centre inputs at the carries (`make offcentre`, extracted array, before
+  the duty-cycled preamplifier): 255.25, 767.75, 255.75, 767.25, 191.3 and
+  831.3 LSB convert to their own codes at tt, ff_hot and ff, 85 C, 1.62 V.
 - Model linearity and spectrum at ff_hot (`scripts/plot_spectrum.py` and
-  `scripts/model_ramp.py` on the model bench's ff_hot run of the CI run):
-  largest DNL 0.126 LSB and INL within 0.130 LSB, with the comparator noise,
-  and no missing code.
-- Crossings (`make crossings`, `doc/crossings.rst`, before the array repair):
-  every block works and every row that its bench carries is met at ss -40 C,
-  ff 85 C and ss 85 C at 1.62 V, at both passive crossings, and for the
-  comparator at sf and fs at -40 C and 85 C and at 1.62 and 1.98 V.
+  `scripts/model_ramp.py` on the model bench's ff_hot run of the earlier CI
+  run, whose model figures this run repeats to 0.001 dB): largest DNL
+  0.126 LSB and INL within 0.130 LSB, with the comparator noise, and no
+  missing code.
+- Crossings (`make crossings`, `doc/crossings.rst`, before the array repair
+  and the duty-cycled preamplifier): every block works and every row that its
+  bench carries is met at ss -40 C, ff 85 C and ss 85 C at 1.62 V, at both
+  passive crossings, and for the comparator at sf and fs at -40 C and 85 C
+  and at 1.62 and 1.98 V.
 - Whole-converter mismatch (`make mismatch`, dc bench, seeds 1 to 5, before
-  the array repair): at tt, seed 1 reads 988, 330 and 843 one code high and
-  the other seeds are exact; at ss_cold, seed 1 reads 843 one code high and
-  the other seeds are exact. Every input stays within dc_typical's 1 LSB.
+  the array repair and the duty-cycled preamplifier): at tt, seed 1 reads
+  988, 330 and 843 one code high and the other seeds are exact; at ss_cold,
+  seed 1 reads 843 one code high and the other seeds are exact. Every input
+  stays within dc_typical's 1 LSB.
 - Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
   0.012 LSB at the worst crossing, against 0.25 LSB (extracted array, before
-  the array repair).
+  the array repair and the duty-cycled preamplifier).
 
 Every row that is not met or not built is listed with its reason in
 `signoff/pending`, which CI prints. Every row of the specification and every
-project row is built and met. The one entry is the CPU budget of the dc deck,
-which sits at its 8 minutes on this machine (`doc/design_review.rst`, finding
-2).
+project row built so far is met. The entries are the CPU budget of the dc
+deck, which sits at its 8 minutes on this machine (`doc/design_review.rst`,
+finding 2), and the rows, cells and faults of the input-switch and layout
+work that are not built yet.
 
 ## Blocks
 
@@ -118,10 +150,10 @@ which sits at its 8 minutes on this machine (`doc/design_review.rst`, finding
 |---|---|
 | `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG and its PMOS and NMOS reference switches; drawn and extracted |
 | `top_switch` | TGs from TOPP and TOPN to VREF and a shorting TG between them, with high-threshold PMOS |
-| `driver` | inverter chains for every switch gate and the latch clock |
-| `preamp` | NMOS pair with low-threshold cascodes, mirrored NMOS tail of 120 µA, `res_high_po` loads |
+| `driver` | inverter chains for every switch gate, the latch clock, the preamplifier's tail switch and gate hold, and the bias enable |
+| `preamp` | NMOS pair with low-threshold cascodes, mirrored NMOS tail of 117 µA switched by amp_on, its gate held over the off time by a switch on tail_track, `res_high_po` loads |
 | `latch` | StrongARM latch with clock-driven kickback replicas, skewed inverters, NOR SR latch and output inverters |
-| `bias` | `res_high_po` from VREF into a diode NMOS, RC filtered |
+| `bias` | `res_high_po` from VREF into a diode NMOS, cut by a switch under the diode while EN is low, RC filtered |
 | `decoupling` | MOS capacitors from VREF to VSS |
 
 Each block is one subcircuit under `spice/`. `spice/analog.inc` joins them with
@@ -131,7 +163,7 @@ include it inside their bodies, so every inner node has the same name in both:
 | Top | Control | Benches |
 |---|---|---|
 | `borsar` (`spice/borsar.spice`) | `rtl/control.sv` in Icarus inside ngspice through `d_cosim`, with bridges | every transistor bench but the two below |
-| `borsar_gates` (`spice/borsar_gates.spice`) | the synthesised control as kit cells, its outputs straight on the driver inputs | power, ripple_gates |
+| `borsar_gates` (`spice/borsar_gates.spice`) | the synthesised control as kit cells, its outputs straight on the driver inputs | power, standby, ripple_gates |
 
 `borsar_gates` has one more pin, VDD_CONTROL, the supply of the control's
 cells, which the testbenches tie to VDD through a 0 V source to read its
@@ -180,6 +212,22 @@ only for the half clock before the release. The first trial code is loaded at
 the rising edge of clock 8, while conv still holds both buses off, so that no
 edge changes hi_state and conv together and no drive output can glitch.
 
+RST_N and EN together clear the two-flop reset synchroniser, which runs on the
+free clock. Its output enables the kit's integrated clock gate
+(`sky130_fd_sc_hd__dlclkp_1`, `rtl/clock_gate.sv`, a behavioural latch and AND
+in Icarus) and resets every other flop, which run on the gated clock. In
+reset and in standby only the two synchroniser flops and the gate see CLK. The
+gate opens in the low half after the release edge, so the first frame still
+starts at the third rising edge after RST_N or EN rises.
+
+amp_on turns the preamplifier's tail on at the rising edge of clock 7 and off
+at the rising edge of clock 19. The tail draws its channel charge while the
+top switches still hold the top plates at VREF, so the sampled state is the
+same as with a tail that never turns off. tail_track joins the tail's gate to
+NBIAS from the falling edge of clock 7 to the falling edge of clock 18, so
+the gate is on its own capacitance whenever the tail switch moves, and the
+tail returns at its old current without kicking NBIAS (`doc/failures.rst`).
+
 The constraints follow the frame:
 
 - clk has a period of 40 ns, and every cell and net has a 5 % early and late derate.
@@ -199,25 +247,29 @@ The constraints follow the frame:
   OpenSTA infers no such check for a gated clock that leaves the block, so the
   SDC sets it as a data check. Its paths on to latch_clk are false, because
   it moves only while the clock holds the gate shut.
-- rst_n and test_mode pass two-flop synchronisers, and test_code is only taken at
-  a frame boundary while it is held steady. These inputs are bounded to 20 ns and
-  have no hold check.
+- rst_n, en and test_mode pass two-flop synchronisers, and test_code is only
+  taken at a frame boundary while it is held steady. These inputs are bounded
+  to 20 ns and have no hold check.
+- The clock gate's enable is timed by OpenSTA's clock-gating check on the
+  dlclkp cell. Clock tree synthesis runs without latency balancing
+  (`-no_insertion_delay`), because balancing put seven delay buffers in
+  front of the gate that forms latch_clk and left its 2 ns bound at 0.04 ns.
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack | 1.489 ns | 1.760 ns |
-| Hold slack | 0.161 ns | 0.123 ns |
-| Decision setup slack | 4.93 ns | 8.79 ns |
-| Decision hold slack, against the capturing edge | 0.71 ns | 0.19 ns |
-| latch_clk insertion bound, slack | 1.49 ns | 1.76 ns |
+| Setup slack | 1.622 ns | 1.964 ns |
+| Hold slack | 0.469 ns | 0.168 ns |
+| Decision setup slack | 5.78 ns | 8.80 ns |
+| Decision hold slack, against the capturing edge | 0.90 ns | 0.28 ns |
+| Clock gate setup slack | 38.25 ns | 39.38 ns |
+| Clock gate hold slack | 0.89 ns | 0.26 ns |
 | Routing violations | 0 | |
 
-The figures come from `signoff sim signoff/borsar.toml flow --out
-build/logic_runs/flow`, which took 3 min 2 s on 3 cores. The decision and
-latch_clk rows were read from the same routed block and parasitics with
-OpenSTA. The worst setup path at both corners is the latch_clk bound. The die
-is 91.7 × 91.7 µm, and synthesis in the flow gives 228 cells with 48
-registers.
+The figures come from the flow bench of the borsar run above (`signoff run
+signoff/borsar.toml`), which prints the decision and clock-gate slacks beside
+the rows' own. The worst setup path at the slow corner is the output budget
+of hi[3]. The die is 94.9 × 94.9 µm, and synthesis in the flow gives 249
+cells with 47 flops and the clock gate.
 
 ### Control as kit cells
 
@@ -231,7 +283,7 @@ committed.
 
 | Netlist | Cells | Registers | MOSFETs |
 |---|---|---|---|
-| control with DAC-force mode | 176 | 48 | 2289 |
+| control with DAC-force mode, EN and the clock gate | 188 | 50 | 2401 |
 
 Sign-off takes the cells' transistors from the kit's own
 `sky130_fd_sc_hd.spice`. Its sizes read as `w=420000u l=150000u`, which the
@@ -256,9 +308,11 @@ The CPU times were taken beside other simulations on 8 cores, so they read
 high. The ripple bench with the kit cells runs at the same settings and takes
 90 to 95 min of CPU a corner, so it stays outside CI (`make ripple-gates`).
 
-The netlist has no clock tree. The flops' clock pins hang on CLK, so their
-charge comes from the clock source, and the power bench prints it apart
-(`clock_ua`).
+The netlist has no clock tree. The synchroniser's clock pins and the clock
+gate hang on CLK, and the gated clock drives every other flop from the gate's
+output, so only the first part of the clock charge comes from the clock
+source. The power and standby benches print that part apart (`clock_ua`) and
+count it as supply current.
 
 ## Pins
 
@@ -269,6 +323,7 @@ charge comes from the clock source, and the power bench prints it apart
 | VINP, VINN | input | common mode 0.6 V, ±1.2 V differential full scale |
 | CLK | input | 25 MHz |
 | RST_N | input | asynchronous, active low, released through a synchroniser |
+| EN | input | active high; low is standby. Asynchronous, released through the same synchroniser. It must come from a register, free of glitches, and stay low for at least one clock |
 | DATA[9:0], VALID | output | offset-binary code and a one-clock strobe from the rising edge of clock 19 |
 | TEST_MODE, TEST_CODE[9:0], TEST_DECISION | input, input, output | DAC-force mode: TEST_CODE is the single trial of the frame in clock 9, after which the array holds code 512, and its decision comes out with VALID in clock 10 |
 
@@ -276,7 +331,34 @@ The inputs must hold from the rising edge of clock 8 until 5 ns after its
 falling edge, when the input switches have opened. A column multiplexer that
 advances on the sampling edge would otherwise lift a floating top plate above
 the supply and lose charge through the top-switch junctions. VALID stays low in
-the first frame after reset.
+the first frame after reset and in the first frame after EN rises.
+
+## Standby
+
+EN low puts the macro in standby. It clears the control's reset synchroniser
+at once, without a clock, so every switch opens, VALID and DATA fall to 0 and
+amp_on turns the preamplifier's tail off. The clock gate shuts in the next low
+half of CLK, after which only the synchroniser's two flops and the gate see
+the clock. EN also reaches the bias through two inverters in the driver, and
+the switch under the bias diode cuts the 10 µA branch from VREF. The diode
+and NBIAS then rest at VREF with no current, and the tail's held gate floats
+with the tail switch open.
+
+| Event | Response |
+|---|---|
+| EN falls | switches open, VALID and DATA 0, tail and bias off, within gate delays |
+| EN low | 1.19 µA from VDD, VREF and CLK at tt with CLK running (standby bench) |
+| EN rises | the bias branch turns on, and the first frame starts at the third rising CLK edge |
+| First frame | converts but is not strobed, while NBIAS settles from VREF and the tail's gate joins it |
+| Second frame | strobed at its clock 19 |
+
+A frame that EN cuts short is never strobed. The top plates float in standby
+at the level that the last trial left, at most 1.44 V in the wake bench with
+EN falling in clock 10 (1.41, 1.31 and 1.44 V at tt, ss_cold and ff_hot), and
+the first frame after wake closes the top switches at clock 0. The wake bench
+converts the centre of code 690 after a first wake and the centre of code
+988, applied during a second standby, after a second wake, and both convert
+exactly at every corner.
 
 ## Running
 
@@ -307,7 +389,8 @@ the documents:
 | `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
 | `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
-| `make convergence` | the power deck at tt, and again at half its maximum step and reltol (`power_half`), in `build/convergence` |
+| `make convergence` | the power and standby decks at tt, and again at half their maximum step and reltol (`power_half`, `standby_half`), in `build/convergence` |
+| `make standby` | the standby deck at tt and ff_hot, in `build/standby/CORNER` |
 | `make offcentre` | quarter-LSB inputs either side of the carry into bit 8 and a point beside the carry into bit 6, at tt, ff_hot and ff, 85 C, 1.62 V |
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
 | `make noise-budget` | the model bench at tt, ss_cold and ff_hot, then the noise budget of the Model section (`scripts/noise_budget.py`) |
