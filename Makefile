@@ -174,13 +174,19 @@ test: netlists rtl gates
 	bash tests/run_control.sh
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
+# The configurations run side by side, and their logs are printed in turn.
 check: test layout
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1; \
-	  code=$$?; cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
-	  last=$$(tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log); \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f $(BUILD)/$$name.signoff.code; \
+	  { $(SIGNOFF) run $$config > $(BUILD)/$$name.signoff.log 2>&1; echo $$? > $(BUILD)/$$name.signoff.code; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BUILD)/$$name.signoff.log; \
+	  code=$$(cat $(BUILD)/$$name.signoff.code 2>/dev/null); \
+	  last=$$(tail -n 1 $(BUILD)/$$name.signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  test $$code -eq 0 || status=1; \
+	  test "$$code" = 0 || status=1; \
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status

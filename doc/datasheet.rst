@@ -448,7 +448,7 @@ the preamplifier again over clocks 10 to 17, while it is on.
      - VDD
      - 80 uA
      -
-     - 66.3 uA (PREAMP_ON uA while on)
+     - 66.3 uA (114.5 uA while on)
    * - Latch and drivers
      - VDD
      - 10 uA
@@ -487,7 +487,9 @@ the preamplifier again over clocks 10 to 17, while it is on.
 
 In standby (standby bench, tt) the macro draws 1.19 uA: 0.88 uA from VDD, of
 which the control's synchroniser, clock gate and leakage take 0.85 uA, and
-0.31 uA of clock-pin charge. VREF carries under 0.1 nA. STANDBY_HOT_DS
+0.31 uA of clock-pin charge. VREF carries under 0.1 nA. At ff_hot (``make standby``) the standby current is
+8.29 uA, of which the analog blocks' leakage takes 6.18 uA and the control
+1.74 uA.
 
 Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py`` on
 the parameters of the earlier CI run's model bench at each corner, which the

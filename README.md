@@ -77,8 +77,8 @@ tightest is preamp_overshoot at ff_hot (27 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
 budget leaves 0.5 LSB for offset and gain together. The borsar run took
 73 min on 8 cores beside other simulations (3183 s of spec runs and 1010 s of
-planted faults), inside the 60-minute bound of CI only when it runs alone, as
-the last CI run of the earlier sources did in 55 min.
+planted faults), against 55 min for the earlier sources' CI run alone on the
+machine. `make check` now runs the two configurations side by side.
 
 ### Supply current by block
 
@@ -91,7 +91,7 @@ the supplies:
 
 | Block | Supply | Earlier CI run, tail always on | This run, duty-cycled |
 |---|---|---|---|
-| Preamplifier | VDD | | 66.3 µA (PREAMP_ON µA while on) |
+| Preamplifier | VDD | | 66.3 µA (114.5 µA while on) |
 | Latch and drivers | VDD | | 11.9 µA |
 | Preamplifier, latch and drivers | VDD | 123.1 µA | 78.2 µA |
 | Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.8 µA |
@@ -100,8 +100,8 @@ the supplies:
 | Bias branch and array switching | VREF | 33.5 µA | 33.3 µA |
 | Total | | 175.4 µA | 132.6 µA |
 
-The preamplifier is on for 12 of the 20 clocks, which takes about 45 µA off
-the total. The aim was 130 µA, and the converter reaches 132.6 µA. The clock
+The preamplifier is on for 12 of the 20 clocks. It draws 114.5 µA while on
+and 66.3 µA on average, so the duty cycle takes 48 µA off the total. The aim was 130 µA, and the converter reaches 132.6 µA. The clock
 gate moved the charge of the control's clock pins from the CLK source into
 the control's own supply, and the gate and the synchroniser cost about 2 µA
 more. With sndr_typical at 61.19 dB the Walden figure of merit is
@@ -109,8 +109,14 @@ more. With sndr_typical at 61.19 dB the Walden figure of merit is
 
 ### Other runs, outside CI
 
-- Standby at ff_hot (`make standby`): STANDBY_HOT.
-- Convergence of the kit-cell decks (`make convergence`): CONVERGENCE.
+- Standby at ff_hot (`make standby`, extracted array, control as kit cells):
+  8.29 µA, of which 7.92 µA from VDD (the control 1.74 µA and the analog
+  blocks' leakage 6.18 µA), 0.37 µA of clock-pin charge and under 0.1 nA
+  from VREF. The standby_current row holds the tt figure alone.
+- Convergence of the kit-cell decks (`make convergence`): the power deck at
+  half its step and reltol reads the same codes and 133.37 µA against
+  132.63 µA, and the standby deck 1.207 µA against 1.190 µA (table under
+  Control as kit cells).
 - Ripple with the control as kit cells (`make ripple-gates`, 0.1 ns maximum
   step and reltol 5e-4), on the control before EN and its clock gate: 512 at
   all nine phases, 0 LSB, at tt, ss_cold and ff_hot. Each corner took about
@@ -296,17 +302,24 @@ frame and two input frames, 988 and 330, the largest DATA change of the
 sequence, and both convert to their ideal codes. Every deck with the kit cells
 runs at a 0.1 ns maximum step and reltol 5e-4, because the kit flops need
 several time steps on every 1 ns clock edge (`doc/failures.rst`). The power
-deck at half of both (`make convergence`) gives the same codes and a supply
-current within 0.1 %:
+and standby decks at half of both (`make convergence`) give the same codes, a
+supply current within 0.6 % and a standby current within 1.4 %. The kit
+cells' own current moves by 1.3 to 1.9 % between the two settings, as it did
+before the clock gate:
 
-| Power deck at tt | Maximum step | reltol | Codes | Supply | Control | CPU |
-|---|---|---|---|---|---|---|
-| `power` (CI run) | 0.1 ns | 5e-4 | 988, 330 | 175.43 µA | 15.94 µA | 26 min |
-| `power_half` | 0.05 ns | 2.5e-4 | 988, 330 | 175.55 µA | 16.22 µA | about 45 min |
+| Deck at tt | Maximum step | reltol | Codes | Supply | Control | Time points | CPU |
+|---|---|---|---|---|---|---|---|
+| `power` (borsar run) | 0.1 ns | 5e-4 | 988, 330 | 132.63 µA | 20.76 µA | 29916 | 30 min |
+| `power_half` | 0.05 ns | 2.5e-4 | 988, 330 | 133.37 µA | 20.48 µA | 56137 | 69 min |
+| `standby` | 0.1 ns | 5e-4 | | 1.190 µA | 0.846 µA | 5005 | 3.5 min |
+| `standby_half` | 0.05 ns | 2.5e-4 | | 1.207 µA | 0.862 µA | 9817 | 6.4 min |
 
 The CPU times were taken beside other simulations on 8 cores, so they read
 high. The ripple bench with the kit cells runs at the same settings and takes
 90 to 95 min of CPU a corner, so it stays outside CI (`make ripple-gates`).
+The standby decks run without device bypass, because with it the few nA that
+VREF carries in standby read as 0.03 µA at one setting and 0.23 µA at the
+other.
 
 The netlist has no clock tree. The synchroniser's clock pins and the clock
 gate hang on CLK, and the gated clock drives every other flop from the gate's
@@ -375,7 +388,7 @@ missing tool.
     make check      # the test command: builds from source, runs the tests and signoff on every configuration
 
 `make check` draws the array, runs `signoff run` whole on each configuration
-in `signoff/` (`borsar`, kind models, and `cdac`, kind analog), prints
+in `signoff/` side by side (`borsar`, kind models, and `cdac`, kind analog), prints
 `signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
@@ -411,7 +424,8 @@ the analog blocks by their equations:
 - The latch decides v - threshold - ripple_shift(phase) + noise > 0, where the
   noise is a seeded Gaussian draw. Its rms is an estimate from .noise, because
   ngspice has no periodic noise analysis and its devices are silent in
-  transient.
+  transient. A latch that fires while amp_on is low decides an unknown, so
+  the logic bench sees a tail that is off at a decision.
 
 `model/parameters.py` takes the 24 parameters from block runs at the corner
 that signoff gives, through its header and netlist, with the extracted array.
