@@ -77,8 +77,11 @@ tightest is preamp_overshoot at ff_hot (27 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
 budget leaves 0.5 LSB for offset and gain together. The borsar run took
 73 min on 8 cores beside other simulations (3183 s of spec runs and 1010 s of
-planted faults), against 55 min for the earlier sources' CI run alone on the
-machine. `make check` now runs the two configurations side by side.
+planted faults). The `.ci/run` on a fresh clone of these sources, alone on the
+machine, took 68 min (borsar's spec runs 3105 s and planted faults 942 s, with
+`cdac` beside it) and gave the same figures. That is over the 60-minute bound
+of review finding 2, against 55 min for the earlier sources, and it stands in
+`signoff/pending`.
 
 ### Supply current by block
 
