@@ -150,8 +150,10 @@ Every row that is not met or not built is listed with its reason in
 `signoff/pending`, which CI prints. Every row of the specification and every
 project row built so far is met. The entries are the CPU budget of the dc
 deck, which sits at its 8 minutes on this machine, and CI's wall time of
-68 min (both `doc/design_review.rst`, finding 2), and the rows, cells and
-faults of the input-switch and layout work that are not built yet.
+68 min (both `doc/design_review.rst`, finding 2), the supply current's
+130 µA aim, the standby deck's convergence, the kit-cell ripple record not
+rerun on this control, and the rows, cells and faults of the input-switch and
+layout work that are not built yet.
 
 ## Blocks
 
@@ -306,9 +308,10 @@ sequence, and both convert to their ideal codes. Every deck with the kit cells
 runs at a 0.1 ns maximum step and reltol 5e-4, because the kit flops need
 several time steps on every 1 ns clock edge (`doc/failures.rst`). The power
 and standby decks at half of both (`make convergence`) give the same codes, a
-supply current within 0.6 % and a standby current within 1.4 %. The kit
-cells' own current moves by 1.3 to 1.9 % between the two settings, as it did
-before the clock gate:
+supply current within 0.6 % and a standby current within 1.4 %. The standby
+figure misses the 1 % criterion for kit-cell decks, and it stands in
+`signoff/pending`. The kit cells' own current moves by 1.3 to 1.9 % between
+the two settings, as it did before the clock gate:
 
 | Deck at tt | Maximum step | reltol | Codes | Supply | Control | Time points | CPU |
 |---|---|---|---|---|---|---|---|
