@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence offcentre standby flow test check clean
+.PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence offcentre standby sine flow test check clean
 
 all: netlists rtl gates layout
 
@@ -119,12 +119,12 @@ JOBS ?= 4
 
 crossings: netlists rtl layout
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	@{ for run in $(CROSSING_RUNS); do for bench in comparator array sampling dc; do echo "$$bench:$$run"; done; done; \
-	   for run in $(COMPARATOR_RUNS); do echo "comparator:$$run"; done; } | \
+	@{ for run in $(CROSSING_RUNS); do for bench in comparator array sampling dc tracking; do echo "$$bench:$$run"; done; done; \
+	   for run in $(COMPARATOR_RUNS); do echo "comparator:$$run"; echo "tracking:$$run"; done; } | \
 	  xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo "{}" | tr ":" " "); bench=$$1; name=$$2; corner=$$3; shift 3; \
 	    options=""; for item in "$$@"; do options="$$options --at $$item"; done; \
 	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$options --out $(BUILD)/crossings/$$bench.$$name \
-	    > $(BUILD)/crossings/$$bench.$$name.log 2>&1; echo "$$bench $$name: $$(grep "^row" $(BUILD)/crossings/$$bench.$$name.log | tr "\n" " ")"'
+	    > $(BUILD)/crossings/$$bench.$$name.log 2>&1; echo "$$bench $$name: $$(grep -E "^(row|tracking )" $(BUILD)/crossings/$$bench.$$name.log | tr "\n" " ")"'
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings > $(BUILD)/crossings/tables.rst
 
 # WHOLE-CONVERTER MISMATCH, OUTSIDE CI
@@ -163,6 +163,28 @@ standby: netlists rtl gates layout
 	@echo tt ff_hot | tr " " "\n" | xargs -P 2 -I{} sh -c \
 	  '$(SIGNOFF) sim signoff/borsar.toml standby --corner {} --out $(BUILD)/standby/{} \
 	    > $(BUILD)/standby/{}.log 2>&1 || { cat $(BUILD)/standby/{}.log; exit 1; }; echo "standby {}: $$(grep -E "_ua =" $(BUILD)/standby/{}/spec/standby/{}/run.log | tr "\n" " ")"'
+
+# COHERENT SINE NEAR FS/2, OUTSIDE CI
+# The sine bench at every run side by side, then the model bench at the same runs, and the two
+# records of each run measured by a sine fit. A run is NAME:CORNER[:KEY=VALUE...], each KEY=VALUE
+# passed as --at. SINE_JOB is called with the bench and the prefix of its folders under build/sine.
+SINE_RUNS := tt:tt ss_cold:ss_cold ff_hot:ff_hot ff_hot_1v62:ff_hot:vdd=1.62
+SINE_JOB = set -- $$(echo "{}" | tr ":" " "); name=$$1; corner=$$2; shift 2; \
+  options=""; for item in "$$@"; do options="$$options --at $$item"; done; out=$(BUILD)/sine/$(2)$$name; \
+  $(SIGNOFF) sim signoff/borsar.toml $(1) --corner $$corner $$options --out $$out > $$out.log 2>&1 \
+  || { cat $$out.log; exit 1; }
+
+sine: netlists rtl layout
+	@mkdir -p $(BUILD)/sine
+	@echo $(SINE_RUNS) | tr " " "\n" | xargs -P 4 -I{} sh -c '$(call SINE_JOB,sine,)'
+	@echo $(SINE_RUNS) | tr " " "\n" | xargs -P 4 -I{} sh -c '$(call SINE_JOB,model,model.)'
+	@status=0; for run in $(SINE_RUNS); do name=$${run%%:*}; \
+	  $(PYTHON) scripts/sine_table.py $$name $(BUILD)/sine/$$name --model $(BUILD)/sine/model.$$name || status=1; \
+	done; exit $$status
+	$(PYTHON) scripts/plot_sndr_frequency.py \
+	  $(foreach run,$(SINE_RUNS),$(firstword $(subst :, ,$(run)))=$(BUILD)/sine/model.$(firstword $(subst :, ,$(run)))/spec/model/$(word 2,$(subst :, ,$(run)))) \
+	  $(foreach run,$(SINE_RUNS),--converter $(firstword $(subst :, ,$(run)))=$(BUILD)/sine/$(firstword $(subst :, ,$(run)))) \
+	  --work $(BUILD)/sine/frequency --plot doc/plots/sndr_frequency.png
 
 # CONTROL FLOW, OUTSIDE SIGNOFF
 flow:

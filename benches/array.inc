@@ -31,7 +31,7 @@ xdriver vdd 0 d_st d_sin d_conv d_latch vdd vdd vdd
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
 + lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 lob8 lob9
 + driver
-xcdac vinp vinn topp topn vref vdd 0 sin sinb conv convb
+xcdac vinp vinn topp topn vref 0 sin sinb conv convb
 + hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
 + hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9

@@ -146,6 +146,12 @@ save v(register) v(test_decision) v(valid) v(vinp_source) v(vinn_source) v(vref_
 let t0 = 120n
 tran 0.5n 6.56u
 
+* TIME POINTS
+* The CPU budget is counted in accepted time points a frame of 800 ns.
+let time_points = length(time)
+let time_points_per_frame = time_points/(6.56u/800n)
+echo "time_points_per_frame = $&time_points_per_frame"
+
 * FRAME START CHECK
 meas tran t_first_sample when v(xadc.st)=0.8 rise=1
 if abs(t_first_sample - t0) > 5n

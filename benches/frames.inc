@@ -9,6 +9,12 @@ let t0 = 120n
 let t_end = t0 + (frames + 1)*800n + 40n
 tran 0.5n $&t_end
 
+* TIME POINTS
+* The CPU budget is counted in accepted time points a frame of 800 ns.
+let time_points = length(time)
+let time_points_per_frame = time_points/(t_end/800n)
+echo "time_points_per_frame = $&time_points_per_frame"
+
 * FRAME START CHECK
 meas tran vdd_level find v(vdd) at=10n
 meas tran vref_level find v(vref_source) at=10n

@@ -7,6 +7,12 @@ set num_threads=1
 save v(code) v(xadc.st)
 tran 0.5n 8.92u 0 $&max_step
 
+* TIME POINTS
+* The CPU budget is counted in accepted time points a frame of 800 ns.
+let time_points = length(time)
+let time_points_per_frame = time_points/(8.92u/800n)
+echo "time_points_per_frame = $&time_points_per_frame"
+
 * FRAME START CHECK
 let t0 = 120n
 meas tran t_first_sample when v(xadc.st)=0.8 rise=1

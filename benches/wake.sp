@@ -27,6 +27,12 @@ compose first_frame values 320n 3440n
 let t_end = first_frame[1] + 2*800n + 40n
 tran 0.5n $&t_end
 
+* TIME POINTS
+* The CPU budget is counted in accepted time points a frame of 800 ns.
+let time_points = length(time)
+let time_points_per_frame = time_points/(t_end/800n)
+echo "time_points_per_frame = $&time_points_per_frame"
+
 meas tran vdd_level find v(vdd) at=10n
 meas tran vref_level find v(vref_source) at=10n
 let half = vdd_level/2

@@ -105,11 +105,16 @@ Pins
 Timing
 ------
 
-- The inputs must hold from the rising edge of clock 8 until 5 ns after its
-  falling edge, when the input switches have opened. A step at the sampling
-  edge lifts a floating top plate above the supply and loses charge through
-  the top-switch junctions (review case R1: seven of eight frames 7 to 42 LSB
-  off at ss_cold).
+- From the rising edge of clock 8 until 5 ns after its falling edge, when the
+  input switches have opened, neither input may rise by more than 0.5 V. The
+  top plates float in that window and follow their bottom plates at a gain of
+  about 0.75, so a larger rise lifts a top plate from VREF above a 1.62 V
+  supply, where the top-switch PMOS and its well diode take charge off it
+  (review case R1: full steps at the sampling edge put seven of eight frames
+  7 to 42 LSB off at ss_cold). A falling input is harmless, and a -0.5 dBFS
+  sine at fs/2 moves a side by at most 56 mV in the window.
+- Each input must stay between VSS and VREF. The input PMOS sit in a well at
+  VREF.
 - The first frame starts at the third rising edge of CLK after RST_N is
   released or EN rises. VALID stays low in that frame and in the first frame
   after every change of mode.
@@ -401,27 +406,27 @@ Linearity and spectrum
 
 The model bench's record at ff_hot, its worst corner, and the DNL and INL of
 a slow ramp through the model with the same parameters (64 samples a code)
-come from ``scripts/plot_spectrum.py`` and ``scripts/model_ramp.py`` on the
-model bench's ff_hot run of the earlier CI run, whose model figures the run
-above repeats to 0.001 dB (``make linearity`` runs the same
-steps on a fresh model bench run). The parameters come from block runs on the
-extracted array, and the comparator noise is an estimate from .noise.
+come from ``scripts/plot_spectrum.py`` and ``scripts/model_ramp.py`` on a
+model bench run at ff_hot on these sources (``signoff sim``), whose SNDR is
+the CI run's to 0.001 dB (``make linearity`` runs the same steps on a fresh
+model bench run). The parameters come from block runs on the extracted array,
+and the comparator noise is an estimate from .noise.
 
 .. image:: plots/spectrum_ff_hot.png
 
 .. image:: plots/linearity_ff_hot.png
 
-The ramp gives a largest DNL of 0.126 LSB and INL within 0.130 LSB at ff_hot,
+The ramp gives a largest DNL of 0.126 LSB and INL within 0.144 LSB at ff_hot,
 with no missing code. Most of that DNL is the comparator noise, which adds
-about 0.1 LSB. The block run reads every carry within 0.034 LSB at ff_hot and
-within 0.101 LSB at every corner (carry_dnl).
+about 0.1 LSB. The block run reads every carry within 0.034 LSB at every
+corner (carry_dnl).
 
 The frame below is the waveform bench at tt (``make plots``, extracted
 array): the reset frame, then inputs 988 and 330.
 
 .. image:: plots/frames_tt.png
 
-The drawn array, 269.5 x 149.1 um (``make layout-plot``). Nothing is drawn in
+The drawn array, 269.5 x 150.1 um (``make layout-plot``). Nothing is drawn in
 Metal5 over the array, and a chip must route no Metal5 across it, because the
 top plates are strapped in Metal4 without a shield above:
 

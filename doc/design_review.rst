@@ -483,3 +483,80 @@ ss_cold; the stale gate after reset or wake costs the unstrobed first frame
 only; the clock gate cannot glitch when EN falls and opens only at the third
 rising edge; the standby leakage paths of the array, the top switches, the
 preamplifier and the latch are below 0.1 uA at tt.
+
+Review of the repairs
+---------------------
+
+A review of the repairs reran `.ci/run` on a clean clone and every figure of
+the README, converted points that no bench uses at five corners (all exact),
+and read the circuit, the model's measurement, the logic bench and the
+budgets. It found faults I to L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - I
+     - A coherent sine near fs/2 at -0.5 dBFS on the whole converter read
+       about 61 dB at tt and 1.8 V, 58.0 dB at tt and 1.62 V and 50.8 dB at
+       ss_cold. The residual followed the input's slope and peaked where a
+       side passed about 0.9 V, where both devices of the 12/20 um input TGs
+       are weak at 1.62 V. The DC rows and the model's 15.9 kHz sine held
+       inputs or moved them slowly.
+     - serious
+     - The input pfet is 140 um at the MSB in a well at VREF, the nfet
+       20 um (``doc/failures.rst``). The inputs must stay between VSS and
+       VREF. The hold rule became a bound: neither input may rise by more
+       than 0.5 V between the rising edge of clock 8 and 5 ns after its
+       falling edge, which keeps the lifted top plate below a 1.62 V supply.
+     - Project row ``tracking``: the error of the lag, less its mean, at the
+       slope of a -0.5 dBFS sine at fs/2 at nine levels, from the model
+       bench's run of the sampling network, at most 0.5 LSB. It reads TRACK_TT,
+       TRACK_SS and TRACK_FF LSB at tt, ss_cold and ff_hot (CI run, extracted
+       array), and the planted fault ``input_pfet_width`` (the P side's MSB
+       pfet typed 14 um wide) reads FAULT_SS LSB at ss_cold. Project row
+       ``sndr_nyquist`` reads the model with each side sampled at
+       v - lag(v) dv/dt for a sine at 487 fs/1024: NYQ_TT, NYQ_SS and NYQ_FF dB.
+       ``make sine`` converts a 64-point sine at 31 fs/64 on the whole
+       converter at four corners (datasheet).
+   * - J
+     - The model's ripple bisection compared the decision of the last class
+       for all four, so all four brackets ended on class 3's flip. On a
+       stand-in comparator whose classes flip at 0.5, -0.8, 1.2 and 0.2 mV the
+       deck printed 0.200 mV for all four.
+     - moderate
+     - Each class's bracket moves on its own decision.
+     - ``tests/test_ripple_bisection.py`` runs the generated control on that
+       stand-in (``tests/cases/comparator_classes.sp``) and reads each flip
+       within 72 nV. It fails on the earlier control. The model bench now
+       reads a largest ripple shift of RIPPLE_TT, RIPPLE_SS and RIPPLE_FF LSB at tt,
+       ss_cold and ff_hot (CI run), so the supply term of the noise budget
+       stays negligible.
+   * - K
+     - Loading the first trial code at the edge where conv rises left
+       logic_bench, logic_reset and logic_reset_values at zero, because
+       Icarus updates both flops in one time step. In silicon hi[8:0] can
+       pulse there.
+     - moderate
+     - The logic bench reads the array code a picosecond after every edge of
+       conv outside reset and fails if it changed at that edge.
+     - The slip gives 1789 failures of the logic bench on a copy, and it is
+       the planted fault ``code_at_conv_edge``.
+   * - L
+     - Finding 2's budget was minutes of CPU, which move from machine to
+       machine: the nine-frame dc deck took 4 min 41 s beside six other
+       simulations on one machine and 8.0 to 8.5 min on this one.
+     - minor
+     - The budget is counted: at most 5 k accepted time points a converter
+       frame of 800 ns, which is the eight minutes of finding 2 at the
+       294 s and 3.4 k points a frame that the dc deck took when it was set.
+       CPU times stay as records with the machine's load beside them.
+     - Project rows ``time_points_dc``, ``time_points_carries``,
+       ``time_points_fullscale``, ``time_points_dac_force``,
+       ``time_points_ripple`` and ``time_points_wake`` read each deck's
+       ``time_points_per_frame`` at every corner: at most POINTS_MAX (CI run).

@@ -426,3 +426,40 @@ half a clock after it turns on. The gate keeps its charge over the off time
 and returns to the same voltage, so the tail current is 116.6 uA from the
 first nanosecond of clock 7 and NBIAS stays within 1 mV of 691 mV over the
 whole frame (tt, whole converter, schematic).
+
+Input switches that lag a fast input
+------------------------------------
+
+A coherent sine near fs/2 lost up to 10 dB at ss_cold on the whole converter,
+and the error followed the input's slope. The input TGs were 12 and 20 um at
+the MSB. At 1.62 V and -40 C the nfet is off where a side passes 0.9 V and
+the low-threshold pfet has about 0.25 V of overdrive there, so the MSB's TG
+alone put about 1 ns more lag on that side than at 0.45 V. The lag of one side
+cancels in the differential plate only where it is linear in the input, and
+this peak is not, so it read as 1.4 LSB of tracking error at ss_cold on the
+schematic.
+
+Five times wider TGs (60 and 100 um) cut it to 0.45 LSB on the schematic and
+0.54 LSB on the extracted array, and ten times wider read 0.48 LSB. The
+channel of a wide pfet turns on as the input rises past its threshold, and the
+500 ohm source must charge that capacitance, so width alone stops paying. The
+input pfet is now 140 um in a well at VREF, which takes about 0.07 V of body
+effect off it at 0.9 V, and the nfet is 20 um, because its channel only adds
+capacitance that disappears as it turns off. On the schematic the tracking
+error reads 0.16 LSB at ss_cold and at most 0.23 LSB at the crossings of ff
+and ss at 85 C and 1.62 V (tracking bench, 18 um nfet).
+
+Tracking lag read at the MSB trial
+----------------------------------
+
+The first tracking run read the differential plate at the MSB trial and took
+one plate gain from held inputs at -0.5 and +0.5 V. It showed 0.5 LSB of error
+at tt, with the lag at a zero input 0.47 ns below that at 0.3 V. The bottom
+plates themselves lagged their sources by 4.33, 4.36 and 4.41 ns at 0, 0.3
+and 0.6 V. The preamplifier's 384/1 pair loads the top plates, and its
+capacitance falls as the pair leaves balance, so the plate's local gain at the
+MSB trial changed with the level, and the rising and falling readings were
+scaled by it. The converter decides near balance, where the gain is the same
+for every input. Each run now holds the code nearest its level, so the plate
+is read within a few LSB of balance, and the gain comes from held inputs 8 LSB
+either side of code 512.

@@ -201,9 +201,17 @@ proc trunk_x {side net} {
 set p_bit_rail [expr {$switch_top + 0.6}]
 set p_vin_rail [expr {$switch_top + 1.2}]
 set vref_rail [expr {$switch_top + 1.8}]
-set vdd_rail [expr {$switch_top + 2.7}]
-set sinb_rail [expr {$switch_top - 5.0}]
-set sin_rail [expr {$switch_top - 5.8}]
+set tap_rail [expr {$switch_top + 2.7}]
+
+# The deepest device of the P row sets the gate rails, and the N row hangs below them
+set p_bottom $switch_top
+dict for {key cell} $cells {
+    if {[string index $key end] eq "p"} {
+        set p_bottom [expr {min($p_bottom, $switch_top - [dict get $cell m1_top] + [dict get $cell m1_bottom])}]
+    }
+}
+set sinb_rail [expr {$p_bottom - 0.6}]
+set sin_rail [expr {$sinb_rail - 0.8}]
 set n_row [expr {$sin_rail - 5.0}]
 set n_bit_rail [expr {$n_row - 0.6}]
 set n_vin_rail [expr {$n_row - 1.2}]
@@ -482,9 +490,10 @@ foreach side {p n} name {VINP VINN} {
 }
 
 # WELL AND TAPS
-# One n-well over the whole P row, tied to VDD; the substrate is tapped by VSS alone.
-rect nwell $left_edge [expr {$switch_top - 4.6}] $right_edge [expr {$vdd_rail + 0.6}]
-foreach {y diffusion contact name} [list $vdd_rail nsd nsc VDD $vss_rail psd psc VSS] {
+# One n-well over the whole P row, tied to VREF; the substrate is tapped by VSS alone.
+# The well can sit at VREF because neither the inputs nor the bottom plates rise above it.
+rect nwell $left_edge [expr {$p_bottom - 0.15}] $right_edge [expr {$tap_rail + 0.6}]
+foreach {y diffusion contact} [list $tap_rail nsd nsc $vss_rail psd psc] {
     set x1 [expr {$left_edge + 0.5}]
     set x2 [expr {$right_edge - 0.5}]
     rect $diffusion $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
@@ -492,7 +501,13 @@ foreach {y diffusion contact name} [list $vdd_rail nsd nsc VDD $vss_rail psd psc
     rect li [expr {$x1 + 0.2}] [expr {$y - 0.165}] [expr {$x2 - 0.2}] [expr {$y + 0.165}]
     rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
     rail m1 $y $x1 $x2 0.2
-    pin $name m1 $x1 [expr {$y - 0.2}] [expr {$x1 + 1.0}] [expr {$y + 0.2}]
+}
+pin VSS m1 [expr {$left_edge + 0.5}] [expr {$vss_rail - 0.2}] [expr {$left_edge + 1.5}] [expr {$vss_rail + 0.2}]
+
+# Tap rail joined to the VREF rail at both ends, beyond the slices
+foreach x [list [expr {$left_edge + 0.9}] [expr {$right_edge - 0.9}]] {
+    rect m2 [expr {$x - 0.2}] [expr {$vref_rail - 0.15}] [expr {$x + 0.2}] [expr {$tap_rail + 0.2}]
+    via1_at $x $tap_rail
 }
 
 # OUTPUT

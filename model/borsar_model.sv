@@ -4,6 +4,8 @@
 module borsar_model (
   input  real        vinp,
   input  real        vinn,
+  input  real        slope_p,           // dVINP/dt at the sampling instant, V/s
+  input  real        slope_n,
   input  real        ripple_origin_ns,  // time at which the VDD ripple last rose
   input  logic       clk,
   input  logic       rst_n,
@@ -19,6 +21,7 @@ module borsar_model (
   localparam real RIPPLE_STEP_NS = 20.0;
   localparam real REGENERATION_NS = 2.0;
   localparam real BOLTZMANN = 1.380649e-23;
+  localparam int  LAG_ROWS = 32;
 
   // PARAMETERS FROM BLOCK RUNS
   // Every voltage is the differential top-plate voltage v(topn) - v(topp).
@@ -109,10 +112,59 @@ module borsar_model (
     return names[slot - 18];
   endfunction
 
+  // LAG TABLE
+  // Rows "p VOLTS NS" and "n VOLTS NS" in rising order of VOLTS give each side's tracking lag,
+  // less the mean delay, at its own input voltage. Without +lag=FILE an input that moves at its
+  // sampling instant stops the model.
+  bit  lag_given;
+  real lag_volts [2][LAG_ROWS];
+  real lag_ns [2][LAG_ROWS];
+  int  lag_count [2];
+
+  task read_lag(input string path);
+    int         file;
+    reg [8*4-1:0] side;
+    real        volts, lag;
+    int         index;
+
+    lag_count = '{0, 0};
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model: can't open lag file %s", path);
+    while ($fscanf(file, "%s %f %f\n", side, volts, lag) == 3) begin
+      if (side == "p") index = 0;
+      else if (side == "n") index = 1;
+      else $fatal(1, "model: unknown side %0s in %s", side, path);
+      if (lag_count[index] == LAG_ROWS) $fatal(1, "model: over %0d rows of side %0s in %s", LAG_ROWS, side, path);
+      if (lag_count[index] > 0 && volts <= lag_volts[index][lag_count[index] - 1])
+        $fatal(1, "model: side %0s rows of %s are not in rising order of voltage", side, path);
+      lag_volts[index][lag_count[index]] = volts;
+      lag_ns[index][lag_count[index]] = lag;
+      lag_count[index]++;
+    end
+    if (!$feof(file)) $fatal(1, "model: unreadable line in %s", path);
+    $fclose(file);
+    if (lag_count[0] < 2 || lag_count[1] < 2) $fatal(1, "model: %s needs two rows or more a side", path);
+    lag_given = 1'b1;
+  endtask
+
+  // Linear between rows, held beyond the ends
+  function automatic real lag_at(input int index, input real volts);
+    int last = lag_count[index] - 1;
+    if (volts <= lag_volts[index][0]) return lag_ns[index][0];
+    if (volts >= lag_volts[index][last]) return lag_ns[index][last];
+    for (int k = 1; k <= last; k++)
+      if (volts <= lag_volts[index][k])
+        return lag_ns[index][k - 1] + (lag_ns[index][k] - lag_ns[index][k - 1])
+          * (volts - lag_volts[index][k - 1]) / (lag_volts[index][k] - lag_volts[index][k - 1]);
+    return lag_ns[index][last];
+  endfunction
+
   initial begin
     string path;
     if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: no +parameters=FILE");
     read_parameters(path);
+    lag_given = 1'b0;
+    if ($value$plusargs("lag=%s", path)) read_lag(path);
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     ripple_on = $test$plusargs("ripple");
     noise_on = !$test$plusargs("quiet");
@@ -125,13 +177,19 @@ module borsar_model (
 
   // SAMPLING
   // The top plates are cut from VREF when sample_top falls, which fixes the
-  // charge. Each top node then holds kT/C of its own capacitance, which the
-  // differential plate voltage carries at every trial.
+  // charge. Each bottom plate then holds its input of a lag earlier, and each
+  // top node kT/C of its own capacitance, which the differential plate
+  // voltage carries at every trial.
   real sampled_input;
   real sampled_noise;
 
   always @(negedge sample_top) begin
-    sampled_input = vinp - vinn;
+    if (!lag_given && (slope_p != 0.0 || slope_n != 0.0))
+      $fatal(1, "model: the input moves at its sampling instant, and no +lag=FILE is given");
+    if (lag_given)
+      sampled_input = (vinp - lag_at(0, vinp) * 1.0e-9 * slope_p) - (vinn - lag_at(1, vinn) * 1.0e-9 * slope_n);
+    else
+      sampled_input = vinp - vinn;
     sampled_noise = 0.0;
     if (noise_on)
       sampled_noise = normal()

@@ -13,6 +13,8 @@ module frames_tb;
   logic [9:0] test_code = 10'd0;
   real        vinp = 0.6;
   real        vinn = 0.6;
+  real        slope_p = 0.0;
+  real        slope_n = 0.0;
   real        ripple_origin_ns = 0.0;
   logic [9:0] data;
   logic       valid, test_decision;
@@ -22,9 +24,11 @@ module frames_tb;
   always #(HALF) clk = ~clk;
 
   // STIMULUS
-  // One line a frame: "normal VD" or "force VD CODE", VD in volts. The first
-  // line is the frame after reset, which is never strobed.
+  // One line a frame: "normal VD SLOPE" or "force VD CODE", VD in volts and
+  // SLOPE its dVD/dt at the sampling instant in V/s. The first line is the
+  // frame after reset, which is never strobed.
   real   input_volts [$];
+  real   input_slopes [$];
   bit    forced [$];
   int    codes [$];
   int    output_file;
@@ -35,7 +39,7 @@ module frames_tb;
     string path;
     reg [8*8-1:0] mode;  // Icarus reads %s into a vector, not a string
     int    file, count, code, status;
-    real   volts;
+    real   volts, slope;
 
     if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "frames_tb: no +stimulus=FILE");
     file = $fopen(path, "r");
@@ -44,16 +48,18 @@ module frames_tb;
       status = $fscanf(file, "%s", mode);
       if (status != 1) break;
       if (mode == "normal") begin
-        status = $fscanf(file, "%f\n", volts);
+        status = $fscanf(file, "%f %f\n", volts, slope);
         code = 0;
-        if (status != 1) $fatal(1, "frames_tb: bad normal line %0d in %s", input_volts.size() + 1, path);
+        if (status != 2) $fatal(1, "frames_tb: bad normal line %0d in %s", input_volts.size() + 1, path);
       end else if (mode == "force") begin
         status = $fscanf(file, "%f %d\n", volts, code);
+        slope = 0.0;
         if (status != 2 || code < 0 || code > 1023)
           $fatal(1, "frames_tb: bad force line %0d in %s", input_volts.size() + 1, path);
       end else
         $fatal(1, "frames_tb: unknown mode '%0s' on line %0d of %s", mode, input_volts.size() + 1, path);
       input_volts.push_back(volts);
+      input_slopes.push_back(slope);
       forced.push_back(mode == "force");
       codes.push_back(code);
     end
@@ -78,6 +84,8 @@ module frames_tb;
   task automatic apply(input int index);
     vinp = 0.6 + input_volts[index] / 2.0;
     vinn = 0.6 - input_volts[index] / 2.0;
+    slope_p = input_slopes[index] / 2.0;
+    slope_n = -input_slopes[index] / 2.0;
     test_mode = forced[index];
     test_code = 10'(codes[index]);
   endtask

@@ -11,21 +11,39 @@ sys.path.insert(0, str(ROOT / "analysis"))
 import parameters as block_parameters  # noqa: E402
 import run_model  # noqa: E402
 import sndr as measurement  # noqa: E402
+import tracking  # noqa: E402
 
 RECORD = 1024
 SIGNAL_BIN = 13
+NYQUIST_BIN = 487
 LEVEL_DBFS = -0.5
 PHASE = 0.3
 SEED = 1
+SAMPLE_RATE = 1.25e6
 
 
-def sine_frames(vref):
+def sine_frames(vref, signal_bin=SIGNAL_BIN):
+    """A coherent sine with each sample's slope, after the frame that follows reset."""
     amplitude = vref * 10 ** (LEVEL_DBFS / 20)
+    radians = 2 * math.pi * signal_bin / RECORD
     frames = [("normal", 0.0, 0)]
     for index in range(RECORD):
-        volts = amplitude * math.sin(2 * math.pi * SIGNAL_BIN * index / RECORD + PHASE)
-        frames.append(("normal", volts, 0))
+        volts = amplitude * math.sin(radians * index + PHASE)
+        slope = amplitude * radians * SAMPLE_RATE * math.cos(radians * index + PHASE)
+        frames.append(("normal", volts, 0, slope))
     return frames
+
+
+def record(outputs, folder, name):
+    """The codes of frames 1 to RECORD, or None when one is missing."""
+    missing = [frame for frame in range(1, RECORD + 1)
+               if outputs.get(frame, ("", 0))[0] != "code"]
+    if missing:
+        print(f"model: no code in the {name} record for {len(missing)} frames, first {missing[0]}")
+        return None
+    codes = [outputs[frame][1] for frame in range(1, RECORD + 1)]
+    (folder / f"{name}_record.txt").write_text("".join(f"{code}\n" for code in codes))
+    return codes
 
 
 def carry_dnl(values, vref):
@@ -42,8 +60,13 @@ def main():
         values = block_parameters.parameters(folder / "blocks")
         parameter_file = folder / "parameters.txt"
         block_parameters.write_parameters(values, parameter_file)
+        lag = tracking.tracking(folder / "blocks", vref)
+        lag_file = folder / "lag.txt"
+        tracking.write_lag(lag, lag_file)
         outputs = run_model.run_frames(folder, parameter_file, sine_frames(vref), seed=SEED,
-                                       ripple=True, name="sine")
+                                       ripple=True, name="sine", lag=lag_file)
+        nyquist = run_model.run_frames(folder, parameter_file, sine_frames(vref, NYQUIST_BIN), seed=SEED,
+                                       ripple=True, name="nyquist", lag=lag_file)
     except (block_parameters.ParameterError, run_model.ModelError) as error:
         print(f"model: {error}")
         return 1
@@ -69,17 +92,16 @@ def main():
     print("ripple threshold shift by phase, 0 to 140 ns (LSB): "
           + " ".join(f"{shift:+.6f}" for shift in shifts))
     print(f"ripple_shift_max_lsb = {max(abs(shift) for shift in shifts):.6f}")
+    tracking.report(lag)
 
-    # RECORD
-    missing = [frame for frame in range(1, RECORD + 1)
-               if outputs.get(frame, ("", 0))[0] != "code"]
-    if missing:
-        print(f"model: no code for {len(missing)} frames, first {missing[0]}")
+    # RECORDS
+    codes = record(outputs, folder, "sine")
+    nyquist_codes = record(nyquist, folder, "nyquist")
+    if codes is None or nyquist_codes is None:
         return 1
-    codes = [outputs[frame][1] for frame in range(1, RECORD + 1)]
-    (folder / "sine_record.txt").write_text("".join(f"{code}\n" for code in codes))
     try:
         value = measurement.sndr(codes, SIGNAL_BIN)
+        nyquist_value = measurement.sndr(nyquist_codes, NYQUIST_BIN)
     except measurement.RecordError as error:
         print(f"model: the SNDR measurement failed: {error}")
         return 1
@@ -88,6 +110,8 @@ def main():
     at_zero, at_full_scale = measurement.end_counts(codes)
     print(f"codes_at_0 = {at_zero}")
     print(f"codes_at_1023 = {at_full_scale}")
+    print(f"sndr_nyquist_db = {nyquist_value:.3f}")
+    print(f"enob_nyquist_bits = {measurement.enob(nyquist_value):.3f}")
     return 0
 
 

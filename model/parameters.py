@@ -251,7 +251,7 @@ def phase_control(run, ripple, origin, mean, lsb):
                   f"  alterparam level_{phase_class} = $middle_{phase_class}"]
     lines += ["  " + line for line in transient + class_decisions("now")]
     for phase_class in range(4):
-        lines += [f"  if now eq $at_low_{phase_class}",
+        lines += [f"  if $now_{phase_class} eq $at_low_{phase_class}",
                   f"    set low_{phase_class} = \"$middle_{phase_class}\"",
                   "  else",
                   f"    set high_{phase_class} = \"$middle_{phase_class}\"",

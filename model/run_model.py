@@ -23,8 +23,11 @@ def compile_model(folder):
     return binary
 
 
-def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, name="frames"):
+def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, name="frames", lag=None):
     """Frames are (mode, volts, code) tuples, the first one being the frame after reset.
+
+    A normal frame may carry a fourth item, the input's slope in V/s at its sampling instant, which
+    needs a lag table.
 
     Returns a dict from frame number to ("code" or "decision", value).
     """
@@ -34,11 +37,19 @@ def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, na
     stimulus = folder / f"{name}.stimulus"
     codes = folder / f"{name}.codes"
     lines = []
-    for mode, volts, code in frames:
-        lines.append(f"normal {volts:.12g}" if mode == "normal" else f"force {volts:.12g} {code:d}")
+    for mode, volts, code, *rest in frames:
+        slope = rest[0] if rest else 0.0
+        if mode == "normal":
+            lines.append(f"normal {volts:.12g} {slope:.12g}")
+        elif slope:
+            raise ModelError("a forced frame carries no slope")
+        else:
+            lines.append(f"force {volts:.12g} {code:d}")
     stimulus.write_text("\n".join(lines) + "\n")
     arguments = ["vvp", "-n", str(binary), f"+parameters={Path(parameters).resolve()}", f"+stimulus={stimulus}",
                  f"+codes={codes}", f"+seed={seed}", f"+ripple_seed={seed + 6}"]
+    if lag is not None:
+        arguments.append(f"+lag={Path(lag).resolve()}")
     if ripple:
         arguments.append("+ripple")
     if quiet:

@@ -14,6 +14,7 @@ COLUMNS = {
     "sampling": ["residual_lsb", "tau_ns"],
     "dc": ["error_lsb", "unknown_decisions", "preamp_overshoot_mv", "top_plate_max_v",
            "top_plate_min_v", "bottom_plate_min_v"],
+    "tracking": ["tracking_error_lsb", "tracking_delay_ns", "tracking_gain_plate_per_input"],
 }
 
 SUMMARY = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")

@@ -27,17 +27,19 @@ def budget(path, folder, vref):
     lsb = 2 * vref / 1024
     values = parameters.read_parameters(path)
     gain = values["input_gain"]
+    lag = path.parent / "lag.txt"
 
     # QUANTISATION ON THIS RECORD
     ideal = numpy.floor((numpy.array([frame[1] for frame in frames[1:]]) + vref) / lsb)
     quantisation, _ = record_noise_mv(ideal, signal_rms)
 
     # ARRAY, MODEL WITH NOISE AND RIPPLE OFF
-    outputs = run_model.run_frames(folder, path, frames, quiet=True, name="static")
+    outputs = run_model.run_frames(folder, path, frames, quiet=True, name="static", lag=lag)
     static, _ = record_noise_mv([outputs[frame][1] for frame in range(1, len(frames))], signal_rms)
 
     # WHOLE MODEL, AS THE MODEL BENCH RUNS IT
-    outputs = run_model.run_frames(folder, path, frames, seed=model_bench.SEED, ripple=True, name="full")
+    outputs = run_model.run_frames(folder, path, frames, seed=model_bench.SEED, ripple=True, name="full",
+                                   lag=lag)
     total, total_db = record_noise_mv([outputs[frame][1] for frame in range(1, len(frames))], signal_rms)
 
     # The comparator, kT/C and ripple terms sit at the top plates and are referred to the input.
@@ -56,7 +58,7 @@ def budget(path, folder, vref):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="+", help="CORNER=parameters.txt of a model bench run")
+    parser.add_argument("runs", nargs="+", help="CORNER=parameters.txt of a model bench run, lag.txt beside it")
     parser.add_argument("--folder", default="build/noise_budget")
     parser.add_argument("--vref", type=float, default=1.2)
     arguments = parser.parse_args()

@@ -10,7 +10,7 @@ xdriver VDD VSS drive_st drive_sin drive_conv drive_latch drive_amp drive_track 
 + driver
 
 * CAPACITOR ARRAY AND TOP-PLATE SWITCHES
-xcdac VINP VINN topp topn VREF VDD VSS sin sinb conv convb
+xcdac VINP VINN topp topn VREF VSS sin sinb conv convb
 + hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
 + hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9

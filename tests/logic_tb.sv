@@ -18,6 +18,8 @@ module logic_tb;
   logic [9:0] test_code = 10'd0;
   real        vinp = 0.6;
   real        vinn = 0.6;
+  real        slope_p = 0.0;
+  real        slope_n = 0.0;
   real        ripple_origin_ns = 0.0;
   logic [9:0] data;
   logic       valid, test_decision;
@@ -318,6 +320,25 @@ module logic_tb;
     if (started) begin
       #1ps;
       check("tail_track high with amp_on low", !(tail_track === 1'b1 && amp_on !== 1'b1));
+    end
+
+  // ARRAY CODE AT THE BUS EDGES
+  // Icarus updates conv and the code in one time step, but in silicon a code
+  // that changes at the edge where conv turns the buses on or off pulses
+  // single switches of the array. The code is read a picosecond after each
+  // edge of conv.
+  wire [9:0] code_state = dut.u_control.hi_state;
+  realtime   code_changed = -1.0;
+
+  always @(code_state) code_changed = $realtime;
+
+  always @(conv)
+    if (started && !in_reset && $realtime != reset_time) begin
+      realtime edge_time;
+      edge_time = $realtime;
+      #1ps;
+      check($sformatf("array code changes at the conv edge at %.3f ns", edge_time / 1ns),
+            code_changed != edge_time);
     end
 
   // Every output changes at most once in a time step, and only at a clock edge,

@@ -10,6 +10,10 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import model_bench  # noqa: E402
 import parameters  # noqa: E402
 import run_model  # noqa: E402
+import tracking  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "analysis"))
+import sndr  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 VREF = 1.2
@@ -74,6 +78,100 @@ class ParameterFileTest(unittest.TestCase):
         with self.assertRaisesRegex(run_model.ModelError, "unknown parameter array_capacitance"):
             self.convert(path, [0.0])
 
+
+
+class TrackingLagTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write_lag(self, name, rows):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write("".join(f"{side} {volts} {lag}\n" for side in "pn" for volts, lag in rows))
+        return path
+
+    def nyquist_sndr(self, lag):
+        frames = model_bench.sine_frames(VREF, model_bench.NYQUIST_BIN)
+        outputs = run_model.run_frames(self.folder.name, case("ideal_parameters.txt"), frames, quiet=True,
+                                       lag=lag)
+        codes = [outputs[frame][1] for frame in range(1, len(frames))]
+        return sndr.sndr(codes, model_bench.NYQUIST_BIN)
+
+    def test_known_lag_costs_its_power(self):
+        # A lag of c|v - 0.6| on each side puts an error of (c/2)|vd| dvd/dt on the differential
+        # input, (c/2) A^2 w |sin| cos on A sin(wt). Its mean square is 1/8 of (c/2) A^2 w squared,
+        # and 8/(9 pi^2) of that is in phase quadrature at the fundamental, which only turns the
+        # sine. The odd harmonics keep 1/8 - 8/(9 pi^2). c = 1.510 ns/V makes them the quantisation
+        # noise LSB^2/12, so SNDR falls by 3.01 dB.
+        amplitude = VREF * 10 ** (model_bench.LEVEL_DBFS / 20)
+        omega = 2 * np.pi * model_bench.NYQUIST_BIN / 1024 * model_bench.SAMPLE_RATE
+        harmonics = 1 / 8 - 8 / (9 * np.pi ** 2)
+        slope = 2 * np.sqrt(LSB ** 2 / 12 / harmonics) / (amplitude ** 2 * omega)
+        self.assertAlmostEqual(slope * 1e9, 1.510, delta=0.001)
+        ideal = self.nyquist_sndr(self.write_lag("flat.txt", [(0.0, 0.0), (1.2, 0.0)]))
+        lagging = self.nyquist_sndr(self.write_lag("known.txt", [(0.0, 0.6 * slope * 1e9), (0.6, 0.0),
+                                                                  (1.2, 0.6 * slope * 1e9)]))
+        self.assertAlmostEqual(ideal, 61.46, delta=0.3)
+        self.assertAlmostEqual(ideal - lagging, 3.01, delta=0.3)
+
+    def test_constant_lag_is_a_delay(self):
+        ideal = self.nyquist_sndr(self.write_lag("flat.txt", [(0.0, 0.0), (1.2, 0.0)]))
+        delayed = self.nyquist_sndr(self.write_lag("delay.txt", [(0.0, 0.05), (1.2, 0.05)]))
+        self.assertAlmostEqual(ideal, delayed, delta=0.3)
+
+    def test_moving_input_without_lag_stops(self):
+        frames = [("normal", 0.0, 0), ("normal", 0.1, 0, 1e6)]
+        with self.assertRaisesRegex(run_model.ModelError, "no \\+lag=FILE"):
+            run_model.run_frames(self.folder.name, case("ideal_parameters.txt"), frames, quiet=True)
+
+    def test_unordered_lag_stops(self):
+        lag = self.write_lag("unordered.txt", [(0.6, 0.0), (0.3, 0.1)])
+        frames = [("normal", 0.0, 0), ("normal", 0.1, 0, 1e6)]
+        with self.assertRaisesRegex(run_model.ModelError, "not in rising order"):
+            run_model.run_frames(self.folder.name, case("ideal_parameters.txt"), frames, quiet=True, lag=lag)
+
+
+class SamplingLagReadingTest(unittest.TestCase):
+    def readings(self, lag, gain=0.75):
+        """Plates in mV about VREF for a side lag of lag(v) seconds at its own input v."""
+        values = {}
+        lsb = 2 * VREF / 1024
+        for name, level, slope, code in tracking.runs(VREF):
+            inputs = {"p": (VREF / 2 + level / 2, slope / 2), "n": (VREF / 2 - level / 2, -slope / 2)}
+            for side, sign in (("p", 1), ("n", -1)):
+                volts, side_slope = inputs[side]
+                sampled = volts - lag(volts) * side_slope
+                balance = VREF / 2 + sign * (code - 512) * lsb / 2
+                values[f"{name}_{side}"] = -gain * (sampled - balance) * 1e3
+            values[f"{name}_points"] = 100
+        return values
+
+    def test_known_lag_gives_its_error(self):
+        lag = lambda volts: 4e-9 + 2e-9 * (volts - 0.6) ** 2
+        result = tracking.tracking_values(self.readings(lag), VREF)
+        self.assertAlmostEqual(result["gain"], 0.75, places=9)
+        expected = [4e-9 + 2e-9 * (level / 2) ** 2 for level in tracking.LEVELS]
+        np.testing.assert_allclose(result["lags"], expected, rtol=0, atol=1e-15)
+        delay = sum(expected) / len(expected)
+        lsb = 2 * VREF / 1024
+        for (level, direction, error), lag_at in zip(result["errors"][::2], expected):
+            self.assertAlmostEqual(error, -(lag_at - delay) * tracking.sine_slope(level, VREF) / lsb, places=9)
+        table = {(side, round(volts, 6)): value for side, volts, value in result["table"]}
+        self.assertAlmostEqual(table[("p", 0.9)], lag(0.9) - delay, places=15)
+        self.assertEqual(result["points"], 100 * len(tracking.runs(VREF)))
+
+    def test_linear_side_lag_cancels(self):
+        # A lag linear in each side's input is odd about the common mode, so the pair's differs from
+        # its mean by nothing.
+        result = tracking.tracking_values(self.readings(lambda volts: 3e-9 + 1e-9 * (volts - 0.6)), VREF)
+        self.assertLess(max(abs(error) for _, _, error in result["errors"]), 1e-9)
+
+    def test_missing_reading(self):
+        values = self.readings(lambda volts: 4e-9)
+        del values["ramp_4_fall_n"]
+        with self.assertRaisesRegex(parameters.ParameterError, "ramp_4_fall_n"):
+            tracking.tracking_values(values, VREF)
 
 
 PLANTED_UNITS = [1, 2, 4, 8.2, 16, 32, 64, 128, 255.4, 512]

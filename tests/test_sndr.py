@@ -103,6 +103,56 @@ class SndrTest(unittest.TestCase):
         self.assertAlmostEqual(sndr.sndr(record, BIN), 20 * np.log10(20.0 / np.sqrt(2)), delta=0.01)
 
 
+class SineFitTest(unittest.TestCase):
+    def coherent(self, amplitude, cycles, points, phase=0.3):
+        return amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points + phase)
+
+    def test_ideal_quantiser(self):
+        # 6.02 N + 1.76 - 0.5 = 61.46 dB, to 0.4 dB on 1024 points at any phase
+        record = np.floor(512 + self.coherent(512 * 10 ** (-0.5 / 20), BIN, POINTS))
+        self.assertAlmostEqual(sndr.sinad(record, BIN), 6.02 * 10 + 1.76 - 0.5, delta=0.4)
+
+    def test_fitted_parameters(self):
+        record = 300 + self.coherent(400.0, 31, 64, phase=0.3 + np.pi / 2)
+        amplitude, phase, offset, residual = sndr.sine_fit(record, 31)
+        self.assertAlmostEqual(amplitude, 400.0, places=9)
+        self.assertAlmostEqual(phase, 0.3, places=9)
+        self.assertAlmostEqual(offset, 300.0, places=9)
+        self.assertLess(np.max(np.abs(residual)), 1e-9)
+
+    def test_harmonics(self):
+        # Harmonics of 3 and 4 at 3 and 5 times 31 cycles (29 and 27 after folding) leave a residual
+        # of 5 / sqrt(2) rms, so 20 log10(400 / 5) = 38.06 dB.
+        record = (512 + self.coherent(400.0, 31, 64) + self.coherent(3.0, 93, 64, phase=1.0)
+                  + self.coherent(4.0, 155, 64, phase=2.0))
+        self.assertAlmostEqual(sndr.sinad(record, 31), 38.06, delta=0.005)
+
+    def test_wrong_frequency(self):
+        record = np.floor(512 + self.coherent(512 * 10 ** (-0.5 / 20), 31, 64))
+        self.assertGreater(sndr.sinad(record, 31), 60.0)
+        self.assertLess(sndr.sinad(record, 29), 0.0)
+        for cycles, message in ((30, "shares the factor 2 with 64"), (32, "not between 0 and half"),
+                                (0, "not between 0 and half"), (31.5, "not a whole number")):
+            with self.assertRaisesRegex(sndr.RecordError, message):
+                sndr.sinad(record, cycles)
+
+    def test_short_record(self):
+        record = np.floor(512 + self.coherent(400.0, 7, 15))
+        with self.assertRaisesRegex(sndr.RecordError, "holds 15 samples, fewer than the 16"):
+            sndr.sinad(record, 7)
+        self.assertGreater(sndr.sinad(np.floor(512 + self.coherent(400.0, 7, 16)), 7), 50.0)
+
+    def test_non_finite_and_constant_records(self):
+        record = np.floor(512 + self.coherent(400.0, 31, 64))
+        for value in (np.nan, np.inf, -np.inf):
+            broken = record.copy()
+            broken[40] = value
+            with self.assertRaisesRegex(sndr.RecordError, "1 non-finite values, the first at index 40"):
+                sndr.sinad(broken, 31)
+        with self.assertRaisesRegex(sndr.RecordError, "constant at 511"):
+            sndr.sinad(np.full(64, 511.0), 31)
+
+
 class RecordFileTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()

@@ -62,7 +62,7 @@ block runs on the same extracted array at the same corner.
 | dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
 | dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
 | walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 203.8 fJ/step | tt | signoff's goal formula on the two rows above |
-| cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 51 ports | | `cdac` configuration, drawn array |
+| cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 50 ports | | `cdac` configuration, drawn array |
 
 The six planted faults are each caught in the same run: a copied input on the
 bit-3 driver chain by sndr (44.06 to 44.35 dB), a standard-threshold shorting
@@ -159,7 +159,7 @@ layout work that are not built yet.
 
 | Cell | Contents |
 |---|---|
-| `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG and its PMOS and NMOS reference switches; drawn and extracted |
+| `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG (20 and 140 µm at the MSB, low-threshold, the PMOS in a well at VREF) and its PMOS and NMOS reference switches; drawn and extracted |
 | `top_switch` | TGs from TOPP and TOPN to VREF and a shorting TG between them, with high-threshold PMOS |
 | `driver` | inverter chains for every switch gate, the latch clock, the preamplifier's tail switch and gate hold, and the bias enable |
 | `preamp` | NMOS pair with low-threshold cascodes, mirrored NMOS tail of 117 µA switched by amp_on, its gate held over the off time by a switch on tail_track, `res_high_po` loads |
@@ -187,14 +187,16 @@ Each side is a 34 × 34 grid of units: a ring of grounded dummies around a
 common-centroid core of 1024, where bits 9 to 2 are point-symmetric about the
 centre and the centre four hold bit 1, bit 0 and the dummy unit. Bottom plates
 drop onto Metal1 bit lanes that run under grounded Metal2 in every gap, and the
-switch slices sit under each array. The top plates are strapped in Metal4 over
+switch slices sit under each array. The PMOS row of the slices sits in one
+n-well tied to VREF, and the input PMOS have 5 µm fingers so that the slices
+fit under the array. The top plates are strapped in Metal4 over
 every core column, and the straps run across the outer gaps to the ring plates.
 They meet a bus in the 2.0 µm centre gap, which runs over a grounded Metal3
 strip on the Metal2 shield. Even so, a unit of the outer columns couples
 0.014 fF less to its top plate and a unit of the two centre rows 0.031 fF more,
 so the placement gives bits 9, 8 and 7 units of both kinds in proportion to
 their size. The cell has no Metal5 and no shield there, and nothing may be
-routed in Metal5 over the array. The cell is 269.5 × 149.1 µm
+routed in Metal5 over the array. The cell is 269.5 × 150.1 µm
 (`doc/plots/cdac_layout.png`, from `scripts/plot_layout.py`). Sign-off extracts
 it with capacitance only, and every converter bench simulates that extraction.
 On the extracted array the model bench's block runs read every carry within
@@ -346,10 +348,14 @@ count it as supply current.
 | DATA[9:0], VALID | output | offset-binary code and a one-clock strobe from the rising edge of clock 19 |
 | TEST_MODE, TEST_CODE[9:0], TEST_DECISION | input, input, output | DAC-force mode: TEST_CODE is the single trial of the frame in clock 9, after which the array holds code 512, and its decision comes out with VALID in clock 10 |
 
-The inputs must hold from the rising edge of clock 8 until 5 ns after its
-falling edge, when the input switches have opened. A column multiplexer that
-advances on the sampling edge would otherwise lift a floating top plate above
-the supply and lose charge through the top-switch junctions. VALID stays low in
+From the rising edge of clock 8 until 5 ns after its falling edge, when the
+input switches have opened, neither input may rise by more than 0.5 V. The top
+plates float in that window and follow their bottom plates at a gain of about
+0.75, so a column multiplexer that advances on the sampling edge by a larger
+step would lift a top plate above a 1.62 V supply and lose charge through the
+top-switch junctions. A -0.5 dBFS sine at fs/2 moves a side by at most 56 mV in
+that window. Each input must stay between VSS and VREF, because the input PMOS
+sit in a well at VREF. VALID stays low in
 the first frame after reset and in the first frame after EN rises.
 
 ## Standby
@@ -405,7 +411,8 @@ the documents:
 | Target | Runs |
 |---|---|
 | `make sampling` | the sampling residual of review finding 1 at tt and ss_cold |
-| `make crossings` | the comparator, array, sampling and dc benches at the crossings, and the comparator at sf and fs (`doc/crossings.rst`) |
+| `make crossings` | the comparator, array, sampling, dc and tracking benches at the crossings, and the comparator and tracking at sf and fs (`doc/crossings.rst`) |
+| `make sine` | a 64-point coherent sine at 31 fs/64 on the whole converter at tt, ss_cold, ff_hot and ff, 85 C, 1.62 V side by side, then the model bench at the same corners and the model on the same samples (`scripts/sine_table.py`), in `build/sine` |
 | `make mismatch` | the dc bench with five fixed mismatch seeds at tt and at ss_cold |
 | `make ripple-gates` | the ripple bench with the control as kit cells at tt, ss_cold and ff_hot, each in `build/ripple-gates/CORNER` |
 | `make convergence` | the power and standby decks at tt, and again at half their maximum step and reltol (`power_half`, `standby_half`), in `build/convergence` |
@@ -422,9 +429,11 @@ the documents:
 simulation. It runs in Icarus around the same `rtl/control.sv` and replaces
 the analog blocks by their equations:
 
-- At the falling edge of sample_top it holds Vd = VINP - VINN, and draws the
-  kT/C noise of the two top nodes, sqrt(2kT/C) with C the capacitance of one
-  top node.
+- At the falling edge of sample_top it holds Vd = (VINP - lag_p(VINP) dVINP/dt)
+  - (VINN - lag_n(VINN) dVINN/dt), and draws the kT/C noise of the two top
+  nodes, sqrt(2kT/C) with C the capacitance of one top node. Each side's lag
+  is interpolated in a table against its own input voltage, less the mean
+  delay, and a stimulus line carries each sample's slope.
 - At each trial the differential top-plate voltage is
   v = plate_zero + input_gain * Vd + kT/C draw - (sum of step_k over the set bits).
 - The latch decides v - threshold - ripple_shift(phase) + noise > 0, where the
@@ -458,6 +467,17 @@ The model stops on a parameter file that lacks a name or gives one twice.
   preamplifier's output noise over its own band referred through its gain.
   The latch is clocked, so .noise can't see it, and behind a gain of 12 it is
   left out.
+- Sampling network (`model/tracking.py`): the array with its switches and
+  drivers, the top switches and the preamplifier's input, each input through
+  its 500 ohm source. Both inputs ramp through nine differential levels from
+  -1.1 to +1.1 V at the slope that a -0.5 dBFS sine at fs/2 has there, rising
+  and falling, and the top plates are read 20 ns into the trial of the code
+  nearest the level. Half the difference of the falling and rising readings
+  over the slope and the plate gain is the lag at that level. The gain comes
+  from two held inputs 8 LSB either side of code 512, so both are read near
+  balance, where the converter decides. The mean lag is a pure delay and is
+  taken out. What remains, times the level's slope, is the tracking error,
+  and each top plate on its own gives that side's lag table (`lag.txt`).
 
 The `model` bench converts a 1024-point coherent sine (fin = 13 fs/1024,
 -0.5 dBFS) with the ripple phase drawn afresh for every frame, and prints
@@ -475,22 +495,30 @@ array):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top_capacitance_pf | 8.306 | 9.755 | 7.115 |
-| Largest carry DNL (carry_dnl, 0.25 LSB) | 0.028 (bit 3) | 0.101 (bit 1) | 0.034 (bit 3) |
-| Largest ripple shift, LSB | 0.00008 | 0 | 0.00013 |
-| Largest fit residual, LSB | 0.0001 | 0.082 | 0.0002 |
+| top_capacitance_pf | 8.304 | 9.755 | 7.112 |
+| Largest carry DNL (carry_dnl, 0.25 LSB) | 0.028 (bit 3) | 0.021 (bit 8) | 0.034 (bit 3) |
+| Largest ripple shift, LSB | 0.00025 | 0.00004 | 0.00013 |
+| Largest fit residual, LSB | 0.0004 | 0.0105 | 0.0002 |
+| Tracking error (tracking, 0.5 LSB) | 0.033 | 0.230 | 0.188 |
+| Mean tracking delay, ns | 5.30 | 8.00 | 4.60 |
+| sndr_nyquist, 487 fs/1024 (58 dB) | 61.20 dB | 61.05 dB | 60.97 dB |
 
 The ripple shifts are at the level of the simulator's accuracy. The nominal
 comparator is symmetric, so its threshold does not move with the supply, and
 a run of the comparator deck alone at tt with `reltol=1e-4` and a 0.05 ns
 maximum step (outside any target) gave 0.00004 LSB, one bisection step.
 Mismatch would let the supply move the threshold, which the model does not
-cover. At ss_cold the fit's residuals near mid-scale scatter by up to
-0.08 LSB, and the small carries scatter with them (bit 1 at 0.101 LSB, which
-the array before its repair read as 0.106 LSB), while the far carries fall
-within 0.018 LSB. The cause of that scatter at -40 C is not found. Fitted to
-the carries from 0 to +0.6 V alone, as before, the same readings miss the
-bit-7 carry at -0.9 V by 0.087 LSB.
+cover. With every array pfet in a well at VREF the reference pfets lost their
+body effect, and at ss_cold the scatter of the fit's residuals near mid-scale
+fell from 0.08 to 0.011 LSB and the largest carry from 0.101 to 0.021 LSB.
+That points to the settling of those pfets at -40 C as its cause, which was
+not run on its own.
+
+The tracking error is largest at ss_cold, where the lag at a zero input sits
+0.07 ns below the mean and at +-0.3 V 0.13 ns above it. At
+half the step and reltol the tracking run reads 0.2306 LSB against
+0.2297 LSB at ss_cold (`tracking` and `tracking_half` benches), and at
+the crossings of `make crossings` at most CROSS_MAX LSB (`doc/crossings.rst`).
 
 The noise budget at -0.5 dBFS, referred to the input, comes from
 `scripts/noise_budget.py` on the parameters of the model bench runs of the
@@ -502,15 +530,19 @@ is sqrt(2kT/C) of the top node referred through input_gain.
 | Source (mV rms) | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Quantisation | 0.676 | 0.682 | 0.682 | 0.682 |
-| Comparator, estimate from .noise | ≤ 0.40 | 0.146 | 0.118 | 0.180 |
-| Sampling kT/C, top node | 0.04 | 0.043 | 0.035 | 0.053 |
-| Array weights, settling and reference | ≤ 0.30 | 0.041 | 0.113 | 0.035 |
-| Supply ripple, 100 mV pp at fclk/4 | | 0.0002 | 0.0000 | 0.0003 |
-| Root sum of squares | ≤ 0.84 | 0.700 | 0.702 | 0.708 |
-| Model SNDR run | | 0.699 (61.19 dB) | 0.702 (61.14 dB) | 0.708 (61.07 dB) |
+| Comparator, estimate from .noise | ≤ 0.40 | 0.147 | 0.114 | 0.181 |
+| Sampling kT/C, top node | 0.04 | 0.043 | 0.034 | 0.053 |
+| Array weights, settling and reference | ≤ 0.30 | 0.035 | 0.000 | 0.027 |
+| Supply ripple, 100 mV pp at fclk/4 | | 0.0004 | 0.0000 | 0.0003 |
+| Root sum of squares | ≤ 0.84 | 0.699 | 0.692 | 0.708 |
+| Model SNDR run | | 0.699 (61.19 dB) | 0.691 (61.28 dB) | 0.706 (61.09 dB) |
 
-With the repaired array the array term is well inside its plan at every
-corner, and quantisation dominates.
+The array term is well inside its plan at every corner, and quantisation
+dominates. At ss_cold the model run with noise and ripple off lands below the
+ideal quantiser on the same record, so the array term reads 0. The ripple term
+takes each class's own flip, now that the bisection compares each class's
+decision (review finding J). The tracking lag adds nothing measurable at
+13 fs/1024, and near fs/2 the model's SNDR is the sndr_nyquist row above.
 
 ## Measurement and calibration
 
