@@ -148,12 +148,11 @@ more. With sndr_typical at 61.19 dB the Walden figure of merit is
 
 Every row that is not met or not built is listed with its reason in
 `signoff/pending`, which CI prints. Every row of the specification and every
-project row built so far is met. The entries are the CPU budget of the dc
-deck, which sits at its 8 minutes on this machine, and CI's wall time of
-68 min (both `doc/design_review.rst`, finding 2), the supply current's
+project row built so far is met. The entries are CI's wall time over its
+60-minute bound (`doc/design_review.rst`, finding 2), the supply current's
 130 µA aim, the standby deck's convergence, the kit-cell ripple record not
-rerun on this control, and the rows, cells and faults of the input-switch and
-layout work that are not built yet.
+rerun on this control, and the cells and faults of the layout work that are
+not built yet.
 
 ## Blocks
 
