@@ -27,10 +27,10 @@ those crossings, outside CI, with ``make crossings``:
    * - ff, 85 C, 1.62 V, res and cap high
      - ff_passives_high
      - ``crossings/crossings.toml --corner ff_passives_high``
-   * - sf and fs, -40 C and 85 C, 1.62 V (comparator only)
+   * - sf and fs, -40 C and 85 C, 1.62 V (comparator and tracking only)
      - sf_cold, sf_hot, fs_cold, fs_hot
      - ``crossings/crossings.toml --corner sf_cold`` and so on
-   * - the same at 1.98 V (comparator only)
+   * - the same at 1.98 V (comparator and tracking only)
      - sf_cold_1v98 and so on
      - ``crossings/crossings.toml --corner sf_cold --at vdd=1.98`` and so on
 
@@ -38,7 +38,8 @@ those crossings, outside CI, with ``make crossings``:
 process corners that the locked file lacks, so CI never runs it. The benches
 are the comparator (20 mismatch samples), the array (10 mismatch samples,
 DNL at the MSB), the sampling residual after full-scale steps onto the weak
-point of the input switches, and the dc bench (eight inputs, whole converter).
+point of the input switches, the dc bench (eight inputs, whole converter) and
+the tracking bench (the sampling network's lag at the slope of a sine at fs/2).
 Every run simulates the extracted array, and the other blocks are schematic.
 
 Results
@@ -314,3 +315,91 @@ Notes on the figures:
   first preamplifier, whose input pair loaded the top plates less.
 - ``preamp_overshoot_mv`` is at most 63.6 mV here. Its largest value over the
   locked corners is at ff_hot (README).
+
+Tracking of the input switches
+------------------------------
+
+The input TGs were widened and their PMOS moved to a well at VREF after the
+runs above, which predate that change and were not repeated. The sampling
+network's tracking run (``tracking`` bench, the model bench's block run on its
+own) was run at every crossing on the new array, comparator crossings
+included, because skewed process moves the input TG's weak point. The
+tracking row's 0.5 LSB limit holds with at least 41 % margin everywhere. The
+largest error, 0.292 LSB, is at sf and -40 C, where the slow nfet leaves more
+of the range to the pfet. The bench carries no row of its own (the model
+bench holds ``tracking``), so its rows column reads none.
+
+.. list-table:: tracking bench
+   :header-rows: 1
+
+   * - crossing
+     - tracking_error_lsb
+     - tracking_delay_ns
+     - tracking_gain_plate_per_input
+     - rows
+   * - ff_hot_1v62
+     - 0.0035..0.2006
+     - 4.5562
+     - 0.6955
+     - none
+   * - ff_passives_high
+     - 0.002..0.1942
+     - 6.1216
+     - 0.7755
+     - none
+   * - fs_cold
+     - 0.0079..0.2546
+     - 5.1903
+     - 0.7332
+     - none
+   * - fs_cold_1v98
+     - 0.0039..0.1216
+     - 5.4165
+     - 0.7349
+     - none
+   * - fs_hot
+     - 0.0292..0.2586
+     - 5.0413
+     - 0.744
+     - none
+   * - fs_hot_1v98
+     - 0.0031..0.1916
+     - 5.0952
+     - 0.7468
+     - none
+   * - sf_cold
+     - 0.0029..0.2922
+     - 7.1365
+     - 0.7315
+     - none
+   * - sf_cold_1v98
+     - 0.0222..0.2541
+     - 10.117
+     - 0.7334
+     - none
+   * - sf_hot
+     - 0.0009..0.0284
+     - 5.2451
+     - 0.735
+     - none
+   * - sf_hot_1v98
+     - 0.001..0.0689
+     - 5.3493
+     - 0.7422
+     - none
+   * - ss_cold
+     - 0.0452..0.2297
+     - 7.9961
+     - 0.772
+     - none
+   * - ss_hot_1v62
+     - 0.0353..0.1794
+     - 6.1266
+     - 0.7809
+     - none
+   * - ss_passives_low
+     - 0.0252..0.1818
+     - 5.9118
+     - 0.6877
+     - none
+

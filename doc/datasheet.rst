@@ -78,7 +78,7 @@ Pins
      - 1.2 V, driven through at most 10 ohm
    * - VINP, VINN
      - input
-     - common mode 0.6 V, ±1.2 V differential full scale, each driven through at most 500 ohm
+     - common mode 0.6 V, ±1.2 V differential full scale, each between VSS and VREF and driven through at most 500 ohm
    * - CLK
      - input
      - 25 MHz, edges of 1 ns
@@ -229,13 +229,13 @@ A blank cell is a corner at which the row is not judged.
      - whole converter, extracted array
    * - dnl_msb: DNL at the MSB transition, 10 mismatch samples
      - 0.5 LSB
-     - 0.205
+     - 0.170
      -
      -
      - array bench, extracted array
    * - supply_current: VDD, VREF and clock pin
      - 300 uA
-     - 132.6 uA
+     - 134.4 uA
      -
      -
      - whole converter, extracted array, control as kit cells
@@ -253,15 +253,15 @@ A blank cell is a corner at which the row is not judged.
      - whole converter, extracted array
    * - Walden figure of merit, 1.8 V x supply_current / (2^ENOB x 1.25 MS/s)
      -
-     - 203.8 fJ/step
+     - 206.5 fJ/step
      -
      -
      - supply_current and sndr_typical
    * - sndr: -0.5 dBFS, fin = 13 fs/1024
      - 55 dB
      - 61.19 dB
-     - 61.14 dB
-     - 61.07 dB
+     - 61.28 dB
+     - 61.09 dB
      - model, parameters from the extracted array, comparator noise an estimate from .noise
    * - sndr_typical (stretch)
      - 58 dB
@@ -272,8 +272,8 @@ A blank cell is a corner at which the row is not judged.
    * - ENOB, (SNDR - 1.76)/6.02
      -
      - 9.87 bits
+     - 9.89 bits
      - 9.86 bits
-     - 9.85 bits
      - model, comparator noise an estimate from .noise
    * - model_agreement: model against transistors, eight inputs
      - 1 LSB
@@ -319,7 +319,7 @@ A blank cell is a corner at which the row is not judged.
      - routed control
    * - comparator_offset (project row), 20 samples
      - 0.3 LSB sigma
-     - 0.164
+     - 0.150
      - 0.124
      - 0.172
      - comparator, schematic
@@ -331,9 +331,9 @@ A blank cell is a corner at which the row is not judged.
      - comparator, schematic
    * - preamp_overshoot (project row)
      - 100 mV
-     - 58.1 mV
+     - 57.9 mV
      - 55.4 mV
-     - 73.2 mV
+     - 73.0 mV
      - whole converter, extracted array
    * - carries (project row): code centres either side of the bit 7, 8, 9 carries
      - 0.5 LSB
@@ -374,9 +374,27 @@ A blank cell is a corner at which the row is not judged.
    * - carry_dnl (project row): largest DNL of the ten carries
      - 0.25 LSB
      - 0.028
-     - 0.101
+     - 0.021
      - 0.034
      - model bench's array run, extracted array
+   * - tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2
+     - 0.5 LSB
+     - 0.033
+     - 0.230
+     - 0.188
+     - model bench's sampling-network run, extracted array
+   * - sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt
+     - 58 dB
+     - 61.20 dB
+     - 61.05 dB
+     - 60.97 dB
+     - model, lag from the sampling-network run, comparator noise an estimate from .noise
+   * - time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame
+     - 5000
+     - 3462
+     - 3485
+     - 3446
+     - whole-converter decks, largest of the six
    * - cdac: DRC and LVS
      - 0 errors, match
      - 0 errors, 2134 devices matched
@@ -385,21 +403,78 @@ A blank cell is a corner at which the row is not judged.
      - cdac configuration, drawn array
 
 The supply current is taken over two whole frames (988 and 330) at tt. Of it,
-the preamplifier draws 66.3 uA, the control's kit cells 20.8 uA and the clock
+the preamplifier draws 66.1 uA, the control's kit cells 20.6 uA and the clock
 pin 0.3 uA (see Budgets). The standby current is taken over eight clocks with
 EN low and CLK running. The peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
 after a forced far code at ss_cold, 2.14 V at ff, 85 C, 1.62 V (see DAC-force
 mode).
 
 The planted faults are each caught. A copied input on the bit-3 driver chain
-drops the model's SNDR to 44.06 to 44.35 dB, a standard-threshold shorting
+drops the model's SNDR to 44.28 to 44.41 dB, a standard-threshold shorting
 pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a bias
-enable switch in the filter leg instead of under the diode leaves 11.23 uA
-in standby, a forced code taken from the pins fails 776 checks of the logic
-bench, a DAC-force frame whose references are not released at clock 19 fails
-924 (on a copy, after its patch was moved to the control's new falling-edge
-block), and joined bit-1 and bit-0 plates fail LVS. Each is a
+enable switch in the filter leg instead of under the diode leaves 11.08 uA
+in standby, the P side's MSB input pfet typed 14 um wide reads 1.442 LSB of
+tracking error at ss_cold, a forced code taken from the pins fails 776 checks
+of the logic bench, a DAC-force frame whose references are not released at
+clock 19 fails 924, the first trial code loaded at the edge where conv turns
+the buses on fails 1789, and joined bit-1 and bit-0 plates fail LVS. Each is a
 patch under ``tests/faults/`` that ``signoff run`` applies to a copy.
+
+SNDR against input frequency
+----------------------------
+
+The input TGs are sized for a full-scale sine at fs/2 at 1.62 V, where a side
+passing 0.9 V leaves only the PMOS on. Their lag is read at every corner by
+the model bench's run of the sampling network, and the model takes each
+sample at v - lag(v) dv/dt on each side. The plot gives the model's SNDR from
+13 to 507 fs/1024 at -0.5 dBFS with the parameters and lag table of the model
+bench at each corner of ``make sine``, and the whole converter's SINAD at
+31 fs/64 (``scripts/plot_sndr_frequency.py``). Every model point is within
+0.4 dB of its value at 13 fs/1024.
+
+.. image:: plots/sndr_frequency.png
+
+``make sine`` converts a 64-point coherent sine at 31 fs/64 (605 kHz) and
+-0.5 dBFS on the whole converter (extracted array, control in Icarus, 500 ohm
+sources) at four corners side by side. The SINAD comes from a three-parameter
+sine fit at the known frequency (``analysis/sndr.py``). The model converts the
+same 64 samples with its lag table, and an ideal quantiser gives the record's
+own floor. A 64-point record spreads by about 0.8 dB over phases on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole converter, SINAD (ENOB)
+     - Model on the same samples
+     - Ideal quantiser
+   * - tt (1.8 V, 27 C)
+     - 61.37 dB (9.90 bits)
+     - 62.78 dB
+     - 63.13 dB
+   * - ss_cold (1.62 V, -40 C)
+     - 60.68 dB (9.79 bits)
+     - 62.58 dB
+     - 63.13 dB
+   * - ff_hot (1.98 V, 85 C)
+     - 62.35 dB (10.07 bits)
+     - 63.05 dB
+     - 63.13 dB
+   * - ff, 85 C, 1.62 V
+     - 61.57 dB (9.94 bits)
+     - 63.05 dB
+     - 63.13 dB
+
+With the earlier 12 and 20 um input TGs the same kind of sine read 50.8 dB at
+ss_cold and 58.0 dB at tt and 1.62 V (review finding I, not rerun here). Each
+corner's deck took about 3.45 k accepted time points a frame. The transistor
+decks have no device noise, yet the model, which draws comparator and kT/C
+noise, reads 0.7 to 1.9 dB above the converter on the same samples. The
+converter's fit residual holds odd harmonics of up to 0.25 LSB (the fifth at
+tt, the fifth and seventh at ss_cold), while the tracking run reads at most
+0.23 LSB of lag error at these corners and 0.03 LSB at tt. So part of the
+converter's distortion near fs/2 is not in the model, and its cause is not
+found. ``signoff/pending`` lists it.
 
 Linearity and spectrum
 ----------------------
@@ -448,27 +523,27 @@ the preamplifier again over clocks 10 to 17, while it is on.
      - Supply
      - Plan
      - Tail always on (earlier CI run)
-     - Duty-cycled (borsar run)
+     - Duty-cycled, wider input TGs (CI run)
    * - Preamplifier
      - VDD
      - 80 uA
      -
-     - 66.3 uA (114.5 uA while on)
+     - 66.1 uA (116.2 uA while on)
    * - Latch and drivers
      - VDD
      - 10 uA
      -
-     - 11.9 uA
+     - 13.9 uA
    * - Preamplifier, latch and drivers
      - VDD
      - 90 uA
      - 123.1 uA
-     - 78.2 uA
+     - 80.1 uA
    * - Control as kit cells, with the gated clock tree
      - VDD
      - 20 uA
      - 15.9 uA
-     - 20.8 uA
+     - 20.6 uA
    * - Clock pin
      - CLK
      - included above
@@ -483,27 +558,30 @@ the preamplifier again over clocks 10 to 17, while it is on.
      - VREF
      - 22 uA
      - 33.5 uA
-     - 33.3 uA
+     - 33.4 uA
    * - Total
      -
      - 132 uA
      - 175.4 uA
-     - 132.6 uA
+     - 134.4 uA
+
+The drivers draw 2.0 uA more than with the 12 and 20 um input TGs, to switch
+the 1.6 pF more that the wider TGs put on SINB.
 
 In standby (standby bench, tt) the macro draws 1.19 uA: 0.88 uA from VDD, of
 which the control's synchroniser, clock gate and leakage take 0.85 uA, and
-0.31 uA of clock-pin charge. VREF carries under 0.1 nA. At ff_hot (``make standby``) the standby current is
+0.31 uA of clock-pin charge. VREF carries under 0.1 nA. At ff_hot (``make standby``, on the sources before the
+wider input TGs, not rerun) the standby current was
 8.29 uA, of which the analog blocks' leakage takes 6.18 uA and the control
 1.74 uA.
 
 Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py`` on
-the parameters of the earlier CI run's model bench at each corner, which the
-borsar run repeats (``make
+the parameters of the CI run's model bench at each corner (``make
 noise-budget`` runs the same steps on fresh model bench runs). The
 quantisation term is that of an ideal quantiser on the same 1024-point record,
 the array term comes from a model run with its noise and ripple off, and the
 last row is the model's own SNDR run. The kT/C term is sqrt(2kT/C) of one top
-node, 8.31 pF at tt, 9.76 pF at ss_cold and 7.12 pF at ff_hot with the array's
+node, 8.30 pF at tt, 9.76 pF at ss_cold and 7.11 pF at ff_hot with the array's
 wiring and the preamplifier's gate, referred through the input gain. The
 supply term is the rms of the threshold's shift at eight ripple phases, each
 bisected to 72 nV against the clean flip of the same firing.
@@ -520,29 +598,29 @@ bisected to 72 nV against the clean flip of the same firing.
      - 0.682
      - 0.682
    * - Array weights and gain
-     - 0.041
-     - 0.113
      - 0.035
+     - 0.000
+     - 0.027
    * - Comparator, estimate from .noise
-     - 0.146
-     - 0.118
-     - 0.180
+     - 0.147
+     - 0.114
+     - 0.181
    * - Sampling kT/C, top node
      - 0.043
-     - 0.035
+     - 0.034
      - 0.053
    * - Supply ripple, 100 mV pp at fclk/4
-     - 0.0002
+     - 0.0004
      - 0.0000
      - 0.0003
    * - Root sum of squares
-     - 0.700
-     - 0.702
+     - 0.699
+     - 0.692
      - 0.708
    * - Model SNDR run
      - 0.699 (61.19 dB)
-     - 0.702 (61.14 dB)
-     - 0.708 (61.07 dB)
+     - 0.691 (61.28 dB)
+     - 0.706 (61.09 dB)
 
 Crossings and mismatch
 ----------------------
@@ -561,9 +639,9 @@ repaired array the offcentre deck converts 255.25, 767.75, 255.75, 767.25,
 Five fixed mismatch seeds of the whole converter (``make mismatch``, dc
 bench, on the array before its carry repair and with the tail always on) keep
 every input within 1 LSB at tt and ss_cold. The comparator's random offset is
-0.164, 0.124 and 0.172 LSB sigma over 20 samples at tt, ss_cold and ff_hot
-(schematic), and the MSB DNL of the extracted array is 0.205 LSB worst of 10
-samples (borsar run).
+0.150, 0.124 and 0.172 LSB sigma over 20 samples at tt, ss_cold and ff_hot
+(schematic), and the MSB DNL of the extracted array is 0.170 LSB worst of 10
+samples (CI run).
 
 The ripple bench with the control as kit cells (``make ripple-gates``) runs
 outside CI at a 0.1 ns maximum step and reltol 5e-4, the settings of the

@@ -90,6 +90,8 @@ eased.
        CPU), of which the converter's spec runs took 2575 s and its four
        planted faults 539 s, inside the 60-minute bound and over the
        30-minute aim. The power deck is the longest single run in it.
+       Review finding L restates this budget in accepted time points a
+       frame, and the rows that hold it are met.
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which
@@ -220,8 +222,9 @@ eased.
        netlist, built from source in CI.
      - ``signoff/cdac.toml`` (kind analog) runs DRC in KLayout and Magic,
        LVS and the array bench on the extracted ``cdac``: 0 DRC errors, an
-       LVS match and dnl_msb of 0.171 LSB worst of 10 samples
-       (``signoff run signoff/cdac.toml``). The converter configuration
+       LVS match and dnl_msb of 0.170 LSB worst of 10 samples
+       (``signoff run signoff/cdac.toml`` in the CI run of the review of the
+       repairs). The converter configuration
        simulates the same extraction, built from ``layout/cdac.tcl`` in CI.
        The planted fault ``bridged_lsb_plates`` joins the bit-1 and bit-0
        plates and is caught by LVS.
@@ -339,9 +342,10 @@ control. It found faults D to H.
        centre-row units. Nothing is drawn in Metal5 over the array.
      - Project row ``carry_dnl``: the DNL of every carry from the model
        bench's block run of the extracted array, at most 0.25 LSB at every
-       corner. It reads at most 0.028, 0.101 and 0.034 LSB at tt,
-       ss_cold and ff_hot, with the carry into bit 8 at 0.017, 0.067 and
-       0.021 LSB (``signoff run`` in CI, extracted array). The
+       corner. It reads at most 0.028, 0.021 and 0.034 LSB at tt,
+       ss_cold and ff_hot, with the carry into bit 8 at 0.017, 0.021 and
+       0.021 LSB (CI run of the review of the repairs, extracted array,
+       with the array PMOS in a well at VREF). The
        ``offcentre`` deck converts 255.25,
        767.75, 255.75, 767.25, 191.3 and 831.3 LSB exactly at tt, ff_hot and
        ff, 85 C, 1.62 V (``signoff sim``, extracted array).
@@ -370,13 +374,14 @@ control. It found faults D to H.
      - moderate
      - Each firing's flip is bisected to 72 nV with and without ripple and
        filed at its own phase. kT/C is drawn on the top node's capacitance
-       from the block run (8.29, 9.74 and 7.10 pF at tt, ss_cold and
-       ff_hot). The reader stops on a repeated or missing name, and the gain
+       from the block run (8.304, 9.755 and 7.112 pF at tt, ss_cold and
+       ff_hot in the CI run of the review of the repairs, as in the README). The reader stops on a repeated or missing name, and the gain
        is fitted to carries in both halves.
-     - The model bench prints ``ripple_shift_max_lsb``, at most 0.00013 LSB,
-       so the supply term of the noise budget is negligible, and
+     - The model bench prints ``ripple_shift_max_lsb``, at most 0.00025 LSB
+       with each class bisected on its own decision (finding J), so the
+       supply term of the noise budget is negligible, and
        ``top_capacitance_pf``. ``tests/test_model.py`` feeds a repeated and a
-       missing name. The SNDR is 61.19, 61.14 and 61.07 dB at tt,
+       missing name. The SNDR is 61.19, 61.28 and 61.09 dB at tt,
        ss_cold and ff_hot (``signoff run`` in CI), with the comparator
        noise an estimate from .noise.
    * - G
@@ -487,7 +492,7 @@ preamplifier and the latch are below 0.1 uA at tt.
 Review of the repairs
 ---------------------
 
-A review of the repairs reran `.ci/run` on a clean clone and every figure of
+A review of the repairs reran ``.ci/run`` on a clean clone and every figure of
 the README, converted points that no bench uses at five corners (all exact),
 and read the circuit, the model's measurement, the logic bench and the
 budgets. It found faults I to L.
@@ -516,14 +521,16 @@ budgets. It found faults I to L.
        falling edge, which keeps the lifted top plate below a 1.62 V supply.
      - Project row ``tracking``: the error of the lag, less its mean, at the
        slope of a -0.5 dBFS sine at fs/2 at nine levels, from the model
-       bench's run of the sampling network, at most 0.5 LSB. It reads TRACK_TT,
-       TRACK_SS and TRACK_FF LSB at tt, ss_cold and ff_hot (CI run, extracted
+       bench's run of the sampling network, at most 0.5 LSB. It reads 0.033,
+       0.230 and 0.188 LSB at tt, ss_cold and ff_hot (CI run, extracted
        array), and the planted fault ``input_pfet_width`` (the P side's MSB
-       pfet typed 14 um wide) reads FAULT_SS LSB at ss_cold. Project row
+       pfet typed 14 um wide) reads 1.442 LSB at ss_cold. Project row
        ``sndr_nyquist`` reads the model with each side sampled at
-       v - lag(v) dv/dt for a sine at 487 fs/1024: NYQ_TT, NYQ_SS and NYQ_FF dB.
+       v - lag(v) dv/dt for a sine at 487 fs/1024: 61.20, 61.05 and 60.97 dB.
        ``make sine`` converts a 64-point sine at 31 fs/64 on the whole
-       converter at four corners (datasheet).
+       converter at 60.68 to 62.35 dB at tt, ss_cold, ff_hot and ff, 85 C,
+       1.62 V (datasheet). There the model reads 0.7 to 1.9 dB higher on the
+       same samples, which ``signoff/pending`` lists.
    * - J
      - The model's ripple bisection compared the decision of the last class
        for all four, so all four brackets ended on class 3's flip. On a
@@ -534,7 +541,7 @@ budgets. It found faults I to L.
      - ``tests/test_ripple_bisection.py`` runs the generated control on that
        stand-in (``tests/cases/comparator_classes.sp``) and reads each flip
        within 72 nV. It fails on the earlier control. The model bench now
-       reads a largest ripple shift of RIPPLE_TT, RIPPLE_SS and RIPPLE_FF LSB at tt,
+       reads a largest ripple shift of 0.00025, 0.00004 and 0.00013 LSB at tt,
        ss_cold and ff_hot (CI run), so the supply term of the noise budget
        stays negligible.
    * - K
@@ -559,4 +566,19 @@ budgets. It found faults I to L.
      - Project rows ``time_points_dc``, ``time_points_carries``,
        ``time_points_fullscale``, ``time_points_dac_force``,
        ``time_points_ripple`` and ``time_points_wake`` read each deck's
-       ``time_points_per_frame`` at every corner: at most POINTS_MAX (CI run).
+       ``time_points_per_frame`` at every corner: at most 3485, the dc deck at ss_cold (CI run).
+
+The model bench's sampling-network run is held to nine levels both ways and
+two held inputs: 20 transients of 110 ns, 23.0 k accepted time points and
+117 s of CPU at ss_cold (``tracking`` bench, beside five other simulations).
+It adds about 110 s of CPU to each model bench run, which CI makes three times
+for the rows and up to three times for each of the two planted faults that
+rerun the model (bit3_driver_input and input_pfet_width). That projects about
+15 min more CPU than the last recorded run alone, 68 min on 8 cores, or about
+4 min of wall time. The CI run of these sources took 66 min, beside the four
+sine decks of ``make sine`` for most of it (borsar's spec runs 2874 s, its
+planted faults 1060 s). Both are over the 60-minute bound of finding 2, and
+``signoff/pending`` says so.
+
+The README and this table now quote the top node's capacitance from one run,
+the CI run above: 8.304, 9.755 and 7.112 pF at tt, ss_cold and ff_hot.

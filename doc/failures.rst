@@ -445,9 +445,11 @@ channel of a wide pfet turns on as the input rises past its threshold, and the
 500 ohm source must charge that capacitance, so width alone stops paying. The
 input pfet is now 140 um in a well at VREF, which takes about 0.07 V of body
 effect off it at 0.9 V, and the nfet is 20 um, because its channel only adds
-capacitance that disappears as it turns off. On the schematic the tracking
-error reads 0.16 LSB at ss_cold and at most 0.23 LSB at the crossings of ff
-and ss at 85 C and 1.62 V (tracking bench, 18 um nfet).
+capacitance that disappears as it turns off. On the extracted array the
+tracking error reads 0.230 LSB at ss_cold and at most 0.292 LSB at any
+crossing (sf, -40 C, 1.62 V), from the tracking bench. With every array PMOS
+in that well the reference PMOS lost their body effect too, and the carries
+at ss_cold now read within 0.021 LSB (0.101 before).
 
 Tracking lag read at the MSB trial
 ----------------------------------

@@ -21,7 +21,6 @@ LEVELS = (-1.1, -0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.1)
 # pair leaves balance, would change the plate's local gain with the level, and that reads as a
 # lag the conversion never sees. The gain comes from two held inputs 8 LSB either side of code 512.
 HELD_LSB = 8
-DIRECTIONS = ("rise", "fall")
 
 # The deck's own step and reltol, and the halved pair that shows they have converged
 STEPS = {"normal": ("0.1n", None), "half": ("0.05n", "0.0005")}

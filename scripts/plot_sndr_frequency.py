@@ -39,7 +39,7 @@ def main():
                         help="CORNER=FOLDER of a sine bench run (make sine), 64 points at 31 fs/64")
     parser.add_argument("--plot", required=True)
     parser.add_argument("--work", default="build/sndr_frequency")
-    parser.add_argument("--title", default="borsar SNDR against input frequency, -0.5 dBFS")
+    parser.add_argument("--title", default="borsar SNDR against input frequency, -0.5 dBFS, extracted array\nmodel 1024 points, whole converter 64 points at 31 fs/64")
     arguments = parser.parse_args()
 
     import matplotlib

@@ -29,8 +29,8 @@ VINN ──TG──┤                          │          │   │ latch    
 ## Results
 
 The figures below come from `signoff run signoff/borsar.toml` and `signoff
-run signoff/cdac.toml` on these sources, the two runs that `.ci/run` (`make
-check`) repeats on a fresh clone. In every converter bench the array is the
+run signoff/cdac.toml` in one `.ci/run` (`make check`) on a fresh clone of
+these sources, which ended in SIGNOFF PASS on both (the CI run). In every converter bench the array is the
 drawn `cdac`, extracted with capacitance only, and the other blocks are
 schematic with estimated wire loads. The model's figures use parameters from
 block runs on the same extracted array at the same corner.
@@ -41,9 +41,9 @@ block runs on the same extracted array at the same corner.
 | dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, extracted array |
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
-| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.205 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD, VREF and clock pin | 300 µA | 132.6 µA over two whole frames (table below) | tt | power bench, extracted array, control as 188 kit cells |
-| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.19, 61.14 and 61.07 dB (ENOB 9.87, 9.86, 9.85) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
+| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.170 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
+| supply_current: VDD, VREF and clock pin | 300 µA | 134.4 µA over two whole frames (table below) | tt | power bench, extracted array, control as 188 kit cells |
+| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.19, 61.28 and 61.09 dB (ENOB 9.87, 9.89, 9.86) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
 | sndr_typical (stretch) | 58 dB | 61.19 dB | tt | model bench, comparator noise an estimate from .noise |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
 | logic_bench | 0 failures | 0 failures | Icarus | logic command |
@@ -52,36 +52,41 @@ block runs on the same extracted array at the same corner.
 | flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.622 and 1.964 ns, hold 0.469 and 0.168 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
 | standby_current (project row): VDD, VREF and clock pin with EN low and CLK running | 2 µA | 1.19 µA over eight clocks | tt | standby bench, extracted array, control as 188 kit cells |
 | wake_error (project row): first strobed frame after EN rises | 1 LSB | 0 LSB after both wake-ups | tt, ss_cold, ff_hot | wake bench, extracted array, control in Icarus |
-| comparator_offset (project row) | 0.3 LSB sigma | 0.164, 0.124 and 0.172 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
+| comparator_offset (project row) | 0.3 LSB sigma | 0.150, 0.124 and 0.172 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
-| preamp_overshoot (project row) | 100 mV above VDD | 58.1, 55.4 and 73.2 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
+| preamp_overshoot (project row) | 100 mV above VDD | 57.9, 55.4 and 73.0 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
 | carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, extracted array |
-| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | largest 0.028, 0.101 and 0.034 LSB | tt, ss_cold, ff_hot | model bench's array run, extracted array |
+| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | largest 0.028, 0.021 and 0.034 LSB | tt, ss_cold, ff_hot | model bench's array run, extracted array |
 | fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, extracted array |
 | fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
 | dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
 | dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
-| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 203.8 fJ/step | tt | signoff's goal formula on the two rows above |
+| tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2, nine levels both ways | 0.5 LSB | 0.033, 0.230 and 0.188 LSB | tt, ss_cold, ff_hot | model bench's sampling-network run, extracted array |
+| sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt | 58 dB | 61.20, 61.05 and 60.97 dB (ENOB 9.87, 9.85, 9.83) | tt, ss_cold, ff_hot | model bench, lag from its sampling-network run, comparator noise an estimate from .noise |
+| time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame of 800 ns | 5000 | at most 3462, 3485 and 3446 (the dc deck) | tt, ss_cold, ff_hot | each converter deck |
+| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 206.5 fJ/step | tt | signoff's goal formula on the two rows above |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 50 ports | | `cdac` configuration, drawn array |
 
-The six planted faults are each caught in the same run: a copied input on the
-bit-3 driver chain by sndr (44.06 to 44.35 dB), a standard-threshold shorting
-pfet by fullscale_fast_hot_low (1 LSB), a bias enable switch placed in the
-filter leg instead of under the diode by standby_current (11.23 µA), a forced
-code taken straight from the pins by logic_bench (776 failures), a DAC-force
-frame whose references are not released at clock 19 by logic_bench (924
+The eight planted faults are each caught in the same run: a copied input on
+the bit-3 driver chain by sndr (44.28 to 44.41 dB), a standard-threshold
+shorting pfet by fullscale_fast_hot_low (1 LSB), a bias enable switch placed
+in the filter leg instead of under the diode by standby_current (11.08 µA),
+the P side's MSB input pfet typed 14 µm wide instead of 140 µm by tracking
+(1.442 LSB at ss_cold), a forced code taken straight from the pins by
+logic_bench (776 failures), a DAC-force frame whose references are not
+released at clock 19 by logic_bench (924 failures), the first trial code
+loaded at the edge where conv turns the buses on by logic_bench (1789
 failures), and joined bit-1 and bit-0 plates by LVS.
 
 Every project row keeps at least 20 % margin at every locked corner. The
 tightest is preamp_overshoot at ff_hot (27 %). The carries and full-scale rows
 ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together. The borsar run took
-73 min on 8 cores beside other simulations (3183 s of spec runs and 1010 s of
-planted faults). The `.ci/run` on a fresh clone of these sources, alone on the
-machine, took 68 min (borsar's spec runs 3105 s and planted faults 942 s, with
-`cdac` beside it) and gave the same figures. That is over the 60-minute bound
-of review finding 2, against 55 min for the earlier sources, and it stands in
-`signoff/pending`.
+budget leaves 0.5 LSB for offset and gain together. The CI run took 66 min
+on 8 cores (borsar's spec runs 2874 s and planted faults 1060 s, with `cdac`
+beside it), with the four 64-frame sine decks of `make sine` and the tracking
+crossings running beside it for its first 50 min. The last run alone on the
+machine took 68 min. Both are over the 60-minute bound of review finding 2,
+and it stands in `signoff/pending`.
 
 ### Supply current by block
 
@@ -92,31 +97,34 @@ on, which is what it would draw with its tail on all frame long. The earlier
 sources held the tail on for the whole frame, and their CI run split only
 the supplies:
 
-| Block | Supply | Earlier CI run, tail always on | This run, duty-cycled |
-|---|---|---|---|
-| Preamplifier | VDD | | 66.3 µA (114.5 µA while on) |
-| Latch and drivers | VDD | | 11.9 µA |
-| Preamplifier, latch and drivers | VDD | 123.1 µA | 78.2 µA |
-| Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.8 µA |
-| Clock pin | CLK | 3.0 µA | 0.3 µA |
-| Bias branch | VREF | | 9.8 µA |
-| Bias branch and array switching | VREF | 33.5 µA | 33.3 µA |
-| Total | | 175.4 µA | 132.6 µA |
+| Block | Supply | Earlier CI run, tail always on | CI run before the wider input TGs | This run |
+|---|---|---|---|---|
+| Preamplifier | VDD | | 66.3 µA (114.5 µA while on) | 66.1 µA (116.2 µA while on) |
+| Latch and drivers | VDD | | 11.9 µA | 13.9 µA |
+| Preamplifier, latch and drivers | VDD | 123.1 µA | 78.2 µA | 80.1 µA |
+| Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.8 µA | 20.6 µA |
+| Clock pin | CLK | 3.0 µA | 0.3 µA | 0.3 µA |
+| Bias branch | VREF | | 9.8 µA | 9.8 µA |
+| Bias branch and array switching | VREF | 33.5 µA | 33.3 µA | 33.4 µA |
+| Total | | 175.4 µA | 132.6 µA | 134.4 µA |
 
-The preamplifier is on for 12 of the 20 clocks. It draws 114.5 µA while on
-and 66.3 µA on average, so the duty cycle takes 48 µA off the total. The aim was 130 µA, and the converter reaches 132.6 µA. The clock
-gate moved the charge of the control's clock pins from the CLK source into
-the control's own supply, and the gate and the synchroniser cost about 2 µA
-more. With sndr_typical at 61.19 dB the Walden figure of merit is
-203.8 fJ/step.
+The preamplifier is on for 12 of the 20 clocks. It draws 116.2 µA while on
+and 66.1 µA on average, so the duty cycle takes about 50 µA off the total.
+The wider input TGs put 1.6 pF more on SINB, and the drivers draw 2.0 µA more
+to switch it. The aim was 130 µA, and the converter reaches 134.4 µA. The
+clock gate moved the charge of the control's clock pins from the CLK source
+into the control's own supply, and the gate and the synchroniser cost about
+2 µA more. With sndr_typical at 61.19 dB the Walden figure of merit is
+206.5 fJ/step.
 
 ### Other runs, outside CI
 
-- Standby at ff_hot (`make standby`, extracted array, control as kit cells):
-  8.29 µA, of which 7.92 µA from VDD (the control 1.74 µA and the analog
+- Standby at ff_hot (`make standby`, extracted array, control as kit cells,
+  on the sources before the wider input TGs, not rerun): 8.29 µA, of which 7.92 µA from VDD (the control 1.74 µA and the analog
   blocks' leakage 6.18 µA), 0.37 µA of clock-pin charge and under 0.1 nA
   from VREF. The standby_current row holds the tt figure alone.
-- Convergence of the kit-cell decks (`make convergence`): the power deck at
+- Convergence of the kit-cell decks (`make convergence`, on the sources
+  before the wider input TGs): the power deck at
   half its step and reltol reads the same codes and 133.37 µA against
   132.63 µA, and the standby deck 1.207 µA against 1.190 µA (table under
   Control as kit cells).
@@ -128,10 +136,18 @@ more. With sndr_typical at 61.19 dB the Walden figure of merit is
   the duty-cycled preamplifier): 255.25, 767.75, 255.75, 767.25, 191.3 and
   831.3 LSB convert to their own codes at tt, ff_hot and ff, 85 C, 1.62 V.
 - Model linearity and spectrum at ff_hot (`scripts/plot_spectrum.py` and
-  `scripts/model_ramp.py` on the model bench's ff_hot run of the earlier CI
-  run, whose model figures this run repeats to 0.001 dB): largest DNL
-  0.126 LSB and INL within 0.130 LSB, with the comparator noise, and no
-  missing code.
+  `scripts/model_ramp.py` on a model bench run at ff_hot on these sources,
+  whose SNDR the CI run repeats to 0.001 dB): largest DNL 0.126 LSB and INL
+  within 0.144 LSB, with the comparator noise, and no missing code.
+- A sine near fs/2 on the whole converter (`make sine`, 64 points at
+  31 fs/64, -0.5 dBFS, extracted array): SINAD 61.37, 60.68, 62.35 and
+  61.57 dB at tt, ss_cold, ff_hot and ff, 85 C, 1.62 V from a three-parameter
+  sine fit, where the earlier 12 and 20 um input TGs read 50.8 dB at ss_cold.
+  The model reads 62.78, 62.58, 63.05 and 63.05 dB on the same samples, 0.7
+  to 1.9 dB higher, and the cause of that gap is not found
+  (`signoff/pending`). The datasheet plots SNDR against input frequency.
+- Tracking at the crossings (`tracking` bench at every crossing of `make
+  crossings`, extracted array): at most 0.292 LSB, at sf, -40 C, 1.62 V.
 - Crossings (`make crossings`, `doc/crossings.rst`, before the array repair
   and the duty-cycled preamplifier): every block works and every row that its
   bench carries is met at ss -40 C, ff 85 C and ss 85 C at 1.62 V, at both
@@ -199,10 +215,8 @@ routed in Metal5 over the array. The cell is 269.5 × 150.1 µm
 (`doc/plots/cdac_layout.png`, from `scripts/plot_layout.py`). Sign-off extracts
 it with capacitance only, and every converter bench simulates that extraction.
 On the extracted array the model bench's block runs read every carry within
-0.034 LSB at tt and ff_hot and within 0.101 LSB at ss_cold. The largest is the
-carry into bit 1 at ss_cold, which the earlier array read the same. On this
-array `signoff run signoff/cdac.toml` ends in SIGNOFF PASS with dnl_msb at
-0.171 LSB.
+0.034 LSB at every corner (CI run). On this array `signoff run
+signoff/cdac.toml` ends in SIGNOFF PASS with dnl_msb at 0.170 LSB.
 
 ## Control
 
@@ -316,7 +330,8 @@ the two settings, as it did before the clock gate:
 
 | Deck at tt | Maximum step | reltol | Codes | Supply | Control | Time points | CPU |
 |---|---|---|---|---|---|---|---|
-| `power` (borsar run) | 0.1 ns | 5e-4 | 988, 330 | 132.63 µA | 20.76 µA | 29916 | 30 min |
+| `power` (earlier CI run) | 0.1 ns | 5e-4 | 988, 330 | 132.63 µA | 20.76 µA | 29916 | 30 min |
+| `power` (CI run of these sources) | 0.1 ns | 5e-4 | 988, 330 | 134.40 µA | 20.59 µA | 30048 | 31 min |
 | `power_half` | 0.05 ns | 2.5e-4 | 988, 330 | 133.37 µA | 20.48 µA | 56137 | 69 min |
 | `standby` | 0.1 ns | 5e-4 | | 1.190 µA | 0.846 µA | 5005 | 3.5 min |
 | `standby_half` | 0.05 ns | 2.5e-4 | | 1.207 µA | 0.862 µA | 9817 | 6.4 min |
@@ -340,7 +355,7 @@ count it as supply current.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is also the negative reference |
 | VREF | input | 1.2 V |
-| VINP, VINN | input | common mode 0.6 V, ±1.2 V differential full scale |
+| VINP, VINN | input | common mode 0.6 V, ±1.2 V differential full scale, each between VSS and VREF |
 | CLK | input | 25 MHz |
 | RST_N | input | asynchronous, active low, released through a synchroniser |
 | EN | input | active high; low is standby. Asynchronous, released through the same synchroniser. It must come from a register, free of glitches, and stay low for at least one clock |
@@ -517,7 +532,7 @@ The tracking error is largest at ss_cold, where the lag at a zero input sits
 0.07 ns below the mean and at +-0.3 V 0.13 ns above it. At
 half the step and reltol the tracking run reads 0.2306 LSB against
 0.2297 LSB at ss_cold (`tracking` and `tracking_half` benches), and at
-the crossings of `make crossings` at most CROSS_MAX LSB (`doc/crossings.rst`).
+the crossings of `make crossings` at most 0.292 LSB (sf, -40 C, 1.62 V, `doc/crossings.rst`).
 
 The noise budget at -0.5 dBFS, referred to the input, comes from
 `scripts/noise_budget.py` on the parameters of the model bench runs of the
