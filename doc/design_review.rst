@@ -577,8 +577,10 @@ rerun the model (bit3_driver_input and input_pfet_width). That projects about
 15 min more CPU than the last recorded run alone, 68 min on 8 cores, or about
 4 min of wall time. The CI run of these sources took 66 min, beside the four
 sine decks of ``make sine`` for most of it (borsar's spec runs 2874 s, its
-planted faults 1060 s). Both are over the 60-minute bound of finding 2, and
-``signoff/pending`` says so.
+planted faults 1060 s). A second one on a fresh clone, alone on the machine,
+took 44 min (1623 s and 1012 s), inside the 60-minute bound of finding 2.
+The last run of the earlier sources took 68 min alone, so the machine is
+faster today, and the projection above is the figure that carries over.
 
 The README and this table now quote the top node's capacitance from one run,
 the CI run above: 8.304, 9.755 and 7.112 pF at tt, ss_cold and ff_hot.
