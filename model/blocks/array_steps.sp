@@ -81,6 +81,7 @@ xbias vref 0 nbias bias_en bias
 xlatch outp outn 0 decision decision_b vdd 0 latch
 cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 cwire_pre_n outn 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
+cwire_nbias nbias 0 5f $ estimate: 40 um of Metal2 from the bias to the preamp tail
 
 * TOP-PLATE CHARGE
 icharge_p topp 0 pwl(0 0 190n 0 191n {charge_amps} 200n {charge_amps} 201n 0)

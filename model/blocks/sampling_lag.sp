@@ -72,5 +72,6 @@ xbias vref 0 nbias bias_en bias
 xlatch outp outn 0 decision decision_b vdd 0 latch
 cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 cwire_pre_n outn 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
+cwire_nbias nbias 0 5f $ estimate: 40 um of Metal2 from the bias to the preamp tail
 
 * The runs, a ramp each way at each level and two held levels, are typed out by model/tracking.py.
