@@ -385,7 +385,7 @@ A blank cell is a corner at which the row is not judged.
      - model bench's sampling-network run, extracted array
    * - sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt
      - 58 dB
-     - 61.20 dB
+     - 61.19 dB
      - 61.05 dB
      - 60.97 dB
      - model, lag from the sampling-network run, comparator noise an estimate from .noise

@@ -526,7 +526,7 @@ budgets. It found faults I to L.
        array), and the planted fault ``input_pfet_width`` (the P side's MSB
        pfet typed 14 um wide) reads 1.442 LSB at ss_cold. Project row
        ``sndr_nyquist`` reads the model with each side sampled at
-       v - lag(v) dv/dt for a sine at 487 fs/1024: 61.20, 61.05 and 60.97 dB.
+       v - lag(v) dv/dt for a sine at 487 fs/1024: 61.19, 61.05 and 60.97 dB.
        ``make sine`` converts a 64-point sine at 31 fs/64 on the whole
        converter at 60.68 to 62.35 dB at tt, ss_cold, ff_hot and ff, 85 C,
        1.62 V (datasheet). There the model reads 0.7 to 1.9 dB higher on the

@@ -62,7 +62,7 @@ block runs on the same extracted array at the same corner.
 | dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
 | dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
 | tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2, nine levels both ways | 0.5 LSB | 0.033, 0.230 and 0.188 LSB | tt, ss_cold, ff_hot | model bench's sampling-network run, extracted array |
-| sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt | 58 dB | 61.20, 61.05 and 60.97 dB (ENOB 9.87, 9.85, 9.83) | tt, ss_cold, ff_hot | model bench, lag from its sampling-network run, comparator noise an estimate from .noise |
+| sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt | 58 dB | 61.19, 61.05 and 60.97 dB (ENOB 9.87, 9.85, 9.83) | tt, ss_cold, ff_hot | model bench, lag from its sampling-network run, comparator noise an estimate from .noise |
 | time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame of 800 ns | 5000 | at most 3462, 3485 and 3446 (the dc deck) | tt, ss_cold, ff_hot | each converter deck |
 | walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 206.5 fJ/step | tt | signoff's goal formula on the two rows above |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 50 ports | | `cdac` configuration, drawn array |
@@ -515,7 +515,7 @@ array):
 | Largest fit residual, LSB | 0.0004 | 0.0105 | 0.0002 |
 | Tracking error (tracking, 0.5 LSB) | 0.033 | 0.230 | 0.188 |
 | Mean tracking delay, ns | 5.30 | 8.00 | 4.60 |
-| sndr_nyquist, 487 fs/1024 (58 dB) | 61.20 dB | 61.05 dB | 60.97 dB |
+| sndr_nyquist, 487 fs/1024 (58 dB) | 61.19 dB | 61.05 dB | 60.97 dB |
 
 The ripple shifts are at the level of the simulator's accuracy. The nominal
 comparator is symmetric, so its threshold does not move with the supply, and
