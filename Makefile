@@ -35,16 +35,23 @@ netlists: | tools
 	cmp benches/ripple_supply.inc $(BUILD)/generated/benches/ripple_supply.inc
 
 # LAYOUT
-# Magic exits 0 even when the script stops on an error, so the GDS is removed first and must reappear.
-layout: | tools
+# One Magic script a cell, each writing build/layout/CELL.gds. Magic exits 0 even when the
+# script stops on an error, so the GDS is removed first and must reappear.
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(foreach cell,$(LAYOUT_CELLS),layout-$(cell))
+
+layout-%: | tools
 	@command -v $(MAGIC) >/dev/null || { echo "missing: magic"; exit 1; }
-	@rm -f $(BUILD)/layout/cdac.gds && mkdir -p $(BUILD)/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl \
-	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
-	@test -s $(BUILD)/layout/cdac.gds || { tail -n 20 $(BUILD)/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	@rm -f $(BUILD)/layout/$*.gds && mkdir -p $(BUILD)/layout
+	$(MAGIC_RUN) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.magic.log 2>&1
+	@test -s $(BUILD)/layout/$*.gds || { tail -n 20 $(BUILD)/layout/$*.magic.log; echo "layout: no GDS written for $*"; exit 1; }
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/cdac.gds doc/plots/cdac_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # CONTROL
 rtl: $(BUILD)/rtl/control.vvp

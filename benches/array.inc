@@ -1,3 +1,4 @@
+.include spice/wires.inc
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}
@@ -44,8 +45,13 @@ xpre topn topp outp outn nbias amp track vdd 0 preamp
 xbias vref 0 nbias bias_en bias
 * The latch is held in reset, as it is outside clocks 9 to 18.
 xlatch outp outn 0 decision decision_b vdd 0 latch
-cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
-cwire_pre_n outn 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
+xwires_comparator outp outn nbias decision 0 wires_comparator
+xwires_drivers st stb sin sinb conv convb lclk amp track bias_en
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
++ hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
++ lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 lob8 lob9
++ 0 wires_drivers
 
 .control
 set num_threads=1

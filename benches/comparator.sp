@@ -10,6 +10,7 @@ borsar comparator: offset, gain, bandwidth, regeneration and current of preamp a
 .param ramp_on = 1
 .param step_on = 0
 .param trim = 0
+.include spice/wires.inc
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -36,11 +37,8 @@ vclk clk 0 pulse(0 {vdd} 19.75n 0.5n 0.5n 19.5n 40n)
 
 * COMPARATOR
 xpre topn topp pre_p pre_n nbias vdd vdd vdd 0 preamp
-cwire_pre_p pre_p 0 10f $ preamp to latch route, about 60 um
-cwire_pre_n pre_n 0 10f $ preamp to latch route, about 60 um
 xlat pre_p pre_n clk decision decision_b vdd 0 latch
-cwire_decision decision 0 10f $ route to the control bridge
-cwire_decision_b decision_b 0 5f $ stub
+xwires_comparator pre_p pre_n nbias decision 0 wires_comparator
 
 .ic v(xlat.hold)=0 v(xlat.holdb)={vdd}
 

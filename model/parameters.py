@@ -37,7 +37,7 @@ def environment(name):
 def deck_head(title):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    return f"{title}\n.include {header}\n.include {netlist}\n"
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'wires.inc'}\n"
 
 
 def simulate(name, text, folder):

@@ -1,3 +1,4 @@
+.include spice/wires.inc
 * SWITCH DRIVERS
 xdriver VDD VSS drive_st drive_sin drive_conv drive_latch drive_amp drive_track EN
 + drive_hi0 drive_hi1 drive_hi2 drive_hi3 drive_hi4 drive_hi5 drive_hi6 drive_hi7 drive_hi8 drive_hi9
@@ -26,10 +27,11 @@ xlatch pre_p pre_n lclk decision decision_b VDD VSS latch
 xbias VREF VSS nbias bias_en bias
 xdecoupling VREF VSS decoupling
 
-* WIRE LOADS
-* The top plates and the driver outputs carry their wire loads inside cdac and
-* driver.
-cwire_pre_p pre_p VSS 5f $ estimate: 30 um of Metal2 from the preamp to the latch
-cwire_pre_n pre_n VSS 5f $ estimate: 30 um of Metal2 from the preamp to the latch
-cwire_nbias nbias VSS 5f $ estimate: 40 um of Metal2 from the bias to the preamp tail
-cwire_decision decision VSS 10f $ estimate: 60 um of Metal2 from the latch to the control
+* ROUTES BETWEEN CELLS
+xwires_comparator pre_p pre_n nbias decision VSS wires_comparator
+xwires_drivers st stb sin sinb conv convb lclk amp track bias_en
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
++ hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
++ lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 lob8 lob9
++ VSS wires_drivers

@@ -150,10 +150,33 @@ def cdac_netlist(loads):
 
 # ---------------------------------------------------------------- DRIVER
 
-# Wire load of each driver output, fF (route from the driver row to the gates)
-WIRE_FF = {"ST": 10.0, "STB": 10.0, "SIN": 30.0, "SINB": 30.0, "CONV": 10.0, "CONVB": 10.0, "LCLK": 10.0,
-           "AMP": 20.0, "TRACK": 20.0, "BIAS_EN": 20.0}
-BIT_WIRE_FF = 10.0  # HI, HIB, LO, LOB: about 100 um of Metal2 to one bit's switches
+def route_loads(path):
+    """Route estimates of the driver outputs, fF, from the wires_drivers subcircuit of wires.inc."""
+    loads = {}
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == [".subckt", "wires_drivers"]:
+                inside = True
+            elif words[:1] == [".ends"]:
+                inside = False
+            elif inside and words and words[0].startswith("c") and words[2] == "VSS":
+                loads[words[1]] = float(words[3].rstrip("f"))
+    return loads
+
+
+def wires_path():
+    """wires.inc beside this script, or under spice/ of the working directory.
+
+    `make netlists` runs a copy of the script from build/generated/spice, where only the
+    project's own spice/wires.inc holds the estimates.
+    """
+    beside = os.path.join(os.path.dirname(os.path.abspath(__file__)), "wires.inc")
+    return beside if os.path.exists(beside) else os.path.join("spice", "wires.inc")
+
+
+WIRE_FF = route_loads(wires_path())
 LATCH_CLOCK_FF = 30.0  # gate load of the latch clock transistors
 AMP_GATE_FF = gate_ff(24.0, 0.15)  # tail switch of spice/preamp.spice
 TRACK_GATE_FF = gate_ff(1.0, 0.15)  # tail gate switch of spice/preamp.spice
@@ -187,8 +210,8 @@ def pair_lines(name, true_net, comp_net, loads):
     together.
     """
     stem = name.lower()
-    true_load = loads.get(true_net, 0.0) + WIRE_FF.get(true_net, BIT_WIRE_FF)
-    comp_load = loads.get(comp_net, 0.0) + WIRE_FF.get(comp_net, BIT_WIRE_FF)
+    true_load = loads.get(true_net, 0.0) + WIRE_FF[true_net]
+    comp_load = loads.get(comp_net, 0.0) + WIRE_FF[comp_net]
     true_final = final_width(true_load)
     comp_final = final_width(comp_load)
     true_pre = max(W_MIN, true_final / 2)
@@ -217,10 +240,6 @@ def pair_lines(name, true_net, comp_net, loads):
                       f"complement output, {fmt(DRIVE_FF_PER_UM)} fF of load per um")
     lines += inverter(f"x{stem}6", comp_net, true_net, keeper, "weak cross-coupling, aligns crossings")
     lines += inverter(f"x{stem}7", true_net, comp_net, keeper, "weak cross-coupling, aligns crossings")
-    lines.append(f"cwire_{true_net.lower()} {true_net} VSS {fmt(WIRE_FF.get(true_net, BIT_WIRE_FF))}f "
-                 "$ estimate: route to the switch gates")
-    lines.append(f"cwire_{comp_net.lower()} {comp_net} VSS {fmt(WIRE_FF.get(comp_net, BIT_WIRE_FF))}f "
-                 "$ estimate: route to the switch gates")
     return lines
 
 
@@ -244,21 +263,19 @@ def driver_netlist(loads):
         lines += pair_lines(f"HI{bit}", f"HI{bit}", f"HIB{bit}", loads)
         lines += pair_lines(f"LO{bit}", f"LO{bit}", f"LOB{bit}", loads)
 
-    # Section, stem, input, output, gate load, smallest final stage, what the output reaches
+    # Section, stem, input, output, gate load, smallest final stage
     buffers = (
-        ("LATCH CLOCK", "latch", "D_LATCH", "LCLK", LATCH_CLOCK_FF, 0.65, "latch clock gates", "the latch"),
-        ("PREAMPLIFIER TAIL SWITCH AND GATE HOLD", "amp", "D_AMP", "AMP", AMP_GATE_FF, W_MIN,
-         "tail switch gate", "the preamplifier"),
-        (None, "track", "D_TRACK", "TRACK", TRACK_GATE_FF, W_MIN, "tail gate switch", "the preamplifier"),
-        ("BIAS ENABLE", "enable", "D_EN", "BIAS_EN", BIAS_GATE_FF, W_MIN, "bias switch gate", "the bias"),
+        ("LATCH CLOCK", "latch", "D_LATCH", "LCLK", LATCH_CLOCK_FF, 0.65, "latch clock gates"),
+        ("PREAMPLIFIER TAIL SWITCH AND GATE HOLD", "amp", "D_AMP", "AMP", AMP_GATE_FF, W_MIN, "tail switch gate"),
+        (None, "track", "D_TRACK", "TRACK", TRACK_GATE_FF, W_MIN, "tail gate switch"),
+        ("BIAS ENABLE", "enable", "D_EN", "BIAS_EN", BIAS_GATE_FF, W_MIN, "bias switch gate"),
     )
-    for section, stem, inp, out, gate_load, smallest, gates, target in buffers:
+    for section, stem, inp, out, gate_load, smallest, gates in buffers:
         if section:
             lines += ["", f"* {section}"]
         load = gate_load + WIRE_FF[out]
         lines += buffer_lines(stem, inp, out, max(smallest, final_width(load)),
                               f"{fmt(load)} fF of {gates} and route")
-        lines.append(f"cwire_{out.lower()} {out} VSS {fmt(WIRE_FF[out])}f $ estimate: route to {target}")
     lines.append(".ends driver")
     return lines
 

@@ -79,9 +79,13 @@ xtop topp topn vref vdd 0 st stb top_switch
 xpre topn topp outp outn nbias amp track vdd 0 preamp
 xbias vref 0 nbias bias_en bias
 xlatch outp outn 0 decision decision_b vdd 0 latch
-cwire_pre_p outp 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
-cwire_pre_n outn 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
-cwire_nbias nbias 0 5f $ estimate: 40 um of Metal2 from the bias to the preamp tail
+xwires_comparator outp outn nbias decision 0 wires_comparator
+xwires_drivers st stb sin sinb conv convb lclk amp track bias_en
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
++ hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hib9
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9
++ lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 lob8 lob9
++ 0 wires_drivers
 
 * TOP-PLATE CHARGE
 icharge_p topp 0 pwl(0 0 190n 0 191n {charge_amps} 200n {charge_amps} 201n 0)

@@ -38,10 +38,8 @@ vclk clk 0 pulse(0 {vdd} 19.75n 0.5n 0.5n 19.5n 40n)
 
 * COMPARATOR
 xpre topn topp pre_p pre_n nbias vdd vdd vdd 0 preamp
-cwire_pre_p pre_p 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
-cwire_pre_n pre_n 0 5f $ estimate: 30 um of Metal2 from the preamp to the latch
 xlat pre_p pre_n clk decision decision_b vdd 0 latch
-cwire_decision decision 0 10f $ estimate: 60 um of Metal2 from the latch to the control
+xwires_comparator pre_p pre_n nbias decision 0 wires_comparator
 
 .ic v(xlat.hold)=0 v(xlat.holdb)={vdd}
 
