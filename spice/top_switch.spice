@@ -10,6 +10,12 @@ xpn TOPN STB VREF VDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=12 ad=6.96 as=8
 xnn TOPN ST VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as TOPP side
 
 * SHORTING TG
-xps TOPP STB TOPN VDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ halves the differential resistance, 310 ohm a side with the TGs above
+* The shorting pfet is four single fingers stacked on the axis of the drawing, each with TOPP on
+* one side and TOPN on the other, so that the two sides stay mirror images. A finger shared by
+* both sides would need a crossing of TOPP and TOPN, which no mirror-symmetric wiring allows.
+xps1 TOPP STB TOPN VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of 48 um, which halves the differential resistance, 310 ohm a side with the TGs above
+xps2 TOPP STB TOPN VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of the shorting pfet
+xps3 TOPP STB TOPN VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of the shorting pfet
+xps4 TOPP STB TOPN VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of the shorting pfet
 xns TOPP ST TOPN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the side TGs
 .ends top_switch
