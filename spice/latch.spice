@@ -3,10 +3,10 @@
 xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ evaluates in under 1 ns at ss_cold
 xinp dp INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1.7 mV sigma, 0.25 mV behind the preamp, and half the kickback charge of 32/0.5
 xinn dn INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1.7 mV sigma, 0.25 mV behind the preamp, and half the kickback charge of 32/0.5
-xnp lp ln dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ longer than minimum for matching
-xnn ln lp dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ longer than minimum for matching
-xpp lp ln VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ longer than minimum for matching
-xpn ln lp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ longer than minimum for matching
+xnp lp ln dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ minimum length for regeneration speed, since the drawn lp and ln carry about 20 fF of wiring; its mismatch is divided by the preamp gain
+xnn ln lp dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ minimum length for regeneration speed, since the drawn lp and ln carry about 20 fF of wiring; its mismatch is divided by the preamp gain
+xpp lp ln VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ minimum length for regeneration speed, since the drawn lp and ln carry about 20 fF of wiring; its mismatch is divided by the preamp gain
+xpn ln lp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ minimum length for regeneration speed, since the drawn lp and ln carry about 20 fF of wiring; its mismatch is divided by the preamp gain
 xrlp lp CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge well inside 20 ns
 xrln ln CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge well inside 20 ns
 xrdp dp CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge well inside 20 ns
@@ -46,7 +46,7 @@ xqbn QB hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * replicas off the clock driver.
 xck1n clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the clock load near 2 fF
 xck1p clock_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ small delay, so cancel keeps up with a 0.1 ns clock edge
-xck2n cancel clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ ramps cancel down as fast as tail rises at reset
+xck2n cancel clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56 $ ramps cancel down as fast as tail rises at reset, two fingers so that it sits on the axis with cancel in the middle
 xck2p cancel clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lifts cancel within 0.3 ns, as fast as tail falls
 xdp cancel INP cancel VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 14/0.5 against the 16/0.5 pair, because it also swings both overlaps by VDD
 xdn cancel INN cancel VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 14/0.5 against the 16/0.5 pair, because it also swings both overlaps by VDD

@@ -4,8 +4,19 @@ xinn drain_p INN tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=32 ad=55.68 as=59
 xcasn OUTN VDD drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields OUTN from the top-plate swing in Cgd, low threshold for headroom, narrow because its drain sets the bandwidth
 xcasp OUTP VDD drain_p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields OUTP from the top-plate swing in Cgd, low threshold for headroom, narrow because its drain sets the bandwidth
 xtail tail tail_gate tail_switch VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve fingers of the 8/2 bias diode for 120 uA, long for output resistance
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=71.8 $ 8.3 kohm for gain 12 and 1.17 V output CM at ss_cold, wide for matching
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=71.8 $ 8.3 kohm for gain 12 and 1.17 V output CM at ss_cold, wide for matching
+
+* LOADS
+* Each load is 8.3 kohm for gain 12 and 1.17 V output CM at ss_cold, 2.85 um wide for matching. It
+* is drawn as four series segments interleaved with the other side's, and each segment is 17.01 um
+* rather than a quarter of 71.8 um, because every segment adds its two end resistances (about 143 ohm).
+xloadp1 VDD load_p1 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadp2 load_p1 load_p2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadp3 load_p2 load_p3 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadp4 load_p3 OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadn1 VDD load_n1 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadn2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadn3 load_n2 load_n3 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadn4 load_n3 OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
 
 * TAIL SWITCH AND GATE HOLD
 * Switching the tail moves about 0.2 pC in its gate, which kicked NBIAS by 55 mV with a 160 ns
