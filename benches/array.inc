@@ -1,4 +1,6 @@
 .include spice/wires.inc
+.options klu
+
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}

@@ -15,7 +15,7 @@ borsar carries of bits 7, 8 and 9
 .include benches/inputs.inc
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 .csparam frames=10
 .include benches/frames.inc
 .end

@@ -130,7 +130,7 @@ xadc vinp vinn vref clk rst_n en vdd 0
 + borsar
 .include spice/borsar.spice
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 
 * SAR REGISTER
 * The register is read on the driver inputs, because VALID stays low in the first frame after a

@@ -9,7 +9,7 @@ borsar conversion at both ends of the range
 .include benches/inputs.inc
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 .csparam frames=3
 .include benches/frames.inc
 .end

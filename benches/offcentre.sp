@@ -12,7 +12,7 @@ borsar off-centre inputs at the carries of bits 8 and 6
 .include benches/inputs.inc
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 .csparam frames=6
 .include benches/frames.inc
 .end

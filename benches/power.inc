@@ -1,8 +1,25 @@
 .csparam frames=2
 
+* LOAD AND BIAS REPLICAS
+* The drawn preamplifier and bias are extracted with their devices renumbered, so their
+* currents are read from kit-device copies of the loads and of the bias resistor, each
+* driven with the drop across its original.
+erep_p rep_p 0 vdd xadc.pre_p 1
+xrep_p1 rep_p rep_p1 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+xrep_p2 rep_p1 rep_p2 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+xrep_p3 rep_p2 rep_p3 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+xrep_p4 rep_p3 0 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+erep_n rep_n 0 vdd xadc.pre_n 1
+xrep_n1 rep_n rep_n1 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+xrep_n2 rep_n1 rep_n2 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+xrep_n3 rep_n2 rep_n3 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+xrep_n4 rep_n3 0 0 sky130_fd_pr__res_high_po w=2.85 l=17.01
+erep_bias rep_bias 0 vref xadc.xbias.diode 1
+xrep_bias rep_bias 0 0 sky130_fd_pr__res_high_po w=0.69 l=109
+
 .control
 set num_threads=1
-save @r.xadc.xpre.xloadp.rhead[i] @r.xadc.xpre.xloadn.rhead[i] @r.xadc.xbias.xref.rhead[i]
+save i(erep_p) i(erep_n) i(erep_bias)
 save i(vvdd) i(vvref) i(vvdd_control) i(vclk) v(code) v(vinp_source) v(vinn_source) v(vref_source) v(xadc.st)
 let t0 = 120n
 let t_end = t0 + (frames + 1)*800n
@@ -37,9 +54,9 @@ echo "control_ua = $&control_ua"
 * BLOCK SHARES
 * The preamplifier draws from VDD only through its two loads, and the bias from VREF only
 * through its resistor.
-let preamp_draw = abs(@r.xadc.xpre.xloadp.rhead[i]) + abs(@r.xadc.xpre.xloadn.rhead[i])
+let preamp_draw = abs(i(erep_p)) + abs(i(erep_n))
 meas tran charge_preamp integ preamp_draw from=$&t_from to=$&t_end
-let bias_draw = abs(@r.xadc.xbias.xref.rhead[i])
+let bias_draw = abs(i(erep_bias))
 meas tran charge_bias integ bias_draw from=$&t_from to=$&t_end
 let preamp_ua = charge_preamp/(t_end - t_from)*1e6
 let bias_ua = charge_bias/(t_end - t_from)*1e6

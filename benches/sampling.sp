@@ -2,6 +2,8 @@ borsar sampling: full-scale steps onto the weak point of the input TG
 
 .include spice/wires.inc
 
+.options klu
+
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}

@@ -1,7 +1,7 @@
 borsar coherent sine near fs/2 at -0.5 dBFS
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 
 * SINE
 * 31 cycles in 64 frames. Sample n is taken at the rising edge of clock 8 of

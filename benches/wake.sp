@@ -6,7 +6,7 @@ borsar wake-up from standby: error of the first strobed frame
 * second time.
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 .param enable_time=213n standby_time=2325n standby_end=3333n
 
 * SUPPLY AND INPUT

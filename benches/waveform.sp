@@ -2,7 +2,7 @@ borsar waveforms of the first converted frames
 .include benches/dc_inputs.inc
 .include benches/converter.inc
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"] delay=200p
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

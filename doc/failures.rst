@@ -465,3 +465,45 @@ scaled by it. The converter decides near balance, where the gain is the same
 for every input. Each run now holds the code nearest its level, so the plate
 is read within a few LSB of balance, and the gain comes from held inputs 8 LSB
 either side of code 512.
+
+A latch that never flipped once drawn
+-------------------------------------
+
+The first drawing of the latch never resolved a small input on its
+extraction. Its rails were ordered the same way on both halves, so lp and ln
+sat at different distances from the clock lines and coupled 1.2 and 2.6 fF to
+them, which is a large built-in offset for a StrongARM. The halves are now
+mirror images, every P-half net on the rail level of its N-half mirror, lp and
+ln cross the axis in one band between grounded rails, and the clock inverter
+that drives cancel has two fingers so that cancel sits on the axis. The
+extracted lp and ln, and dp and dn, now match within 0.3 %, and the latch's own
+threshold is 0.14 to 0.35 mV at its inputs, 0.01 to 0.04 mV at the comparator
+input.
+
+A latch that was slow once drawn
+--------------------------------
+
+On its extraction the mirrored latch took 7.0 ns at ss_cold to decide from
+0.1 mV, against 3.9 ns on the schematic. The SR latch's nets shared bands with
+the StrongARM and made them tall, and the cross-coupled pair, 8/0.3, had about
+20 fF of wiring on each of lp and ln. The SR block moved to rows of its own
+(5.7 ns), and the pair is now 8/0.15 (3.45 ns). Its mismatch reaches the
+input divided by the preamplifier's gain.
+
+A shared switch on a mirror axis
+--------------------------------
+
+The shorting TG of the top-plate switches joins TOPP to TOPN, so a 12-finger
+pfet on the axis would need one of the two nets to cross it, and the crossing
+breaks the mirror. The pfet is now four single 12/0.15 fingers stacked on the
+axis, with TOPP on one side of each and TOPN on the other. The drawn switches
+leave the same charge on both plates at every corner.
+
+Block currents read by device name
+----------------------------------
+
+The power bench read the preamplifier's and the bias's currents in their load
+and reference resistors by device name. The extraction renumbers every device,
+so the names were gone once the cells were drawn. The bench now drives
+kit-device copies of the loads and of the bias resistor with the drop across
+each original and reads their currents.

@@ -85,10 +85,10 @@ load decoupling -silent
 box values 0 0 0 0
 
 # FLOORPLAN
-# Two columns of capacitors, one row of taps under each row of them. Each row's gate pads are
-# joined in Metal1 and strapped to VREF by Metal2 at both ends of the block; the tap rails are
-# joined by tap stripes at both edges.
-set columns 2
+# Two rows of five capacitors, one row of taps under each. Five columns keep every channel within
+# 15 um of the tap stripes at both edges, which join the tap rails. Each row's gate pads are
+# joined in Metal1 and strapped to VREF by Metal2 at both ends of the block.
+set columns 5
 set rows [expr {([llength $devices] + $columns - 1) / $columns}]
 set cell [lindex $cells 0]
 foreach other $cells {

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the cdac layout from its GDS as a small PNG, with KLayout's Python module."""
+"""Draws a cell's layout from its GDS as a small PNG, with KLayout's Python module."""
 
 import sys
 

@@ -44,9 +44,9 @@ xqbn QB hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * input has its drain and source on a clock that falls at reset, so it forms a channel over the same
 * interval and takes the charge back. At evaluation the two swap again. The buffer keeps the
 * replicas off the clock driver.
-xck1n clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the clock load near 2 fF
-xck1p clock_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ small delay, so cancel keeps up with a 0.1 ns clock edge
-xck2n cancel clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56 $ ramps cancel down as fast as tail rises at reset, two fingers so that it sits on the axis with cancel in the middle
+xck1n clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ drops clock_bar fast enough at evaluation that cancel rises with the tail, not after it
+xck1p clock_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ lifts clock_bar fast enough through the drawn wiring that cancel falls with the tail at reset
+xck2n cancel clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ ramps cancel down as fast as tail rises at reset through the drawn wiring, two fingers so that it sits on the axis with cancel in the middle
 xck2p cancel clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lifts cancel within 0.3 ns, as fast as tail falls
 xdp cancel INP cancel VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 14/0.5 against the 16/0.5 pair, because it also swings both overlaps by VDD
 xdn cancel INN cancel VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 14/0.5 against the 16/0.5 pair, because it also swings both overlaps by VDD

@@ -1,6 +1,6 @@
 .subckt preamp INP INN OUTP OUTN NBIAS AMP TRACK VDD VSS
-xinp drain_n INP tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ 384 um2 for 0.3 mV sigma, wider is slower to recover from overdrive
-xinn drain_p INN tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ 384 um2 for 0.3 mV sigma, wider is slower to recover from overdrive
+xinp drain_n INP tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=16 ad=55.68 as=62.64 pd=388.64 ps=437.22 $ 384 um2 for 0.3 mV sigma, wider is slower to recover from overdrive
+xinn drain_p INN tail VSS sky130_fd_pr__nfet_01v8 w=384 l=1 nf=16 ad=55.68 as=62.64 pd=388.64 ps=437.22 $ 384 um2 for 0.3 mV sigma, wider is slower to recover from overdrive
 xcasn OUTN VDD drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields OUTN from the top-plate swing in Cgd, low threshold for headroom, narrow because its drain sets the bandwidth
 xcasp OUTP VDD drain_p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields OUTP from the top-plate swing in Cgd, low threshold for headroom, narrow because its drain sets the bandwidth
 xtail tail tail_gate tail_switch VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve fingers of the 8/2 bias diode for 120 uA, long for output resistance

@@ -19,6 +19,8 @@
 .param charge_amps=0
 .param lsb={2*vref/1024} vcm={vref/2}
 
+.options klu
+
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}

@@ -9,6 +9,8 @@
 .param lsb={2*vref/1024} vcm={vref/2}
 .param t_sample=50n t_hold=110n
 
+.options klu
+
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}

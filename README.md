@@ -174,7 +174,7 @@ fs/2, and the cells and faults of the layout work that are not built yet.
 
 | Cell | Contents |
 |---|---|
-| `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG (20 and 140 µm at the MSB, low-threshold, the PMOS in a well at VREF) and its PMOS and NMOS reference switches; drawn and extracted |
+| `cdac` | 2 × 1024 MIM units of 1.5 × 1.5 µm (512 … 1 and a dummy a side), each bit with its input TG (20 and 140 µm at the MSB, low-threshold, the PMOS in a well at VREF) and its PMOS and NMOS reference switches |
 | `top_switch` | TGs from TOPP and TOPN to VREF and a shorting TG between them, with high-threshold PMOS |
 | `driver` | inverter chains for every switch gate, the latch clock, the preamplifier's tail switch and gate hold, and the bias enable |
 | `preamp` | NMOS pair with low-threshold cascodes, mirrored NMOS tail of 117 µA switched by amp_on, its gate held over the off time by a switch on tail_track, `res_high_po` loads |
@@ -182,9 +182,9 @@ fs/2, and the cells and faults of the layout work that are not built yet.
 | `bias` | `res_high_po` from VREF into a diode NMOS, cut by a switch under the diode while EN is low, RC filtered |
 | `decoupling` | MOS capacitors from VREF to VSS |
 
-Each block is one subcircuit under `spice/`. `spice/analog.inc` joins them with
-the estimated wire loads of the blocks that are still schematic, and both tops
-include it inside their bodies, so every inner node has the same name in both:
+Each block is one subcircuit under `spice/`, and every one is drawn and
+extracted. `spice/analog.inc` joins them, and both tops include it inside
+their bodies, so every inner node has the same name in both:
 
 | Top | Control | Benches |
 |---|---|---|
@@ -217,6 +217,74 @@ it with capacitance only, and every converter bench simulates that extraction.
 On the extracted array the model bench's block runs read every carry within
 0.034 LSB at every corner (CI run). On this array `signoff run
 signoff/cdac.toml` ends in SIGNOFF PASS with dnl_msb at 0.170 LSB.
+
+### Layout of the other cells
+
+Each of the other six cells is drawn by a Magic script of its own under
+`layout/`, from the kit's device generators, and each script reads its devices'
+sizes and nets from the cell's netlist, so a change to the netlist is drawn.
+`make layout` draws all seven into `build/layout/CELL.gds`, and `make
+layout-plot` draws each one's PNG under `doc/plots/`.
+
+- `preamp`: the two 384/1 input devices are two rows of 16 two-finger units,
+  ABBA above and BAAB below, with a grounded dummy at each row end. The tail,
+  its switch and the gate-hold switch sit on the axis, with the cascodes
+  mirrored either side. Each load is four series segments of 2.85 × 17.01 µm,
+  placed P N N P P N N P with grounded dummies at both ends, and both output
+  rails span the whole load.
+- `latch`: the StrongARM, its kickback replicas and the SR input inverters
+  are mirror images about one axis, every P-half net on the same rail level as
+  its N-half mirror, and lp and ln cross the axis in one band between grounded
+  rails. The SR latch and the output inverters sit above on the same axis. The
+  cross-coupled pair is 8/0.15, because the drawn lp and ln carry about 20 fF
+  of wiring and at 0.3 µm the decision at ss_cold took 5.7 ns.
+- `top_switch`: the TOPP and TOPN sides are mirror images, and the shorting TG
+  is four single 12/0.15 fingers stacked on the axis, TOPP on one side and
+  TOPN on the other. Each lead to its port runs beside a grounded shield where
+  it passes ST and STB.
+- `driver`: each of the 27 chains is a slice of columns, one stage a column
+  with its NMOS under its PMOS, and chains with the same devices share one
+  drawing, so the HI and LO chains of a bit are the same. Each chain's input
+  drops to the Metal2 track of the net that its first gate names.
+- `bias`: both resistors are the kit generator's snakes with grounded dummies
+  either side, and the diode is one 8/2 finger, as the preamplifier's tail is
+  twelve.
+- `decoupling`: the ten MOS capacitors in one block of five rows, gates on
+  VREF, and source, drain and the substrate taps on VSS.
+
+| Cell | Size | Own row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `cdac` | 269.5 × 150.1 µm | dnl_msb, 10 fixed seeds | 0.5 LSB | 0.170 LSB | | |
+| `preamp` | 74.1 × 99.5 µm | preamp_offset: input offset sigma over 20 fixed seeds | 0.5 mV | PREAMP_TT | PREAMP_SS | PREAMP_FF |
+| `latch` | 24.0 × 53.4 µm | latch_decision: from 0.1 mV beyond its own threshold to Q | 5 ns | LATCH_TT | LATCH_SS | LATCH_FF |
+| `top_switch` | 24.8 × 62.8 µm | injection_difference: charge left on TOPP less that on TOPN | 1 fC | TOP_TT | TOP_SS | TOP_FF |
+| `driver` | 480.9 × 42.6 µm | driver_edge: slowest 10 to 90 % edge into the drawn array | 1 ns | DRV_TT | DRV_SS | DRV_FF |
+| `bias` | 36.7 × 49.3 µm | tail_current: in a copy of the preamplifier's tail | 80 to 150 µA | BIAS_TT | BIAS_SS | BIAS_FF |
+| `decoupling` | 93.2 × 44.1 µm | decoupling_capacitance at 1.2 V | 18 pF min | DEC_TT | DEC_SS | DEC_FF |
+
+Each cell has its own configuration, `signoff/CELL.toml`, which includes its
+locked corners and adds the row above, simulated on the cell's extraction at
+every corner. Each shows zero DRC errors in KLayout and Magic and an LVS
+match (CI run). The driver's row is simulated with the drawn array as its load,
+so `signoff/driver.toml` lists `cdac` too. The bias also prints the start-up of
+the tail current after EN rises, which no row holds.
+
+The wires between the cells are not drawn yet. Until the cells are placed
+together they are estimates in `spice/wires.inc`, which the converter and
+every block deck that joins the cells include on their own nets:
+
+| Route | Estimate |
+|---|---|
+| Preamplifier outputs to the latch | 5 fF each (30 µm of Metal2) |
+| Bias to the preamplifier's tail | 5 fF (40 µm) |
+| Decision to the control | 10 fF (60 µm) |
+| ST, STB, CONV, CONVB, LCLK | 10 fF each |
+| SIN, SINB along both switch rows | 30 fF each |
+| AMP, TRACK, BIAS_EN | 20 fF each |
+| HI, HIB, LO, LOB of every bit | 10 fF each (100 µm) |
+
+`spice/gen_cdac.py` reads the driver outputs' estimates from that file to size
+the drivers' last stages.
 
 ## Control
 
@@ -410,11 +478,12 @@ matplotlib for python3 and KLayout's Python module under `$PYTHON_EXE`. `make` s
 missing tool.
 
     make sim        # the dc bench at tt: input, code, ideal code and error
-    make layout     # draws build/layout/cdac.gds
+    make layout     # draws every cell into build/layout/CELL.gds
     make check      # the test command: builds from source, runs the tests and signoff on every configuration
 
-`make check` draws the array, runs `signoff run` whole on each configuration
-in `signoff/` side by side (`borsar`, kind models, and `cdac`, kind analog), prints
+`make check` draws every cell, runs `signoff run` whole on each configuration
+in `signoff/` side by side (`borsar`, kind models, and one of kind analog for
+each of the seven cells), prints
 `signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
@@ -435,7 +504,7 @@ the documents:
 | `make flow` | the control through OpenROAD-flow-scripts in `build/flow`, with its slack and routing figures |
 | `make noise-budget` | the model bench at tt, ss_cold and ff_hot, then the noise budget of the Model section (`scripts/noise_budget.py`) |
 | `make linearity` | the model bench at ff_hot, then `doc/plots/spectrum_ff_hot.png` and the DNL and INL of a model ramp with its parameters, `doc/plots/linearity_ff_hot.png` |
-| `make plots`, `make layout-plot` | `doc/plots/frames_tt.png` and `doc/plots/cdac_layout.png` |
+| `make plots`, `make layout-plot` | `doc/plots/frames_tt.png`, and `doc/plots/CELL_layout.png` for every drawn cell |
 
 ## Model
 
