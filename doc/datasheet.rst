@@ -12,15 +12,15 @@ top-plate switches open first and the input switches half a clock later, so
 the charge that the input switches inject never reaches the sampled top
 plates. A resistively loaded preamplifier and a StrongARM latch compare the
 two top plates, and a synchronous control resolves one bit per clock with
-set-and-reset switching. The array is drawn and extracted, and every other
-analog block is a schematic with estimated wire loads.
+set-and-reset switching. Every analog cell is drawn and extracted, and the
+wires between the cells are estimates until the cells are placed together.
 
-Figures below name their source: the extracted array inside the whole
-converter on transistors, a schematic block, or the real-number model with
-parameters from block runs at the same corner. Unless noted, they come from
-one ``signoff run signoff/borsar.toml`` and one ``signoff run
-signoff/cdac.toml`` (``.ci/run`` on a fresh clone) on the sources of this document, both
-ending in SIGNOFF PASS.
+Figures below name their source: the whole converter on transistors with
+every cell extracted, one extracted cell in its own configuration, or the
+real-number model with parameters from block runs on the extracted cells at
+the same corner. Unless noted, they come from one ``signoff run`` of each
+configuration in ``signoff/`` (``.ci/run`` on a fresh clone, the CI run) on
+the sources of this document, each ending in SIGNOFF PASS.
 
 Operation
 ---------
@@ -214,64 +214,64 @@ A blank cell is a corner at which the row is not judged.
      - 0
      -
      -
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - dc_corners: the same inputs
      - ±1.5 LSB
      - 0
      - 0
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - supply_ripple: mid-scale shift, 100 mV pp at fclk/4, nine phases
      - 1 LSB
      - 0
      - 0
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - dnl_msb: DNL at the MSB transition, 10 mismatch samples
      - 0.5 LSB
-     - 0.170
+     - 0.183
      -
      -
-     - array bench, extracted array
+     - array bench, every cell extracted (0.168 in the cdac configuration)
    * - supply_current: VDD, VREF and clock pin
      - 300 uA
-     - 134.4 uA
+     - 152.5 uA
      -
      -
-     - whole converter, extracted array, control as kit cells
+     - whole converter, every cell extracted, control as kit cells
    * - standby_current (project row): VDD, VREF and clock pin, EN low
      - 2 uA
      - 1.19 uA
      -
      -
-     - whole converter, extracted array, control as kit cells
+     - whole converter, every cell extracted, control as kit cells
    * - wake_error (project row): first strobed frame after EN rises, two wakes
      - 1 LSB
      - 0
      - 0
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - Walden figure of merit, 1.8 V x supply_current / (2^ENOB x 1.25 MS/s)
      -
-     - 206.5 fJ/step
+     - 233.0 fJ/step
      -
      -
      - supply_current and sndr_typical
    * - sndr: -0.5 dBFS, fin = 13 fs/1024
      - 55 dB
-     - 61.19 dB
-     - 61.28 dB
-     - 61.09 dB
-     - model, parameters from the extracted array, comparator noise an estimate from .noise
+     - 61.24 dB
+     - 61.33 dB
+     - 61.10 dB
+     - model, parameters from the extracted cells, comparator noise an estimate from .noise
    * - sndr_typical (stretch)
      - 58 dB
-     - 61.19 dB
+     - 61.24 dB
      -
      -
      - model, comparator noise an estimate from .noise
    * - ENOB, (SNDR - 1.76)/6.02
      -
-     - 9.87 bits
+     - 9.88 bits
      - 9.89 bits
      - 9.86 bits
      - model, comparator noise an estimate from .noise
@@ -319,81 +319,81 @@ A blank cell is a corner at which the row is not judged.
      - routed control
    * - comparator_offset (project row), 20 samples
      - 0.3 LSB sigma
-     - 0.150
-     - 0.124
-     - 0.172
-     - comparator, schematic
+     - 0.220
+     - 0.195
+     - 0.258
+     - comparator, extracted cells
    * - sr_overlap (project row), 20 samples
      - 0.05 ns
      - 0
      - 0
      - 0
-     - comparator, schematic
+     - comparator, extracted cells
    * - preamp_overshoot (project row)
      - 100 mV
-     - 57.9 mV
-     - 55.4 mV
-     - 73.0 mV
-     - whole converter, extracted array
+     - 62.0 mV
+     - 65.0 mV
+     - 78.5 mV
+     - whole converter, every cell extracted
    * - carries (project row): code centres either side of the bit 7, 8, 9 carries
      - 0.5 LSB
      - 0
      - 0
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - fullscale (project row): centres of codes 1023 and 0
      - 0.5 LSB
      - 0
      - 0
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - fullscale_fast_hot_low (project row), ff, 85 C, 1.62 V
      - 0.5 LSB
      -
      -
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - dac_force_decisions (project row): wrong decisions
      - 0
      - 0
      - 0
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - dac_force_recovery (project row): frame after a far forced code
      - 1.5 LSB
      -
      - 0
      -
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - dac_force_recovery_fast_hot_low (project row), ff, 85 C, 1.62 V
      - 1.5 LSB
      -
      -
      - 0
-     - whole converter, extracted array
+     - whole converter, every cell extracted
    * - carry_dnl (project row): largest DNL of the ten carries
      - 0.25 LSB
      - 0.028
-     - 0.021
+     - 0.024
      - 0.034
-     - model bench's array run, extracted array
+     - model bench's array run, every cell extracted
    * - tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2
      - 0.5 LSB
-     - 0.033
-     - 0.230
+     - 0.032
+     - 0.226
      - 0.188
-     - model bench's sampling-network run, extracted array
+     - model bench's sampling-network run, every cell extracted
    * - sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt
      - 58 dB
-     - 61.19 dB
-     - 61.05 dB
-     - 60.97 dB
+     - 61.23 dB
+     - 61.08 dB
+     - 60.94 dB
      - model, lag from the sampling-network run, comparator noise an estimate from .noise
    * - time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame
      - 5000
-     - 3462
-     - 3485
-     - 3446
+     - 3560
+     - 3657
+     - 3516
      - whole-converter decks, largest of the six
    * - cdac: DRC and LVS
      - 0 errors, match
@@ -401,23 +401,68 @@ A blank cell is a corner at which the row is not judged.
      -
      -
      - cdac configuration, drawn array
+   * - preamp_offset (project row): input offset sigma, 20 fixed seeds
+     - 0.5 mV
+     - 0.258 mV
+     - 0.248 mV
+     - 0.268 mV
+     - preamp configuration, extracted preamplifier
+   * - latch_decision (project row): CLK to Q from 0.1 mV beyond the latch's own threshold, both signs
+     - 5 ns
+     - 1.65 ns
+     - 3.22 ns
+     - 1.19 ns
+     - latch configuration, extracted latch, schematic preamplifier
+   * - injection_difference (project row): charge left on TOPP less that on TOPN as the switches open
+     - 1 fC
+     - 0
+     - 0
+     - 0
+     - top_switch configuration, extracted switches on 5.6 pF of MIM
+   * - driver_edge (project row): slowest 10 to 90 % edge of 50 outputs
+     - 1 ns
+     - 0.392 ns
+     - 0.620 ns
+     - 0.328 ns
+     - driver configuration, extracted drivers into the extracted array and the route estimates
+   * - tail_current (project row): current in a copy of the preamplifier's tail
+     - 80 to 150 uA
+     - 116.2 uA
+     - 98.8 uA
+     - 136.2 uA
+     - bias configuration, extracted bias
+   * - decoupling_capacitance (project row): VREF to VSS at 1.2 V and 1 MHz
+     - 18 pF min
+     - 20.31 pF
+     - 20.42 pF
+     - 20.22 pF
+     - decoupling configuration, extracted decoupling
+   * - every other cell: DRC and LVS
+     - 0 errors, match
+     - 0 errors, match in all six
+     -
+     -
+     - each cell's own configuration
 
 The supply current is taken over two whole frames (988 and 330) at tt. Of it,
-the preamplifier draws 66.1 uA, the control's kit cells 20.6 uA and the clock
+the preamplifier draws 68.6 uA, the control's kit cells 25.0 uA and the clock
 pin 0.3 uA (see Budgets). The standby current is taken over eight clocks with
 EN low and CLK running. The peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
 after a forced far code at ss_cold, 2.14 V at ff, 85 C, 1.62 V (see DAC-force
 mode).
 
-The planted faults are each caught. A copied input on the bit-3 driver chain
-drops the model's SNDR to 44.28 to 44.41 dB, a standard-threshold shorting
-pfet reads the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a bias
-enable switch in the filter leg instead of under the diode leaves 11.08 uA
-in standby, the P side's MSB input pfet typed 14 um wide reads 1.442 LSB of
-tracking error at ss_cold, a forced code taken from the pins fails 776 checks
-of the logic bench, a DAC-force frame whose references are not released at
-clock 19 fails 924, the first trial code loaded at the edge where conv turns
-the buses on fails 1789, and joined bit-1 and bit-0 plates fail LVS. Each is a
+The planted faults are each caught, those on the cells on the drawing. A
+copied input on the bit-3 driver chain, drawn onto the D_HI2 track, drops the
+model's SNDR to 44.29 to 44.40 dB, a standard-threshold shorting pfet reads
+the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a bias enable switch
+drawn in the filter leg instead of under the diode leaves 11.08 uA in standby,
+the P side's MSB input pfet typed 14 um wide reads 1.437 LSB of tracking error
+at ss_cold, TOPP's lead drawn beside STB without its shield leaves 6.62 to
+8.04 fC more on TOPP than on TOPN, a forced code taken from the pins fails 776
+checks of the logic bench, a DAC-force frame whose references are not
+released at clock 19 fails 924, the first trial code loaded at the edge where
+conv turns the buses on fails 1789, and joined bit-1 and bit-0 plates and a
+latch output gate drawn on the wrong node fail LVS. Each is a
 patch under ``tests/faults/`` that ``signoff run`` applies to a copy.
 
 SNDR against input frequency
@@ -496,8 +541,9 @@ with no missing code. Most of that DNL is the comparator noise, which adds
 about 0.1 LSB. The block run reads every carry within 0.034 LSB at every
 corner (carry_dnl).
 
-The frame below is the waveform bench at tt (``make plots``, extracted
-array): the reset frame, then inputs 988 and 330.
+The frame below is the waveform bench at tt (``make plots``, extracted array
+with the other cells schematic, on the sources before the cells were drawn):
+the reset frame, then inputs 988 and 330.
 
 .. image:: plots/frames_tt.png
 
@@ -507,13 +553,28 @@ top plates are strapped in Metal4 without a shield above:
 
 .. image:: plots/cdac_layout.png
 
+The other six cells, each drawn by its own script and extracted with
+capacitance only (``make layout-plot``): the preamplifier (46.4 x 123.5 um),
+the latch (24.0 x 53.9 um), the top-plate switches (24.8 x 62.8 um), the
+drivers (480.9 x 42.6 um), the bias (36.7 x 49.3 um) and the decoupling
+(34.5 x 135.1 um). They are not yet placed together, and the wires between
+them are estimates (``spice/wires.inc``).
+
+.. image:: plots/preamp_layout.png
+.. image:: plots/latch_layout.png
+.. image:: plots/top_switch_layout.png
+.. image:: plots/driver_layout.png
+.. image:: plots/bias_layout.png
+.. image:: plots/decoupling_layout.png
+
 Budgets
 -------
 
 Supply current at tt, 1.8 V and 27 C, over two whole frames (power bench,
-extracted array, control as 188 kit cells). The earlier CI run held the
+every cell extracted, control as 188 kit cells). The earlier CI run held the
 preamplifier's tail on all frame long and split only the supplies. The power
-bench reads the preamplifier and the bias through their own resistors, and
+bench reads the preamplifier and the bias through kit-device copies of their
+resistors, each driven with its original's drop, and
 the preamplifier again over clocks 10 to 17, while it is on.
 
 .. list-table::
@@ -523,27 +584,27 @@ the preamplifier again over clocks 10 to 17, while it is on.
      - Supply
      - Plan
      - Tail always on (earlier CI run)
-     - Duty-cycled, wider input TGs (CI run)
+     - Duty-cycled, every cell drawn (CI run)
    * - Preamplifier
      - VDD
      - 80 uA
      -
-     - 66.1 uA (116.2 uA while on)
+     - 68.6 uA (121.1 uA while on)
    * - Latch and drivers
      - VDD
      - 10 uA
      -
-     - 13.9 uA
+     - 25.1 uA
    * - Preamplifier, latch and drivers
      - VDD
      - 90 uA
      - 123.1 uA
-     - 80.1 uA
+     - 93.7 uA
    * - Control as kit cells, with the gated clock tree
      - VDD
      - 20 uA
      - 15.9 uA
-     - 20.6 uA
+     - 25.0 uA
    * - Clock pin
      - CLK
      - included above
@@ -558,15 +619,19 @@ the preamplifier again over clocks 10 to 17, while it is on.
      - VREF
      - 22 uA
      - 33.5 uA
-     - 33.4 uA
+     - 33.5 uA
    * - Total
      -
      - 132 uA
      - 175.4 uA
-     - 134.4 uA
+     - 152.5 uA
 
-The drivers draw 2.0 uA more than with the 12 and 20 um input TGs, to switch
-the 1.6 pF more that the wider TGs put on SINB.
+Drawing the cells added 18.1 uA to the CI run before them (134.4 uA): 11.2 uA
+in the latch and drivers, 4.4 uA in the control and 2.5 uA in the
+preamplifier. The power bench does not split the latch from the drivers. The
+drivers' drawn wiring (2.7 pF in all, with input tracks up to 480 um long
+that the control drives) and the latch's larger clock inverters are the
+likely causes, and neither has been measured on its own.
 
 In standby (standby bench, tt) the macro draws 1.19 uA: 0.88 uA from VDD, of
 which the control's synchroniser, clock gate and leakage take 0.85 uA, and

@@ -92,6 +92,28 @@ eased.
        30-minute aim. The power deck is the longest single run in it.
        Review finding L restates this budget in accepted time points a
        frame, and the rows that hold it are met.
+
+       With all seven cells drawn, ``signoff extract`` takes 5.0 s for the
+       array, 4.2 s for the drivers, 2.5 s for the preamplifier and the
+       decoupling, 1.8 s for the latch and 1.7 s for the top-plate switches
+       and the bias (wall time, one core, the machine otherwise idle). The
+       nine-frame dc deck at ss_cold with every cell extracted takes 3601
+       accepted time points a frame (3485 with the array alone) and 583 s
+       of CPU with KLU, 747 s without, both beside four to six other
+       simulations. The first sign-off run with every cell extracted took
+       60 min for borsar's rows alone (458 min of CPU), because Magic
+       extracts every finger as a device of its own. The decoupling and the
+       preamplifier's pair are now drawn in fewer, longer fingers, and
+       every transient deck without .noise solves with KLU
+       (``doc/failures.rst``). The CI run of these sources took 67 min on
+       8 cores, with borsar's spec runs at 2440 s (the dc deck 8.4 min at
+       ss_cold, the power deck 20 min, the agreement bench 17 min) and its
+       planted faults at 1507 s, because each fault reruns its row's corners
+       one after another and the two on the model bench take about 8 min a
+       corner. That is over the 60-minute bound, and it stands in
+       ``signoff/pending``. Every whole-converter deck keeps the budget of
+       finding L: at most 3657 accepted time points a frame (dc at
+       ss_cold).
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which

@@ -507,3 +507,31 @@ and reference resistors by device name. The extraction renumbers every device,
 so the names were gone once the cells were drawn. The bench now drives
 kit-device copies of the loads and of the bias resistor with the drop across
 each original and reads their currents.
+
+Kickback from the drawn latch
+-----------------------------
+
+With every cell drawn, preamp_overshoot read 119 to 144 mV above VDD against
+its 100 mV, and the model's comparator block at ff_hot stopped because a
+decision flipped three times on one ramp. The kickback replicas take back the
+input pair's channel charge only if cancel moves with the tail, and cancel is
+two inverters behind the latch clock. The drawn wiring on clock_bar and cancel
+(about 20 fF) left cancel 0.1 to 0.2 ns behind the tail at reset and again at
+evaluation, so the preamplifier's output took the whole kick first (157 mV at
+tt in a short deck with the preamplifier overdriven, 44 mV on the schematic).
+The clock inverters are now 2 and 5 um and the cancel pull-down 4 um (0.42, 3
+and 1.2 um before), and the overshoot reads 58.8 and 75.6 mV at tt and ff_hot
+(dc bench, every cell extracted), close to the schematic's 57.9 and 73.0 mV.
+The model's comparator block resolves every ramp again.
+
+Simulation time with every cell drawn
+-------------------------------------
+
+The first sign-off run with all seven cells extracted took 60 min for the
+converter's rows alone (458 min of CPU), against 27 min before. Magic extracts
+every finger as a device of its own, so the comparator deck went from 67 to
+282 MOSFETs and from 29 to 124 s, and the decoupling alone added 90. The
+decoupling is now ten single 65/4 fingers, the preamplifier's pair 16 fingers
+of 24 um a side, and every transient deck without a .noise analysis solves
+with KLU, which read 583 s of CPU against 747 s for the dc deck at ss_cold with
+the same time points and codes.

@@ -28,95 +28,113 @@ VINN ──TG──┤                          │          │   │ latch    
 
 ## Results
 
-The figures below come from `signoff run signoff/borsar.toml` and `signoff
-run signoff/cdac.toml` in one `.ci/run` (`make check`) on a fresh clone of
-these sources, which ended in SIGNOFF PASS on both (the CI run). In every converter bench the array is the
-drawn `cdac`, extracted with capacitance only, and the other blocks are
-schematic with estimated wire loads. The model's figures use parameters from
-block runs on the same extracted array at the same corner.
+The figures below come from `signoff run` on each of the eight
+configurations in `signoff/` in one `.ci/run` (`make check`) on a fresh clone
+of these sources, which ended in SIGNOFF PASS on all eight (the CI run). In
+every converter bench all seven analog cells are drawn and extracted with
+capacitance only, and the wires between them are the estimates of
+`spice/wires.inc`. The model's figures use parameters from block runs on the
+same extracted cells at the same corner.
 `doc/datasheet.rst` gives every row at every corner.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, extracted array |
-| dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, extracted array |
-| supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, extracted array, control in Icarus |
-| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.170 LSB worst of 10 fixed-seed samples, in both configurations | tt | array bench, extracted array |
-| supply_current: VDD, VREF and clock pin | 300 µA | 134.4 µA over two whole frames (table below) | tt | power bench, extracted array, control as 188 kit cells |
-| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.19, 61.28 and 61.09 dB (ENOB 9.87, 9.89, 9.86) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
-| sndr_typical (stretch) | 58 dB | 61.19 dB | tt | model bench, comparator noise an estimate from .noise |
+| dc_typical: eight DC inputs | ±1 LSB at tt | 0 LSB on every input | tt | dc bench, every cell extracted |
+| dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, every cell extracted |
+| supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, every cell extracted, control in Icarus |
+| dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.183 LSB worst of 10 fixed-seed samples with every cell extracted, 0.168 LSB in the `cdac` configuration | tt | array bench |
+| supply_current: VDD, VREF and clock pin | 300 µA | 152.5 µA over two whole frames (table below) | tt | power bench, every cell extracted, control as 188 kit cells |
+| sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.24, 61.33 and 61.10 dB (ENOB 9.88, 9.89, 9.86) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
+| sndr_typical (stretch) | 58 dB | 61.24 dB | tt | model bench, comparator noise an estimate from .noise |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
 | logic_bench | 0 failures | 0 failures | Icarus | logic command |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
 | logic_reset_values (project row): outputs off their reset values, watchdog time-outs | 0 | 0 | Icarus | logic command |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.622 and 1.964 ns, hold 0.469 and 0.168 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
-| standby_current (project row): VDD, VREF and clock pin with EN low and CLK running | 2 µA | 1.19 µA over eight clocks | tt | standby bench, extracted array, control as 188 kit cells |
-| wake_error (project row): first strobed frame after EN rises | 1 LSB | 0 LSB after both wake-ups | tt, ss_cold, ff_hot | wake bench, extracted array, control in Icarus |
-| comparator_offset (project row) | 0.3 LSB sigma | 0.150, 0.124 and 0.172 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, schematic |
-| sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, schematic |
-| preamp_overshoot (project row) | 100 mV above VDD | 57.9, 55.4 and 73.0 mV | tt, ss_cold, ff_hot | dc bench, extracted array |
-| carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, extracted array |
-| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | largest 0.028, 0.021 and 0.034 LSB | tt, ss_cold, ff_hot | model bench's array run, extracted array |
-| fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, extracted array |
-| fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, extracted array |
-| dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, extracted array |
-| dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, extracted array |
-| tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2, nine levels both ways | 0.5 LSB | 0.033, 0.230 and 0.188 LSB | tt, ss_cold, ff_hot | model bench's sampling-network run, extracted array |
-| sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt | 58 dB | 61.19, 61.05 and 60.97 dB (ENOB 9.87, 9.85, 9.83) | tt, ss_cold, ff_hot | model bench, lag from its sampling-network run, comparator noise an estimate from .noise |
-| time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame of 800 ns | 5000 | at most 3462, 3485 and 3446 (the dc deck) | tt, ss_cold, ff_hot | each converter deck |
-| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 206.5 fJ/step | tt | signoff's goal formula on the two rows above |
+| standby_current (project row): VDD, VREF and clock pin with EN low and CLK running | 2 µA | 1.19 µA over eight clocks | tt | standby bench, every cell extracted, control as 188 kit cells |
+| wake_error (project row): first strobed frame after EN rises | 1 LSB | 0 LSB after both wake-ups | tt, ss_cold, ff_hot | wake bench, every cell extracted, control in Icarus |
+| comparator_offset (project row) | 0.3 LSB sigma | 0.220, 0.195 and 0.258 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, extracted preamplifier, latch, bias and decoupling |
+| sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, extracted cells |
+| preamp_overshoot (project row) | 100 mV above VDD | 62.0, 65.0 and 78.5 mV | tt, ss_cold, ff_hot | dc bench, every cell extracted |
+| carries (project row): centres either side of the carries of bits 7, 8 and 9 | 0.5 LSB | 0 LSB on all ten inputs | tt, ss_cold, ff_hot | carries bench, every cell extracted |
+| carry_dnl (project row): DNL of the carry into each bit | 0.25 LSB | largest 0.028, 0.024 and 0.034 LSB | tt, ss_cold, ff_hot | model bench's array run, every cell extracted |
+| fullscale (project row): centres of codes 1023 and 0 | 0.5 LSB | 0 LSB | tt, ss_cold, ff_hot | fullscale bench, every cell extracted |
+| fullscale_fast_hot_low (project row) | 0.5 LSB | 0 LSB | ff, 85 C, 1.62 V | fullscale bench, every cell extracted |
+| dac_force_decisions (project row): one code above and at the held input | 0 wrong | 0 | tt, ss_cold, ff_hot | dac_force bench, every cell extracted |
+| dac_force_recovery (project rows): normal frame after 1023 against -FS and 0 against +FS | 1.5 LSB | 0 LSB | ss_cold; ff, 85 C, 1.62 V | dac_force bench, every cell extracted |
+| tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2, nine levels both ways | 0.5 LSB | 0.032, 0.226 and 0.188 LSB | tt, ss_cold, ff_hot | model bench's sampling-network run, every cell extracted |
+| sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt | 58 dB | 61.23, 61.08 and 60.94 dB (ENOB 9.88, 9.85, 9.83) | tt, ss_cold, ff_hot | model bench, lag from its sampling-network run, comparator noise an estimate from .noise |
+| time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame of 800 ns | 5000 | at most 3560, 3657 and 3516 (the dc deck) | tt, ss_cold, ff_hot | each converter deck |
+| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 233.0 fJ/step | tt | signoff's goal formula on the two rows above |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 50 ports | | `cdac` configuration, drawn array |
+| preamp, latch, top_switch, driver, bias, decoupling: DRC, LVS and each cell's own row | 0 errors, match, row met | 0 errors in KLayout and Magic, LVS match, every row met at every corner (Layout of the other cells, below) | tt, ss_cold, ff_hot | each cell's own configuration, drawn cell |
 
-The eight planted faults are each caught in the same run: a copied input on
-the bit-3 driver chain by sndr (44.28 to 44.41 dB), a standard-threshold
-shorting pfet by fullscale_fast_hot_low (1 LSB), a bias enable switch placed
-in the filter leg instead of under the diode by standby_current (11.08 µA),
-the P side's MSB input pfet typed 14 µm wide instead of 140 µm by tracking
-(1.442 LSB at ss_cold), a forced code taken straight from the pins by
+The ten planted faults are each caught in the same run, every one that
+touches a cell on the drawing: a copied input on the bit-3 driver chain, drawn
+onto the D_HI2 track, by sndr (44.29 to 44.40 dB), a standard-threshold
+shorting pfet by fullscale_fast_hot_low (1 LSB), a bias enable switch drawn in
+the filter leg instead of under the diode by standby_current (11.08 µA), the P
+side's MSB input pfet typed 14 µm wide instead of 140 µm by tracking (1.437
+LSB at ss_cold), TOPP's lead drawn beside STB over the shorting fingers
+without its shield by injection_difference (6.62 to 8.04 fC), the gate of the
+latch's Q output NMOS drawn on hold instead of holdb by LVS, joined bit-1 and
+bit-0 plates by LVS, a forced code taken straight from the pins by
 logic_bench (776 failures), a DAC-force frame whose references are not
-released at clock 19 by logic_bench (924 failures), the first trial code
+released at clock 19 by logic_bench (924 failures), and the first trial code
 loaded at the edge where conv turns the buses on by logic_bench (1789
-failures), and joined bit-1 and bit-0 plates by LVS.
+failures).
 
-Every project row keeps at least 20 % margin at every locked corner. The
-tightest is preamp_overshoot at ff_hot (27 %). The carries and full-scale rows
-ask that every code centre convert to its own code, because the static error
-budget leaves 0.5 LSB for offset and gain together. The CI run took 66 min
-on 8 cores (borsar's spec runs 2874 s and planted faults 1060 s, with `cdac`
-beside it), with the four 64-frame sine decks of `make sine` and the tracking
-crossings running beside it for its first 50 min. A second `.ci/run` on a
-fresh clone, alone on the machine, gave the same figures in 44 min (spec runs 1623 s, planted faults 1012 s), inside the
-60-minute bound of review finding 2. The run before these sources took 68 min
-alone, so this machine runs faster today than it did then.
+Every row of the converter keeps at least 20 % margin at every locked corner
+but one: comparator_offset reads 0.258 LSB sigma at ff_hot against 0.3 LSB,
+14 % under its limit, since the latch's cross-coupled pair went from 8/0.3 to
+8/0.15 to decide within 5 ns on its drawn wiring. It stands in
+`signoff/pending`. The next tightest is preamp_overshoot at ff_hot (78.5 mV,
+22 %). The cells' own rows keep
+less where their limits come from what the converter needs: decoupling 11 %
+at ff_hot, tail_current 9 % to its maximum at ff_hot and 19 % to its minimum
+at ss_cold. The carries and full-scale rows ask that every code centre convert
+to its own code, because the static error budget leaves 0.5 LSB for offset and
+gain together.
+
+The CI run took 67 min on 8 cores (borsar's spec runs 2440 s, its planted
+faults 1507 s, the seven cell configurations beside them), alone on the
+machine but for its last 6 min, when `make crossings` began at low priority
+beside the fault runs,
+over the 60-minute bound of review finding 2. The cells' extractions turn each
+finger into a device of its own, and each planted fault reruns its row's
+corners one after another, so the two faults on the model bench take about
+8 min a corner. This stands in `signoff/pending`.
 
 ### Supply current by block
 
 The power bench reads each supply over two whole frames at tt, 1.8 V and
-27 C, and the preamplifier's and the bias's shares through their own
-resistors. It also reads the preamplifier over clocks 10 to 17, while it is
-on, which is what it would draw with its tail on all frame long. The earlier
-sources held the tail on for the whole frame, and their CI run split only
-the supplies:
+27 C. The drawn preamplifier and bias are extracted with their devices
+renumbered, so their shares are read from kit-device copies of their load and
+reference resistors, each driven with the drop across its original. The bench
+also reads the preamplifier over clocks 10 to 17, while it is on, which is
+what it would draw with its tail on all frame long. The earlier sources held
+the tail on for the whole frame, and their CI run split only the supplies:
 
-| Block | Supply | Earlier CI run, tail always on | CI run before the wider input TGs | This run |
+| Block | Supply | Earlier CI run, tail always on | CI run with the array alone drawn | This run, every cell drawn |
 |---|---|---|---|---|
-| Preamplifier | VDD | | 66.3 µA (114.5 µA while on) | 66.1 µA (116.2 µA while on) |
-| Latch and drivers | VDD | | 11.9 µA | 13.9 µA |
-| Preamplifier, latch and drivers | VDD | 123.1 µA | 78.2 µA | 80.1 µA |
-| Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.8 µA | 20.6 µA |
+| Preamplifier | VDD | | 66.1 µA (116.2 µA while on) | 68.6 µA (121.1 µA while on) |
+| Latch and drivers | VDD | | 13.9 µA | 25.1 µA |
+| Preamplifier, latch and drivers | VDD | 123.1 µA | 80.1 µA | 93.7 µA |
+| Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.6 µA | 25.0 µA |
 | Clock pin | CLK | 3.0 µA | 0.3 µA | 0.3 µA |
 | Bias branch | VREF | | 9.8 µA | 9.8 µA |
-| Bias branch and array switching | VREF | 33.5 µA | 33.3 µA | 33.4 µA |
-| Total | | 175.4 µA | 132.6 µA | 134.4 µA |
+| Bias branch and array switching | VREF | 33.5 µA | 33.4 µA | 33.5 µA |
+| Total | | 175.4 µA | 134.4 µA | 152.5 µA |
 
-The preamplifier is on for 12 of the 20 clocks. It draws 116.2 µA while on
-and 66.1 µA on average, so the duty cycle takes about 50 µA off the total.
-The wider input TGs put 1.6 pF more on SINB, and the drivers draw 2.0 µA more
-to switch it. The aim was 130 µA, and the converter reaches 134.4 µA. The
-clock gate moved the charge of the control's clock pins from the CLK source
-into the control's own supply, and the gate and the synchroniser cost about
-2 µA more. With sndr_typical at 61.19 dB the Walden figure of merit is
-206.5 fJ/step.
+The preamplifier is on for 12 of the 20 clocks. It draws 121.1 µA while on
+and 68.6 µA on average, so the duty cycle takes about 50 µA off the total.
+Drawing the cells added 18.1 µA, 11.2 µA of it in the latch and drivers, which
+the bench does not split, and 4.4 µA in the control. The drivers' drawn
+wiring (2.7 pF in all, with input tracks up to 480 µm long that the control
+drives) and the latch's larger clock inverters are the likely causes, and
+neither has been measured on its own. The aim was 130 µA, and the converter
+now reaches 152.5 µA (`signoff/pending`). With sndr_typical at 61.24 dB the
+Walden figure of merit is 233.0 fJ/step.
 
 ### Other runs, outside CI
 
@@ -216,7 +234,7 @@ routed in Metal5 over the array. The cell is 269.5 × 150.1 µm
 it with capacitance only, and every converter bench simulates that extraction.
 On the extracted array the model bench's block runs read every carry within
 0.034 LSB at every corner (CI run). On this array `signoff run
-signoff/cdac.toml` ends in SIGNOFF PASS with dnl_msb at 0.170 LSB.
+signoff/cdac.toml` ends in SIGNOFF PASS with dnl_msb at 0.168 LSB (CI run).
 
 ### Layout of the other cells
 
@@ -226,8 +244,9 @@ sizes and nets from the cell's netlist, so a change to the netlist is drawn.
 `make layout` draws all seven into `build/layout/CELL.gds`, and `make
 layout-plot` draws each one's PNG under `doc/plots/`.
 
-- `preamp`: the two 384/1 input devices are two rows of 16 two-finger units,
-  ABBA above and BAAB below, with a grounded dummy at each row end. The tail,
+- `preamp`: the two 384/1 input devices, each 16 fingers of 24 µm, are two
+  rows of eight two-finger units, ABBA above and BAAB below, with a grounded
+  dummy at each row end. The tail,
   its switch and the gate-hold switch sit on the axis, with the cascodes
   mirrored either side. Each load is four series segments of 2.85 × 17.01 µm,
   placed P N N P P N N P with grounded dummies at both ends, and both output
@@ -249,25 +268,31 @@ layout-plot` draws each one's PNG under `doc/plots/`.
 - `bias`: both resistors are the kit generator's snakes with grounded dummies
   either side, and the diode is one 8/2 finger, as the preamplifier's tail is
   twelve.
-- `decoupling`: the ten MOS capacitors in one block of five rows, gates on
-  VREF, and source, drain and the substrate taps on VSS.
+- `decoupling`: the ten MOS capacitors, each one 65/4 finger, in one block of
+  two rows of five, gates on VREF, and source, drain and the substrate taps on
+  VSS.
 
 | Cell | Size | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `cdac` | 269.5 × 150.1 µm | dnl_msb, 10 fixed seeds | 0.5 LSB | 0.170 LSB | | |
-| `preamp` | 74.1 × 99.5 µm | preamp_offset: input offset sigma over 20 fixed seeds | 0.5 mV | PREAMP_TT | PREAMP_SS | PREAMP_FF |
-| `latch` | 24.0 × 53.4 µm | latch_decision: from 0.1 mV beyond its own threshold to Q | 5 ns | LATCH_TT | LATCH_SS | LATCH_FF |
-| `top_switch` | 24.8 × 62.8 µm | injection_difference: charge left on TOPP less that on TOPN | 1 fC | TOP_TT | TOP_SS | TOP_FF |
-| `driver` | 480.9 × 42.6 µm | driver_edge: slowest 10 to 90 % edge into the drawn array | 1 ns | DRV_TT | DRV_SS | DRV_FF |
-| `bias` | 36.7 × 49.3 µm | tail_current: in a copy of the preamplifier's tail | 80 to 150 µA | BIAS_TT | BIAS_SS | BIAS_FF |
-| `decoupling` | 93.2 × 44.1 µm | decoupling_capacitance at 1.2 V | 18 pF min | DEC_TT | DEC_SS | DEC_FF |
+| `cdac` | 269.5 × 150.1 µm | dnl_msb, 10 fixed seeds | 0.5 LSB | 0.168 LSB | | |
+| `preamp` | 46.4 × 123.5 µm | preamp_offset: input offset sigma over 20 fixed seeds | 0.5 mV | 0.258 mV | 0.248 mV | 0.268 mV |
+| `latch` | 24.0 × 53.9 µm | latch_decision: from 0.1 mV beyond its own threshold to Q | 5 ns | 1.65 ns | 3.22 ns | 1.19 ns |
+| `top_switch` | 24.8 × 62.8 µm | injection_difference: charge left on TOPP less that on TOPN | 1 fC | 0 | 0 | 0 |
+| `driver` | 480.9 × 42.6 µm | driver_edge: slowest 10 to 90 % edge into the drawn array | 1 ns | 0.392 ns | 0.620 ns | 0.328 ns |
+| `bias` | 36.7 × 49.3 µm | tail_current: in a copy of the preamplifier's tail | 80 to 150 µA | 116.2 µA | 98.8 µA | 136.2 µA |
+| `decoupling` | 34.5 × 135.1 µm | decoupling_capacitance at 1.2 V | 18 pF min | 20.31 pF | 20.42 pF | 20.22 pF |
 
 Each cell has its own configuration, `signoff/CELL.toml`, which includes its
 locked corners and adds the row above, simulated on the cell's extraction at
 every corner. Each shows zero DRC errors in KLayout and Magic and an LVS
 match (CI run). The driver's row is simulated with the drawn array as its load,
-so `signoff/driver.toml` lists `cdac` too. The bias also prints the start-up of
-the tail current after EN rises, which no row holds.
+so `signoff/driver.toml` lists `cdac` too. The top-plate switches' extracted
+couplings to ST, STB, VDD and VSS are the same for TOPP and TOPN, so the
+injection difference reads exactly 0 without mismatch, and each plate takes
+30.8 fC at tt. The bias also prints the start-up of the tail current after EN
+rises (707, 1383 and 602 ns to within 10 % at tt, ss_cold and ff_hot), which no
+row holds. The start-up at ss_cold is set by the preamplifier's gate-hold
+switch, which barely conducts while NBIAS is near VREF at 1.62 V.
 
 The wires between the cells are not drawn yet. Until the cells are placed
 together they are estimates in `spice/wires.inc`, which the converter and
