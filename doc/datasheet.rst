@@ -646,7 +646,7 @@ noise-budget`` runs the same steps on fresh model bench runs). The
 quantisation term is that of an ideal quantiser on the same 1024-point record,
 the array term comes from a model run with its noise and ripple off, and the
 last row is the model's own SNDR run. The kT/C term is sqrt(2kT/C) of one top
-node, 8.30 pF at tt, 9.76 pF at ss_cold and 7.11 pF at ff_hot with the array's
+node, 8.45 pF at tt, 9.90 pF at ss_cold and 7.26 pF at ff_hot with the array's
 wiring and the preamplifier's gate, referred through the input gain. The
 supply term is the rms of the threshold's shift at eight ripple phases, each
 bisected to 72 nV against the clean flip of the same firing.
@@ -663,29 +663,29 @@ bisected to 72 nV against the clean flip of the same firing.
      - 0.682
      - 0.682
    * - Array weights and gain
-     - 0.035
      - 0.000
-     - 0.027
+     - 0.000
+     - 0.000
    * - Comparator, estimate from .noise
-     - 0.147
-     - 0.114
-     - 0.181
+     - 0.136
+     - 0.106
+     - 0.167
    * - Sampling kT/C, top node
      - 0.043
      - 0.034
-     - 0.053
+     - 0.054
    * - Supply ripple, 100 mV pp at fclk/4
-     - 0.0004
-     - 0.0000
-     - 0.0003
+     - 0.021
+     - 0.005
+     - 0.005
    * - Root sum of squares
-     - 0.699
-     - 0.692
-     - 0.708
+     - 0.697
+     - 0.691
+     - 0.704
    * - Model SNDR run
-     - 0.699 (61.19 dB)
-     - 0.691 (61.28 dB)
-     - 0.706 (61.09 dB)
+     - 0.694 (61.24 dB)
+     - 0.688 (61.33 dB)
+     - 0.706 (61.10 dB)
 
 Crossings and mismatch
 ----------------------

@@ -405,7 +405,9 @@ control. It found faults D to H.
        ``top_capacitance_pf``. ``tests/test_model.py`` feeds a repeated and a
        missing name. The SNDR is 61.19, 61.28 and 61.09 dB at tt,
        ss_cold and ff_hot (``signoff run`` in CI), with the comparator
-       noise an estimate from .noise.
+       noise an estimate from .noise. With every cell drawn the shift is at
+       most 0.013 LSB (tt), from the drawn latch's own small threshold, and
+       the SNDR 61.24, 61.33 and 61.10 dB (CI run).
    * - G
      - Six slips in the control's switch phases left logic_bench and
        logic_reset at zero, the reset test hung on a stuck VALID, and
@@ -565,7 +567,8 @@ budgets. It found faults I to L.
        within 72 nV. It fails on the earlier control. The model bench now
        reads a largest ripple shift of 0.00025, 0.00004 and 0.00013 LSB at tt,
        ss_cold and ff_hot (CI run), so the supply term of the noise budget
-       stays negligible.
+       stays negligible. With every cell drawn it reads 0.0132, 0.0038 and
+       0.0055 LSB, 0.021 mV rms at most in the noise budget.
    * - K
      - Loading the first trial code at the edge where conv rises left
        logic_bench, logic_reset and logic_reset_values at zero, because
@@ -604,5 +607,6 @@ took 44 min (1623 s and 1012 s), inside the 60-minute bound of finding 2.
 The last run of the earlier sources took 68 min alone, so the machine is
 faster today, and the projection above is the figure that carries over.
 
-The README and this table now quote the top node's capacitance from one run,
-the CI run above: 8.304, 9.755 and 7.112 pF at tt, ss_cold and ff_hot.
+The README and this table quote the top node's capacitance from one run. With
+every cell drawn, the CI run gives 8.452, 9.900 and 7.263 pF at tt, ss_cold
+and ff_hot (8.304, 9.755 and 7.112 pF with the array alone drawn).

@@ -598,29 +598,28 @@ that the sources held at each sampling instant, with the model's noise off,
 and prints their difference for each input. Every bench runs its own block
 simulations.
 
-The model bench of the `.ci/run` above gave these block figures (extracted
-array):
+The model bench of the `.ci/run` above gave these block figures (every cell
+extracted):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| top_capacitance_pf | 8.304 | 9.755 | 7.112 |
-| Largest carry DNL (carry_dnl, 0.25 LSB) | 0.028 (bit 3) | 0.021 (bit 8) | 0.034 (bit 3) |
-| Largest ripple shift, LSB | 0.00025 | 0.00004 | 0.00013 |
-| Largest fit residual, LSB | 0.0004 | 0.0105 | 0.0002 |
-| Tracking error (tracking, 0.5 LSB) | 0.033 | 0.230 | 0.188 |
-| Mean tracking delay, ns | 5.30 | 8.00 | 4.60 |
-| sndr_nyquist, 487 fs/1024 (58 dB) | 61.19 dB | 61.05 dB | 60.97 dB |
+| top_capacitance_pf | 8.452 | 9.900 | 7.263 |
+| Largest carry DNL (carry_dnl, 0.25 LSB) | 0.028 (bit 3) | 0.024 (bit 8) | 0.034 (bit 3) |
+| Largest ripple shift, LSB | 0.0132 | 0.0038 | 0.0055 |
+| Largest fit residual, LSB | 0.0009 | 0.0155 | 0.0007 |
+| Tracking error (tracking, 0.5 LSB) | 0.032 | 0.226 | 0.188 |
+| Mean tracking delay, ns | 5.10 | 8.00 | 4.28 |
+| sndr_nyquist, 487 fs/1024 (58 dB) | 61.23 dB | 61.08 dB | 60.94 dB |
 
-The ripple shifts are at the level of the simulator's accuracy. The nominal
-comparator is symmetric, so its threshold does not move with the supply, and
-a run of the comparator deck alone at tt with `reltol=1e-4` and a 0.05 ns
-maximum step (outside any target) gave 0.00004 LSB, one bisection step.
-Mismatch would let the supply move the threshold, which the model does not
-cover. With every array pfet in a well at VREF the reference pfets lost their
-body effect, and at ss_cold the scatter of the fit's residuals near mid-scale
-fell from 0.08 to 0.011 LSB and the largest carry from 0.101 to 0.021 LSB.
-That points to the settling of those pfets at -40 C as its cause, which was
-not run on its own.
+With the schematic comparator the ripple shifts were at the level of the
+simulator's accuracy (at most 0.00025 LSB), because a symmetric comparator's
+threshold does not move with the supply. The drawn latch keeps a small
+threshold of its own (0.14 to 0.35 mV at its inputs), and the supply now moves
+the comparator's threshold by up to 0.013 LSB at tt. Mismatch would move it
+further, which the model does not cover. With every array pfet in a well at
+VREF the reference pfets lost their body effect, and at ss_cold the largest
+carry fell from 0.101 to 0.021 LSB. That points to the settling of those
+pfets at -40 C as its cause, which was not run on its own.
 
 The tracking error is largest at ss_cold, where the lag at a zero input sits
 0.07 ns below the mean and at +-0.3 V 0.13 ns above it. At
