@@ -541,9 +541,8 @@ with no missing code. Most of that DNL is the comparator noise, which adds
 about 0.1 LSB. The block run reads every carry within 0.034 LSB at every
 corner (carry_dnl).
 
-The frame below is the waveform bench at tt (``make plots``, extracted array
-with the other cells schematic, on the sources before the cells were drawn):
-the reset frame, then inputs 988 and 330.
+The frame below is the waveform bench at tt (``make plots`` on these sources,
+every cell extracted): the reset frame, then inputs 988 and 330.
 
 .. image:: plots/frames_tt.png
 
