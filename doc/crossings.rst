@@ -40,17 +40,17 @@ are the comparator (20 mismatch samples), the array (10 mismatch samples,
 DNL at the MSB), the sampling residual after full-scale steps onto the weak
 point of the input switches, the dc bench (eight inputs, whole converter) and
 the tracking bench (the sampling network's lag at the slope of a sine at fs/2).
-Every run simulates the extracted array, and the other blocks are schematic.
+Every run simulates all seven cells as drawn and extracted.
 
 Results
 -------
 
 Every block works at every crossing, and every row that its bench carries is
-met there. The tables below come from one ``make crossings`` on the merged
-design (extracted array, schematic comparator, drivers and switches), typed
-out by ``scripts/crossings_table.py`` from the run logs in
-``build/crossings``. A range is over the mismatch samples, and ``sigma`` is
-their standard deviation.
+met there. The tables below come from one ``make crossings`` on these sources
+(every cell extracted), typed out by ``scripts/crossings_table.py`` from the
+run logs in ``build/crossings``. A range is over the mismatch samples, and
+``sigma`` is their standard deviation. The tracking bench carries no row of
+its own (the model bench holds ``tracking``), so its rows column reads none.
 
 .. list-table:: comparator bench
    :header-rows: 1
@@ -66,134 +66,134 @@ their standard deviation.
      - comparator_ua
      - rows
    * - ff_hot_1v62
-     - -0.35004..0.32505 (sigma 0.197)
-     - -0.0087391..0.016291 (sigma 0.0128)
-     - 0.9828..1.0578 (sigma 0.0163)
+     - -0.60021..0.40001 (sigma 0.245)
+     - -0.0088599..0.016161 (sigma 0.0126)
+     - 1.4186..1.5394 (sigma 0.0334)
      - 0
-     - 9.942..10.256 (sigma 0.071)
-     - 197.89..214.38 (sigma 3.77)
-     - 104.81..117.54 (sigma 3.22)
-     - 145.77..150.41 (sigma 1.05)
+     - 9.8244..10.151 (sigma 0.0794)
+     - 160.98..171.32 (sigma 2.64)
+     - 110.77..118.13 (sigma 2.11)
+     - 149.28..154.35 (sigma 1.21)
      - comparator_offset met; sr_overlap met
    * - ff_passives_high
-     - -0.32504..0.32507 (sigma 0.191)
-     - -0.010364..0.014691 (sigma 0.0128)
-     - 0.9944..1.0712 (sigma 0.0148)
+     - -0.57524..0.37504 (sigma 0.241)
+     - -0.010487..0.014565 (sigma 0.0128)
+     - 1.4217..1.5464 (sigma 0.0332)
      - 0
-     - 10.492..10.854 (sigma 0.0811)
-     - 122.19..136.46 (sigma 3.26)
-     - 103.6..113.54 (sigma 2.55)
-     - 115.36..119.39 (sigma 0.904)
+     - 10.368..10.751 (sigma 0.0925)
+     - 104.09..114.98 (sigma 2.69)
+     - 112.66..120.49 (sigma 2.13)
+     - 119.36..123.8 (sigma 1.06)
      - comparator_offset met; sr_overlap met
    * - fs_cold
-     - -0.275..0.275 (sigma 0.169)
-     - -0.0096034..0.015409 (sigma 0.0128)
-     - 1.2441..1.348 (sigma 0.0264)
+     - -0.42498..0.32501 (sigma 0.202)
+     - -0.0097152..0.015297 (sigma 0.0126)
+     - 1.7349..1.876 (sigma 0.0426)
      - 0
-     - 11.51..12.074 (sigma 0.125)
-     - 210.38..216.14 (sigma 1.23)
-     - 94.189..98.258 (sigma 1.13)
-     - 114.75..120.26 (sigma 1.22)
+     - 11.174..11.749 (sigma 0.139)
+     - 170.47..173.16 (sigma 0.709)
+     - 100.02..108.19 (sigma 2.04)
+     - 116.41..122.2 (sigma 1.38)
      - comparator_offset met; sr_overlap met
    * - fs_cold_1v98
-     - -0.275..0.25 (sigma 0.167)
-     - -0.0095818..0.015429 (sigma 0.0128)
-     - 0.6546..0.70055 (sigma 0.00991)
+     - -0.4751..0.32492 (sigma 0.211)
+     - -0.009695..0.015324 (sigma 0.0128)
+     - 0.9841..1.0528 (sigma 0.0212)
      - 0
-     - 11.497..12.06 (sigma 0.125)
-     - 214.25..220.12 (sigma 1.25)
-     - 82.757..88.829 (sigma 1.56)
-     - 118.09..123.6 (sigma 1.22)
+     - 11.154..11.741 (sigma 0.14)
+     - 172.8..175.57 (sigma 0.725)
+     - 102.14..107.86 (sigma 1.71)
+     - 120.7..126.61 (sigma 1.4)
      - comparator_offset met; sr_overlap met
    * - fs_hot
-     - -0.325..0.30001 (sigma 0.19)
-     - -0.0094478..0.015566 (sigma 0.0128)
-     - 1.1363..1.2085 (sigma 0.0157)
+     - -0.55002..0.35 (sigma 0.234)
+     - -0.0095587..0.015455 (sigma 0.0126)
+     - 1.6139..1.7498 (sigma 0.0376)
      - 0
-     - 9.7743..10.118 (sigma 0.0775)
-     - 186.02..193.54 (sigma 1.66)
-     - 112.52..123.73 (sigma 2.92)
-     - 123.04..127.18 (sigma 0.928)
+     - 9.5261..9.8769 (sigma 0.0856)
+     - 152.55..156.35 (sigma 0.986)
+     - 127.49..134.64 (sigma 1.79)
+     - 125.41..129.83 (sigma 1.06)
      - comparator_offset met; sr_overlap met
    * - fs_hot_1v98
-     - -0.35002..0.32503 (sigma 0.199)
-     - -0.0094147..0.015599 (sigma 0.0128)
-     - 0.7173..0.76518 (sigma 0.00998)
+     - -0.60019..0.39988 (sigma 0.245)
+     - -0.009529..0.015486 (sigma 0.0128)
+     - 1.0603..1.1347 (sigma 0.0227)
      - 0
-     - 9.7832..10.131 (sigma 0.0782)
-     - 196.14..202.54 (sigma 1.4)
-     - 126.57..133.68 (sigma 2.15)
-     - 126.63..130.78 (sigma 0.932)
+     - 9.5306..9.8938 (sigma 0.0876)
+     - 158.3..161.59 (sigma 0.866)
+     - 116.56..123.56 (sigma 1.87)
+     - 130.2..134.73 (sigma 1.08)
      - comparator_offset met; sr_overlap met
    * - sf_cold
-     - -0.3..0.25 (sigma 0.169)
-     - -0.0096241..0.015391 (sigma 0.0126)
-     - 1.343..1.5213 (sigma 0.0405)
+     - -0.40005..0.29997 (sigma 0.193)
+     - -0.0097471..0.015272 (sigma 0.0126)
+     - 2.0275..2.2432 (sigma 0.058)
      - 0
-     - 12.431..13.02 (sigma 0.131)
-     - 210.34..218.28 (sigma 1.71)
-     - 79.653..86.32 (sigma 1.78)
-     - 123.39..129.22 (sigma 1.29)
+     - 12.375..12.99 (sigma 0.148)
+     - 169.01..173.28 (sigma 1.08)
+     - 95.874..103.92 (sigma 2.25)
+     - 127.59..133.9 (sigma 1.5)
      - comparator_offset met; sr_overlap met
    * - sf_cold_1v98
-     - -0.30003..0.25003 (sigma 0.166)
-     - -0.0096025..0.015414 (sigma 0.0126)
-     - 0.6484..0.70532 (sigma 0.0125)
+     - -0.45041..0.29972 (sigma 0.201)
+     - -0.0097304..0.015293 (sigma 0.0126)
+     - 1.0376..1.1292 (sigma 0.0268)
      - 0
-     - 12.416..13.005 (sigma 0.131)
-     - 215.57..222.65 (sigma 1.51)
-     - 72.364..78.793 (sigma 1.64)
-     - 126.58..132.4 (sigma 1.29)
+     - 12.358..12.984 (sigma 0.15)
+     - 172.47..176.11 (sigma 0.924)
+     - 99.156..106.01 (sigma 2.05)
+     - 131.68..138.1 (sigma 1.51)
      - comparator_offset met; sr_overlap met
    * - sf_hot
-     - -0.32502..0.32506 (sigma 0.19)
-     - -0.0095751..0.015484 (sigma 0.0128)
-     - 1.1482..1.23 (sigma 0.0169)
+     - -0.60028..0.37503 (sigma 0.243)
+     - -0.0097396..0.015351 (sigma 0.0122)
+     - 1.7147..1.8742 (sigma 0.0428)
      - 0
-     - 10.464..10.792 (sigma 0.0736)
-     - 136.32..153.08 (sigma 3.86)
-     - 100.28..107.79 (sigma 1.96)
-     - 131.18..135.54 (sigma 0.977)
+     - 10.397..10.737 (sigma 0.0827)
+     - 112.74..125.71 (sigma 3.27)
+     - 89.766..97.683 (sigma 2.25)
+     - 135.47..140.23 (sigma 1.14)
      - comparator_offset met; sr_overlap met
    * - sf_hot_1v98
-     - -0.35003..0.35013 (sigma 0.197)
-     - -0.0094727..0.015555 (sigma 0.0128)
-     - 0.7032..0.75172 (sigma 0.0104)
+     - -0.65071..0.42482 (sigma 0.259)
+     - -0.009625..0.015424 (sigma 0.0103)
+     - 1.0808..1.1641 (sigma 0.0244)
      - 0
-     - 10.509..10.862 (sigma 0.0797)
-     - 166.67..180.36 (sigma 3.07)
-     - 114.51..118.56 (sigma 1.13)
-     - 134.56..138.92 (sigma 0.981)
+     - 10.437..10.814 (sigma 0.0906)
+     - 135.57..145.27 (sigma 2.43)
+     - 106.34..114.02 (sigma 2.13)
+     - 139.97..144.84 (sigma 1.16)
      - comparator_offset met; sr_overlap met
    * - ss_cold
-     - -0.275..0.275 (sigma 0.166)
-     - -0.010415..0.014599 (sigma 0.0126)
-     - 1.4808..1.6307 (sigma 0.0407)
+     - -0.39999..0.30001 (sigma 0.195)
+     - -0.010526..0.014488 (sigma 0.0128)
+     - 2.205..2.4352 (sigma 0.0581)
      - 0
-     - 12.111..12.725 (sigma 0.136)
-     - 178.81..183.83 (sigma 1.07)
-     - 81.21..86.116 (sigma 1.32)
-     - 106.19..111.42 (sigma 1.15)
+     - 11.823..12.452 (sigma 0.152)
+     - 147.42..149.84 (sigma 0.636)
+     - 97.635..106.09 (sigma 2.24)
+     - 108.69..114.22 (sigma 1.32)
      - comparator_offset met; sr_overlap met
    * - ss_hot_1v62
-     - -0.32501..0.27502 (sigma 0.186)
-     - -0.010269..0.01475 (sigma 0.0126)
-     - 1.3305..1.3991 (sigma 0.0172)
+     - -0.55004..0.35 (sigma 0.234)
+     - -0.010381..0.014633 (sigma 0.0128)
+     - 1.9577..2.1247 (sigma 0.0458)
      - 0
-     - 10.259..10.63 (sigma 0.0834)
-     - 150.1..158.6 (sigma 1.9)
-     - 108.69..113.99 (sigma 1.36)
-     - 113.75..117.68 (sigma 0.88)
+     - 10.038..10.417 (sigma 0.0926)
+     - 126.79..131.95 (sigma 1.31)
+     - 106.24..115.86 (sigma 2.26)
+     - 116.67..120.88 (sigma 1.01)
      - comparator_offset met; sr_overlap met
    * - ss_passives_low
-     - -0.3..0.275 (sigma 0.171)
-     - -0.0088335..0.016178 (sigma 0.0128)
-     - 1.4738..1.605 (sigma 0.0335)
+     - -0.42499..0.30001 (sigma 0.2)
+     - -0.0089444..0.016064 (sigma 0.0128)
+     - 2.174..2.407 (sigma 0.0598)
      - 0
-     - 11.435..11.947 (sigma 0.114)
-     - 259.87..267.5 (sigma 1.63)
-     - 86.236..92.163 (sigma 1.53)
-     - 134.64..140.7 (sigma 1.34)
+     - 11.188..11.707 (sigma 0.125)
+     - 205.65..209.03 (sigma 0.894)
+     - 95.356..103.67 (sigma 2.24)
+     - 136.48..142.81 (sigma 1.51)
      - comparator_offset met; sr_overlap met
 
 .. list-table:: array bench
@@ -203,19 +203,19 @@ their standard deviation.
      - dnl_msb_lsb
      - rows
    * - ff_hot_1v62
-     - 0.0004458..0.13533 (sigma 0.0368)
+     - 0.0060447..0.18485 (sigma 0.0523)
      - dnl_msb met
    * - ff_passives_high
-     - 0.0024426..0.12859 (sigma 0.0345)
+     - 0.0035588..0.17323 (sigma 0.0488)
      - dnl_msb met
    * - ss_cold
-     - 0.0072788..0.12999 (sigma 0.044)
+     - 0.0075602..0.16707 (sigma 0.0577)
      - dnl_msb met
    * - ss_hot_1v62
-     - 0.0044272..0.12111 (sigma 0.0317)
+     - 0.011162..0.16453 (sigma 0.0477)
      - dnl_msb met
    * - ss_passives_low
-     - 0.0012322..0.16314 (sigma 0.0597)
+     - 0.00216..0.20002 (sigma 0.0709)
      - dnl_msb met
 
 .. list-table:: sampling bench
@@ -226,24 +226,24 @@ their standard deviation.
      - tau_ns
      - rows
    * - ff_hot_1v62
-     - 6.9961e-06..0.0018444
-     - 4.5374..4.5442
+     - 0.00010986..0.0020033
+     - 4.441..4.4438
      - none
    * - ff_passives_high
-     - 5.6487e-05..0.011748
-     - 6.1918..6.1984
+     - 0.001356..0.12514
+     - 5.9411..5.9432
      - none
    * - ss_cold
-     - 4.7171e-06..0.0023465
-     - 8.1669..8.2024
+     - 0.0028382..0.010826
+     - 7.582..7.5861
      - none
    * - ss_hot_1v62
-     - 5.5287e-06..0.0022668
-     - 6.9924..7.0182
+     - 0.00037972..0.053731
+     - 6.1816..6.1831
      - none
    * - ss_passives_low
-     - 0..0.0015887
-     - 6.3191..6.3683
+     - 0.0037454..0.07909
+     - 5.1741..5.1749
      - none
 
 .. list-table:: dc bench
@@ -260,74 +260,43 @@ their standard deviation.
    * - ff_hot_1v62
      - 0
      - 0
-     - 54.609
-     - 1.6434
-     - 0.45706
-     - -0.070499
-     - dc_typical met; dc_corners met; preamp_overshoot met
+     - 53.976
+     - 1.6398
+     - 0.78579
+     - -0.082003
+     - dc_typical met; dc_corners met; preamp_overshoot met; time_points_dc met
    * - ff_passives_high
      - 0
      - 0
-     - 48.535
-     - 1.68
-     - 0.45738
-     - -0.077499
-     - dc_typical met; dc_corners met; preamp_overshoot met
+     - 55.827
+     - 1.6797
+     - 0.74144
+     - -0.088326
+     - dc_typical met; dc_corners met; preamp_overshoot met; time_points_dc met
    * - ss_cold
      - 0
      - 0
-     - 55.459
-     - 1.6706
-     - 0.53061
-     - -0.21417
-     - dc_typical met; dc_corners met; preamp_overshoot met
+     - 64.947
+     - 1.6656
+     - 0.62014
+     - -0.12678
+     - dc_typical met; dc_corners met; preamp_overshoot met; time_points_dc met
    * - ss_hot_1v62
      - 0
      - 0
-     - 44.982
-     - 1.6704
-     - 0.45496
-     - -0.07766
-     - dc_typical met; dc_corners met; preamp_overshoot met
+     - 52.662
+     - 1.6737
+     - 0.7404
+     - -0.081721
+     - dc_typical met; dc_corners met; preamp_overshoot met; time_points_dc met
    * - ss_passives_low
      - 0
      - 0
-     - 63.555
-     - 1.638
-     - 0.58861
-     - -0.15956
-     - dc_typical met; dc_corners met; preamp_overshoot met
-
-Notes on the figures:
-
-- ``sr_overlap_ns`` is 0 in every sample of every run, sf and fs included.
-  In this kit the sf models lower the nfet threshold and raise the pfet's,
-  so the SR-input inverters trip highest at fs and 85 C (0.70 V at 1.62 V),
-  40 mV under the common dip of both StrongARM outputs near zero input. The
-  bench at 0.1 LSB cannot see that margin.
-- The largest comparator offset sigma is 0.199 LSB (fs, 85 C, 1.98 V), so
-  comparator_offset keeps 33 % margin at every crossing.
-- The top plates stay between 0.45 and 1.68 V. The lowest bottom plate is
-  -0.21 V at ss_cold, which does not forward-bias the reference nfet
-  junctions at -40 C. At 85 C the bottom plates stay above -0.08 V.
-- The sampling residual is at most 0.012 LSB (ff, 85 C, res and cap high)
-  against the 0.25 LSB of review finding 1. It is larger than with the
-  first preamplifier, whose input pair loaded the top plates less.
-- ``preamp_overshoot_mv`` is at most 63.6 mV here. Its largest value over the
-  locked corners is at ff_hot (README).
-
-Tracking of the input switches
-------------------------------
-
-The input TGs were widened and their PMOS moved to a well at VREF after the
-runs above, which predate that change and were not repeated. The sampling
-network's tracking run (``tracking`` bench, the model bench's block run on its
-own) was run at every crossing on the new array, comparator crossings
-included, because skewed process moves the input TG's weak point. The
-tracking row's 0.5 LSB limit holds with at least 41 % margin everywhere. The
-largest error, 0.292 LSB, is at sf and -40 C, where the slow nfet leaves more
-of the range to the pfet. The bench carries no row of its own (the model
-bench holds ``tracking``), so its rows column reads none.
+     - 60.209
+     - 1.6303
+     - 0.69712
+     - -0.1031
+     - dc_typical met; dc_corners met; preamp_overshoot met; time_points_dc met
 
 .. list-table:: tracking bench
    :header-rows: 1
@@ -338,68 +307,89 @@ bench holds ``tracking``), so its rows column reads none.
      - tracking_gain_plate_per_input
      - rows
    * - ff_hot_1v62
-     - 0.0035..0.2006
-     - 4.5562
-     - 0.6955
+     - 0.0033..0.2021
+     - 4.1825
+     - 0.6804
      - none
    * - ff_passives_high
-     - 0.002..0.1942
-     - 6.1216
-     - 0.7755
+     - 0.0006..0.1953
+     - 5.6974
+     - 0.7622
      - none
    * - fs_cold
-     - 0.0079..0.2546
-     - 5.1903
-     - 0.7332
+     - 0.0079..0.2554
+     - 4.9362
+     - 0.7209
      - none
    * - fs_cold_1v98
-     - 0.0039..0.1216
-     - 5.4165
-     - 0.7349
+     - 0.0037..0.1231
+     - 5.2642
+     - 0.7226
      - none
    * - fs_hot
-     - 0.0292..0.2586
-     - 5.0413
-     - 0.744
+     - 0.0317..0.2595
+     - 4.7666
+     - 0.7313
      - none
    * - fs_hot_1v98
-     - 0.0031..0.1916
-     - 5.0952
-     - 0.7468
+     - 0.0028..0.1929
+     - 4.9066
+     - 0.7341
      - none
    * - sf_cold
-     - 0.0029..0.2922
-     - 7.1365
-     - 0.7315
+     - 0.004..0.2949
+     - 7.2297
+     - 0.7184
      - none
    * - sf_cold_1v98
-     - 0.0222..0.2541
-     - 10.117
-     - 0.7334
+     - 0.0224..0.2579
+     - 10.754
+     - 0.7205
      - none
    * - sf_hot
-     - 0.0009..0.0284
-     - 5.2451
-     - 0.735
+     - 0.0006..0.0314
+     - 4.9837
+     - 0.7192
      - none
    * - sf_hot_1v98
-     - 0.001..0.0689
-     - 5.3493
-     - 0.7422
+     - 0.0023..0.0728
+     - 5.1736
+     - 0.7277
      - none
    * - ss_cold
-     - 0.0452..0.2297
-     - 7.9961
-     - 0.772
+     - 0.0434..0.2256
+     - 7.9957
+     - 0.7606
      - none
    * - ss_hot_1v62
-     - 0.0353..0.1794
-     - 6.1266
-     - 0.7809
+     - 0.035..0.1797
+     - 5.8314
+     - 0.7692
      - none
    * - ss_passives_low
-     - 0.0252..0.1818
-     - 5.9118
-     - 0.6877
+     - 0.0242..0.1838
+     - 5.8383
+     - 0.6741
      - none
 
+Notes on the figures:
+
+- ``sr_overlap_ns`` is 0 in every sample of every run, sf and fs included.
+- The largest comparator offset sigma is 0.259 LSB (sf, 85 C, 1.98 V), so
+  comparator_offset holds at every crossing with 14 % margin at the least,
+  as at ff_hot (``signoff/pending``). It was 0.199 LSB with the schematic
+  comparator. The kickback onto the preamplifier's outputs (kick_mv) is 90 to
+  135 mV in this bench, against 72 to 134 mV with the schematic latch.
+- The top plates stay between 0.62 and 1.68 V. The lowest bottom plate is
+  -0.13 V at ss_cold, which does not forward-bias the reference nfet
+  junctions at -40 C.
+- The sampling residual is at most 0.125 LSB (ff, 85 C, res and cap high)
+  against the 0.25 LSB of review finding 1. With the array alone drawn it was
+  at most 0.012 LSB there. The cells that now add to the sampling path are the
+  drawn top-plate switches and drivers, and which of them moved it was not run
+  down.
+- ``preamp_overshoot_mv`` is at most 64.9 mV here. Its largest value over the
+  locked corners is at ff_hot (78.5 mV, README).
+- The tracking row's 0.5 LSB limit holds with at least 41 % margin at every
+  crossing. The largest error, 0.295 LSB, is at sf and -40 C, where the slow
+  nfet leaves more of the range to the pfet.

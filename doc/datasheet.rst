@@ -691,21 +691,23 @@ Crossings and mismatch
 
 The shortest bench of every block was run outside CI at the crossings that
 the specification's ranges allow (``make crossings``, ``doc/crossings.rst``,
-on the array before its carry repair and with the tail always on): ss at -40 C, ff at 85 C and ss at
-85 C, all at 1.62 V, both passive crossings, and for the comparator sf and fs
-at -40 C and 85 C at 1.62 V and 1.98 V. Every block works and every row that
-its bench carries is met there. Top plates stay within 0.45 to 1.68 V in
-normal frames, and the lowest bottom plate is -0.21 V at -40 C. On the
-repaired array the offcentre deck converts 255.25, 767.75, 255.75, 767.25,
-191.3 and 831.3 LSB to their own codes at tt, ff_hot and ff, 85 C, 1.62 V
-(``make offcentre``).
+on these sources, every cell extracted): ss at -40 C, ff at 85 C and ss at
+85 C, all at 1.62 V, both passive crossings, and for the comparator and the
+tracking run sf and fs at -40 C and 85 C at 1.62 V and 1.98 V. Every block
+works and every row that its bench carries is met there. Top plates stay
+within 0.62 to 1.68 V in normal frames, and the lowest bottom plate is
+-0.13 V at -40 C. The largest comparator offset sigma is 0.259 LSB (sf, 85 C,
+1.98 V), the largest tracking error 0.295 LSB (sf, -40 C, 1.62 V) and the
+largest sampling residual 0.125 LSB (ff, 85 C, res and cap high). On the
+array before the other cells were drawn the offcentre deck converts 255.25,
+767.75, 255.75, 767.25, 191.3 and 831.3 LSB to their own codes at tt, ff_hot
+and ff, 85 C, 1.62 V (``make offcentre``).
 
-Five fixed mismatch seeds of the whole converter (``make mismatch``, dc
-bench, on the array before its carry repair and with the tail always on) keep
-every input within 1 LSB at tt and ss_cold. The comparator's random offset is
-0.150, 0.124 and 0.172 LSB sigma over 20 samples at tt, ss_cold and ff_hot
-(schematic), and the MSB DNL of the extracted array is 0.170 LSB worst of 10
-samples (CI run).
+Five fixed mismatch seeds of the whole converter (``make mismatch``, dc bench,
+every cell extracted) convert all eight inputs to their own codes at tt and
+ss_cold. The comparator's random offset is 0.220, 0.195 and 0.258 LSB sigma
+over 20 samples at tt, ss_cold and ff_hot (extracted cells), and the MSB DNL
+is 0.183 LSB worst of 10 samples with every cell extracted (CI run).
 
 The ripple bench with the control as kit cells (``make ripple-gates``) runs
 outside CI at a 0.1 ns maximum step and reltol 5e-4, the settings of the

@@ -19,7 +19,7 @@ COLUMNS = {
 
 SUMMARY = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
 FIGURE = re.compile(r"(\w+)=([^,]+?)(?:\(sigma ([^)]+)\))?(?:, |$)")
-ROW = re.compile(r"^row (\w+), (met|missed) ")
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 
 
 def parse(text, bench):

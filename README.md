@@ -155,38 +155,41 @@ Walden figure of merit is 233.0 fJ/step.
   the duty-cycled preamplifier): 255.25, 767.75, 255.75, 767.25, 191.3 and
   831.3 LSB convert to their own codes at tt, ff_hot and ff, 85 C, 1.62 V.
 - Model linearity and spectrum at ff_hot (`scripts/plot_spectrum.py` and
-  `scripts/model_ramp.py` on a model bench run at ff_hot on these sources,
-  whose SNDR the CI run repeats to 0.001 dB): largest DNL 0.126 LSB and INL
+  `scripts/model_ramp.py` on a model bench run at ff_hot on the sources before
+  the other cells were drawn, not rerun): largest DNL 0.126 LSB and INL
   within 0.144 LSB, with the comparator noise, and no missing code.
 - A sine near fs/2 on the whole converter (`make sine`, 64 points at
-  31 fs/64, -0.5 dBFS, extracted array): SINAD 61.37, 60.68, 62.35 and
+  31 fs/64, -0.5 dBFS, extracted array, other cells schematic, on the sources
+  before the other cells were drawn, not rerun): SINAD 61.37, 60.68, 62.35 and
   61.57 dB at tt, ss_cold, ff_hot and ff, 85 C, 1.62 V from a three-parameter
   sine fit, where the earlier 12 and 20 um input TGs read 50.8 dB at ss_cold.
   The model reads 62.78, 62.58, 63.05 and 63.05 dB on the same samples, 0.7
   to 1.9 dB higher, and the cause of that gap is not found
   (`signoff/pending`). The datasheet plots SNDR against input frequency.
 - Tracking at the crossings (`tracking` bench at every crossing of `make
-  crossings`, extracted array): at most 0.292 LSB, at sf, -40 C, 1.62 V.
-- Crossings (`make crossings`, `doc/crossings.rst`, before the array repair
-  and the duty-cycled preamplifier): every block works and every row that its
-  bench carries is met at ss -40 C, ff 85 C and ss 85 C at 1.62 V, at both
-  passive crossings, and for the comparator at sf and fs at -40 C and 85 C
-  and at 1.62 and 1.98 V.
-- Whole-converter mismatch (`make mismatch`, dc bench, seeds 1 to 5, before
-  the array repair and the duty-cycled preamplifier): at tt, seed 1 reads
-  988, 330 and 843 one code high and the other seeds are exact; at ss_cold,
-  seed 1 reads 843 one code high and the other seeds are exact. Every input
-  stays within dc_typical's 1 LSB.
-- Sampling residual, review finding 1: at most 0.0023 LSB at ss_cold and
-  0.012 LSB at the worst crossing, against 0.25 LSB (extracted array, before
-  the array repair and the duty-cycled preamplifier).
+  crossings`, every cell extracted): at most 0.295 LSB, at sf, -40 C, 1.62 V.
+- Crossings (`make crossings` on these sources, `doc/crossings.rst`, every
+  cell extracted): every block works and every row that its bench carries is
+  met at ss -40 C, ff 85 C and ss 85 C at 1.62 V, at both passive crossings,
+  and for the comparator at sf and fs at -40 C and 85 C and at 1.62 and
+  1.98 V. The largest comparator offset sigma is 0.259 LSB (sf, 85 C, 1.98 V),
+  with the same 14 % margin as at ff_hot.
+- Whole-converter mismatch (`make mismatch` on these sources, dc bench, seeds
+  1 to 5, every cell extracted): every seed converts all eight inputs to their
+  own codes at tt and at ss_cold, and preamp_overshoot stays within 56.0 to
+  59.3 mV at ss_cold.
+- Sampling residual, review finding 1 (`make crossings`, every cell
+  extracted): at most 0.125 LSB at ff, 85 C, res and cap high, against
+  0.25 LSB. It was 0.012 LSB there with the array alone drawn, and which drawn
+  cell moved it was not run down.
 
 Every row that is not met or not built is listed with its reason in
 `signoff/pending`, which CI prints. Every row of the specification and every
-project row built so far is met. The entries are the supply current's
-130 µA aim, the standby deck's convergence, the kit-cell ripple record not
-rerun on this control, the model's gap to the whole converter on a sine near
-fs/2, and the cells and faults of the layout work that are not built yet.
+project row is met. The entries are the CI run's time over its 60-minute
+bound, comparator_offset's margin at ff_hot, the margins of two cell rows,
+the supply current's 130 µA aim, the standby deck's convergence, the kit-cell
+ripple record not rerun on this control, and the model's gap to the whole
+converter on a sine near fs/2.
 
 ## Blocks
 
