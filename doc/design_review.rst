@@ -34,7 +34,10 @@ eased.
        settled run (bound 0.25 LSB). With the extracted array and the 384/1
        preamplifier pair the residual is at most 0.0023 LSB at ss_cold, with
        a fitted time constant of 8.2 ns, and at most 0.012 LSB at the worst
-       crossing (``make crossings``).
+       crossing (``make crossings``). With every cell drawn it is at most
+       0.011 LSB at ss_cold (7.6 ns) and 0.125 LSB at the worst crossing (ff,
+       85 C, res and cap high), still inside the bound. Which drawn cell
+       moved it was not run down.
    * - 2
      - No CPU budget. A nine-frame run at a 10 ps maximum step is about
        720 k time points, some 24 minutes at ss_cold, and CI near

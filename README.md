@@ -628,7 +628,7 @@ The tracking error is largest at ss_cold, where the lag at a zero input sits
 0.07 ns below the mean and at +-0.3 V 0.13 ns above it. At
 half the step and reltol the tracking run reads 0.2306 LSB against
 0.2297 LSB at ss_cold (`tracking` and `tracking_half` benches), and at
-the crossings of `make crossings` at most 0.292 LSB (sf, -40 C, 1.62 V, `doc/crossings.rst`).
+the crossings of `make crossings` at most 0.295 LSB (sf, -40 C, 1.62 V, every cell extracted, `doc/crossings.rst`).
 
 The noise budget at -0.5 dBFS, referred to the input, comes from
 `scripts/noise_budget.py` on the parameters of the model bench runs of the
