@@ -9,14 +9,14 @@ xtail tail tail_gate tail_switch VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=1
 * Each load is 8.3 kohm for gain 12 and 1.17 V output CM at ss_cold, 2.85 um wide for matching. It
 * is drawn as four series segments interleaved with the other side's, and each segment is 17.01 um
 * rather than a quarter of 71.8 um, because every segment adds its two end resistances (about 143 ohm).
-xloadp1 VDD load_p1 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadp2 load_p1 load_p2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadp3 load_p2 load_p3 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadp4 load_p3 OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadn1 VDD load_n1 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadn2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadn3 load_n2 load_n3 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
-xloadn4 load_n3 OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=17.01
+xloadp1 VDD load_p1 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadp2 load_p1 load_p2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadp3 load_p2 load_p3 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadp4 load_p3 OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadn1 VDD load_n1 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadn2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadn3 load_n2 load_n3 VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
+xloadn4 load_n3 OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=17.01 $ one quarter of the 8.3 kohm load, 17.01 um so the four heads add up to 71.8 um of one resistor
 
 * TAIL SWITCH AND GATE HOLD
 * Switching the tail moves about 0.2 pC in its gate, which kicked NBIAS by 55 mV with a 160 ns
