@@ -61,10 +61,14 @@ $(BUILD)/rtl/control.vvp: rtl/clock_gate.sv rtl/control.sv | tools
 	$(IVERILOG) -g2012 -o $@ $^
 
 # CONTROL AS KIT CELLS
-# The power bench and ripple-gates simulate build/gates/control.spice, the
-# synthesised control as a subcircuit of sky130_fd_sc_hd cells.
+# The power, standby and ripple-gates benches simulate build/gates/control.spice, the
+# synthesised control as a subcircuit of sky130_fd_sc_hd cells. signoff/kit_cells.toml,
+# which has signoff extract each of those cells from the kit's layout, is typed out
+# again and must equal the committed one.
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-gates: $(BUILD)/gates/control.spice
+gates: $(BUILD)/gates/control.spice $(BUILD)/gates/kit_cells.toml
+	@cmp signoff/kit_cells.toml $(BUILD)/gates/kit_cells.toml || \
+	  { echo "gates: the control uses other kit cells than signoff/kit_cells.toml lists; see $(BUILD)/gates/kit_cells.toml"; exit 1; }
 
 $(BUILD)/gates/control.v: rtl/clock_gate.sv rtl/control.sv scripts/synth_control.tcl | tools
 	@command -v $(YOSYS) >/dev/null || { echo "missing: yosys"; exit 1; }
@@ -72,8 +76,9 @@ $(BUILD)/gates/control.v: rtl/clock_gate.sv rtl/control.sv scripts/synth_control
 	TMPDIR=/tmp LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib GATES_VERILOG=$@ \
 	  $(YOSYS) -q -l $(BUILD)/gates/yosys.log -c scripts/synth_control.tcl
 
-$(BUILD)/gates/control.spice: $(BUILD)/gates/control.v scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@ | tee $(BUILD)/gates/cells.txt
+$(BUILD)/gates/control.spice $(BUILD)/gates/kit_cells.toml &: $(BUILD)/gates/control.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $(BUILD)/gates/control.spice $(BUILD)/gates/kit_cells.toml \
+	  | tee $(BUILD)/gates/cells.txt
 
 # MAIN JOB
 sim: netlists rtl layout

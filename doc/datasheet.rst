@@ -20,7 +20,10 @@ every cell extracted, one extracted cell in its own configuration, or the
 real-number model with parameters from block runs on the extracted cells at
 the same corner. Unless noted, they come from one ``signoff run`` of each
 configuration in ``signoff/`` (``.ci/run`` on a fresh clone, the CI run) on
-the sources of this document, each ending in SIGNOFF PASS.
+the sources of this document. The seven cell configurations end in SIGNOFF
+PASS, and ``borsar`` in SIGNOFF OPEN, because standby_current misses its
+limit and stands in ``signoff/pending``. The control's kit cells are
+extracted from the kit's own layout wherever they are simulated.
 
 Operation
 ---------
@@ -235,16 +238,16 @@ A blank cell is a corner at which the row is not judged.
      - array bench, every cell extracted (0.168 in the cdac configuration)
    * - supply_current: VDD, VREF and clock pin
      - 300 uA
-     - 152.5 uA
+     - 170.5 uA
      -
      -
-     - whole converter, every cell extracted, control as kit cells
+     - whole converter, every cell extracted, control as extracted kit cells
    * - standby_current (project row): VDD, VREF and clock pin, EN low
      - 2 uA
-     - 1.19 uA
+     - 2.47 uA, missed
      -
      -
-     - whole converter, every cell extracted, control as kit cells
+     - whole converter, every cell extracted, control as extracted kit cells
    * - wake_error (project row): first strobed frame after EN rises, two wakes
      - 1 LSB
      - 0
@@ -253,7 +256,7 @@ A blank cell is a corner at which the row is not judged.
      - whole converter, every cell extracted
    * - Walden figure of merit, 1.8 V x supply_current / (2^ENOB x 1.25 MS/s)
      -
-     - 233.0 fJ/step
+     - 260.4 fJ/step
      -
      -
      - supply_current and sndr_typical
@@ -445,25 +448,28 @@ A blank cell is a corner at which the row is not judged.
      - each cell's own configuration
 
 The supply current is taken over two whole frames (988 and 330) at tt. Of it,
-the preamplifier draws 68.6 uA, the control's kit cells 25.0 uA and the clock
-pin 0.3 uA (see Budgets). The standby current is taken over eight clocks with
-EN low and CLK running. The peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
+the preamplifier draws 64.6 uA, the control's kit cells 46.7 uA and the clock
+pin 0.5 uA (see Budgets). The standby current is taken over eight clocks with
+EN low and CLK running, and at 2.47 uA it misses the 2 uA of standby_current
+(see Budgets). The peak top plate in normal frames is 1.68 V at the worst crossing, and 2.21 V
 after a forced far code at ss_cold, 2.14 V at ff, 85 C, 1.62 V (see DAC-force
 mode).
 
-The planted faults are each caught, those on the cells on the drawing. A
+Every planted fault but one is caught, those on the cells on the drawing. A
 copied input on the bit-3 driver chain, drawn onto the D_HI2 track, drops the
 model's SNDR to 44.29 to 44.40 dB, a standard-threshold shorting pfet reads
-the full-scale centres 1 LSB off at ff, 85 C and 1.62 V, a bias enable switch
-drawn in the filter leg instead of under the diode leaves 11.08 uA in standby,
+the full-scale centres 1 LSB off at ff, 85 C and 1.62 V,
 the P side's MSB input pfet typed 14 um wide reads 1.437 LSB of tracking error
 at ss_cold, TOPP's lead drawn beside STB without its shield leaves 6.62 to
 8.04 fC more on TOPP than on TOPN, a forced code taken from the pins fails 776
 checks of the logic bench, a DAC-force frame whose references are not
 released at clock 19 fails 924, the first trial code loaded at the edge where
 conv turns the buses on fails 1789, and joined bit-1 and bit-0 plates and a
-latch output gate drawn on the wrong node fail LVS. Each is a
-patch under ``tests/faults/`` that ``signoff run`` applies to a copy.
+latch output gate drawn on the wrong node fail LVS. A bias enable switch
+drawn in the filter leg instead of under the diode leaves 12.36 uA in
+standby, but standby_current fails without it too, so sign-off does not count
+it caught (``signoff/pending``). Each fault is a patch under ``tests/faults/``
+that ``signoff run`` applies to a copy.
 
 SNDR against input frequency
 ----------------------------
@@ -570,11 +576,12 @@ Budgets
 -------
 
 Supply current at tt, 1.8 V and 27 C, over two whole frames (power bench,
-every cell extracted, control as 188 kit cells). The earlier CI run held the
-preamplifier's tail on all frame long and split only the supplies. The power
-bench reads the preamplifier and the bias through kit-device copies of their
-resistors, each driven with its original's drop, and
-the preamplifier again over clocks 10 to 17, while it is on.
+every cell extracted, control as 188 kit cells extracted from the kit's
+layout, CI run). The power bench reads the preamplifier and the bias through
+kit-device copies of their resistors, each driven with its original's drop,
+and the preamplifier again over clocks 10 to 17, while it is on. The latch
+and drivers are VDD less the preamplifier and the control, and the array's
+switching is VREF less the bias.
 
 .. list-table::
    :header-rows: 1
@@ -582,62 +589,50 @@ the preamplifier again over clocks 10 to 17, while it is on.
    * - Item
      - Supply
      - Plan
-     - Tail always on (earlier CI run)
-     - Duty-cycled, every cell drawn (CI run)
+     - CI run
    * - Preamplifier
      - VDD
      - 80 uA
-     -
-     - 68.6 uA (121.1 uA while on)
+     - 64.6 uA (106.3 uA while on)
    * - Latch and drivers
      - VDD
      - 10 uA
-     -
-     - 25.1 uA
-   * - Preamplifier, latch and drivers
-     - VDD
-     - 90 uA
-     - 123.1 uA
-     - 93.7 uA
+     - 25.2 uA
    * - Control as kit cells, with the gated clock tree
      - VDD
      - 20 uA
-     - 15.9 uA
-     - 25.0 uA
+     - 46.7 uA
    * - Clock pin
      - CLK
      - included above
-     - 3.0 uA
-     - 0.3 uA
+     - 0.5 uA
    * - Bias branch
      - VREF
      - 10 uA
-     -
      - 9.8 uA
-   * - Bias branch and array switching
+   * - Array switching
      - VREF
-     - 22 uA
-     - 33.5 uA
-     - 33.5 uA
+     - 12 uA
+     - 23.7 uA
    * - Total
      -
      - 132 uA
-     - 175.4 uA
-     - 152.5 uA
+     - 170.5 uA
 
-Drawing the cells added 18.1 uA to the CI run before them (134.4 uA): 11.2 uA
-in the latch and drivers, 4.4 uA in the control and 2.5 uA in the
-preamplifier. The power bench does not split the latch from the drivers. The
-drivers' drawn wiring (2.7 pF in all, with input tracks up to 480 um long
-that the control drives) and the latch's larger clock inverters are the
-likely causes, and neither has been measured on its own.
+The control draws more than twice its plan, and about half of its current
+charges the drain and source junctions and the wiring inside its cells. The
+routes between its cells are not simulated yet. The power bench does not
+split the latch from the drivers. The preamplifier's share is not repeatable
+between runs of the same deck (68.6 uA with the kit's plain cell netlists
+under sign-off, 63.9 uA without sign-off's start-up file), and the cause is
+not traced (``signoff/pending``).
 
-In standby (standby bench, tt) the macro draws 1.19 uA: 0.88 uA from VDD, of
-which the control's synchroniser, clock gate and leakage take 0.85 uA, and
-0.31 uA of clock-pin charge. VREF carries under 0.1 nA. At ff_hot (``make standby``, on the sources before the
-wider input TGs, not rerun) the standby current was
-8.29 uA, of which the analog blocks' leakage takes 6.18 uA and the control
-1.74 uA.
+In standby (standby bench, tt, CLK running) the macro draws 2.47 uA, over the
+2 uA of standby_current. Of it 1.99 uA comes from VDD, of which the control's
+synchroniser, clock gate and leakage take 1.96 uA, and 0.48 uA is clock-pin
+charge. VREF carries 0.12 nA. At ff_hot (``make standby``, outside CI) the
+standby current is 10.42 uA, of which the analog blocks' leakage takes
+7.06 uA, the control 2.81 uA and the clock pin 0.55 uA.
 
 Noise at -0.5 dBFS, referred to the input, from ``scripts/noise_budget.py`` on
 the parameters of the CI run's model bench at each corner (``make

@@ -613,3 +613,23 @@ faster today, and the projection above is the figure that carries over.
 The README and this table quote the top node's capacitance from one run. With
 every cell drawn, the CI run gives 8.452, 9.900 and 7.263 pF at tt, ss_cold
 and ff_hot (8.304, 9.755 and 7.112 pF with the array alone drawn).
+
+Found after every cell was drawn
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - P
+     - The power and standby benches simulated the control's kit cells
+       without junctions or internal wiring, so both currents read low.
+     - moderate
+     - Every kit cell is extracted from the kit's layout.
+     - Power and standby benches. standby_current misses
+       (``signoff/pending``).

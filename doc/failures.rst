@@ -535,3 +535,19 @@ decoupling is now ten single 65/4 fingers, the preamplifier's pair 16 fingers
 of 24 um a side, and every transient deck without a .noise analysis solves
 with KLU, which read 583 s of CPU against 747 s for the dc deck at ss_cold with
 the same time points and codes.
+
+Kit cells without their junctions
+---------------------------------
+
+The power and standby benches took the control's 188 kit cells from the kit's
+plain cell netlist, which has no drain and source areas or perimeters and no
+wiring inside the cells. Much of the control's current charges exactly those
+capacitances, so supply_current read 152.5 uA and standby_current 1.19 uA at
+tt. Sign-off now extracts every kit cell that the control uses from the kit's
+own layout, as it extracts the drawn cells, and ``make gates`` stops if the
+synthesised control uses a cell that ``signoff/kit_cells.toml`` does not list.
+With the same decks the control's share rose from 25.0 to 46.7 uA and the
+clock pin's from 0.32 to 0.50 uA, while the preamplifier's, which differs
+between runs, fell by 4.0 uA. supply_current reads 170.5 uA and
+standby_current 2.47 uA, which misses its 2 uA and stands in
+``signoff/pending`` with the planted fault aimed at it.

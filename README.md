@@ -30,11 +30,14 @@ VINN ──TG──┤                          │          │   │ latch    
 
 The figures below come from `signoff run` on each of the eight
 configurations in `signoff/` in one `.ci/run` (`make check`) on a fresh clone
-of these sources, which ended in SIGNOFF PASS on all eight (the CI run). In
-every converter bench all seven analog cells are drawn and extracted with
+of these sources (the CI run). The seven cell configurations ended in SIGNOFF
+PASS and `borsar` in SIGNOFF OPEN, because standby_current misses its limit
+and stands in `signoff/pending` with the planted fault aimed at it. In every
+converter bench all seven analog cells are drawn and extracted with
 capacitance only, and the wires between them are the estimates of
-`spice/wires.inc`. The model's figures use parameters from block runs on the
-same extracted cells at the same corner.
+`spice/wires.inc`. The power and standby benches simulate the control's kit
+cells as extracted from the kit's own layout. The model's figures use
+parameters from block runs on the same extracted cells at the same corner.
 `doc/datasheet.rst` gives every row at every corner.
 
 | Row | Limit | Result | Corners | Source |
@@ -43,7 +46,7 @@ same extracted cells at the same corner.
 | dc_corners: the same inputs | ±1.5 LSB | 0 LSB on every input | tt, ss_cold, ff_hot | dc bench, every cell extracted |
 | supply_ripple: 100 mV pp at 6.25 MHz, nine phases | 1 LSB | 0 LSB at every phase | tt, ss_cold, ff_hot | ripple bench, every cell extracted, control in Icarus |
 | dnl_msb: DNL at the MSB transition | 0.5 LSB | 0.183 LSB worst of 10 fixed-seed samples with every cell extracted, 0.168 LSB in the `cdac` configuration | tt | array bench |
-| supply_current: VDD, VREF and clock pin | 300 µA | 152.5 µA over two whole frames (table below) | tt | power bench, every cell extracted, control as 188 kit cells |
+| supply_current: VDD, VREF and clock pin | 300 µA | 170.5 µA over two whole frames (table below) | tt | power bench, every cell extracted, control as 188 extracted kit cells |
 | sndr: -0.5 dBFS, fin = 13 fs/1024 | 55 dB | 61.24, 61.33 and 61.10 dB (ENOB 9.88, 9.89, 9.86) | tt, ss_cold, ff_hot | model bench, comparator noise an estimate from .noise |
 | sndr_typical (stretch) | 58 dB | 61.24 dB | tt | model bench, comparator noise an estimate from .noise |
 | model_agreement | 1 LSB | 0 LSB on all eight inputs | tt, ss_cold, ff_hot | agreement bench, model and whole converter |
@@ -51,7 +54,7 @@ same extracted cells at the same corner.
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic command |
 | logic_reset_values (project row): outputs off their reset values, watchdog time-outs | 0 | 0 | Icarus | logic command |
 | flow_setup_slack, flow_hold_slack, flow_violations | slack ≥ 0, 0 violations | setup 1.622 and 1.964 ns, hold 0.469 and 0.168 ns, 0 violations | slow and fast Liberty | flow bench, routed control |
-| standby_current (project row): VDD, VREF and clock pin with EN low and CLK running | 2 µA | 1.19 µA over eight clocks | tt | standby bench, every cell extracted, control as 188 kit cells |
+| standby_current (project row): VDD, VREF and clock pin with EN low and CLK running | 2 µA | 2.47 µA over eight clocks, **missed** (`signoff/pending`) | tt | standby bench, every cell extracted, control as 188 extracted kit cells |
 | wake_error (project row): first strobed frame after EN rises | 1 LSB | 0 LSB after both wake-ups | tt, ss_cold, ff_hot | wake bench, every cell extracted, control in Icarus |
 | comparator_offset (project row) | 0.3 LSB sigma | 0.220, 0.195 and 0.258 LSB sigma over 20 fixed-seed samples | tt, ss_cold, ff_hot | comparator bench, extracted preamplifier, latch, bias and decoupling |
 | sr_overlap (project row) | 0.05 ns | 0 ns in all 60 samples | tt, ss_cold, ff_hot | comparator bench, extracted cells |
@@ -65,15 +68,14 @@ same extracted cells at the same corner.
 | tracking (project row): error of the input TGs' lag, less its mean, at the slope of a -0.5 dBFS sine at fs/2, nine levels both ways | 0.5 LSB | 0.032, 0.226 and 0.188 LSB | tt, ss_cold, ff_hot | model bench's sampling-network run, every cell extracted |
 | sndr_nyquist (project row): -0.5 dBFS, fin = 487 fs/1024, each side sampled at v - lag(v) dv/dt | 58 dB | 61.23, 61.08 and 60.94 dB (ENOB 9.88, 9.85, 9.83) | tt, ss_cold, ff_hot | model bench, lag from its sampling-network run, comparator noise an estimate from .noise |
 | time_points_dc, _carries, _fullscale, _dac_force, _ripple, _wake (project rows): accepted time points a frame of 800 ns | 5000 | at most 3560, 3657 and 3516 (the dc deck) | tt, ss_cold, ff_hot | each converter deck |
-| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 233.0 fJ/step | tt | signoff's goal formula on the two rows above |
+| walden_fj_per_step (goal, no bound): 1.8 V × supply_current / (2^ENOB × 1.25 MS/s), ENOB from sndr_typical | | 260.4 fJ/step | tt | signoff's goal formula on the two rows above |
 | cdac: DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match of 2134 devices and 50 ports | | `cdac` configuration, drawn array |
 | preamp, latch, top_switch, driver, bias, decoupling: DRC, LVS and each cell's own row | 0 errors, match, row met | 0 errors in KLayout and Magic, LVS match, every row met at every corner (Layout of the other cells, below) | tt, ss_cold, ff_hot | each cell's own configuration, drawn cell |
 
-The ten planted faults are each caught in the same run, every one that
+Nine of the ten planted faults are caught in the same run, every one that
 touches a cell on the drawing: a copied input on the bit-3 driver chain, drawn
 onto the D_HI2 track, by sndr (44.29 to 44.40 dB), a standard-threshold
-shorting pfet by fullscale_fast_hot_low (1 LSB), a bias enable switch drawn in
-the filter leg instead of under the diode by standby_current (11.08 µA), the P
+shorting pfet by fullscale_fast_hot_low (1 LSB), the P
 side's MSB input pfet typed 14 µm wide instead of 140 µm by tracking (1.437
 LSB at ss_cold), TOPP's lead drawn beside STB over the shorting fingers
 without its shield by injection_difference (6.62 to 8.04 fC), the gate of the
@@ -82,11 +84,15 @@ bit-0 plates by LVS, a forced code taken straight from the pins by
 logic_bench (776 failures), a DAC-force frame whose references are not
 released at clock 19 by logic_bench (924 failures), and the first trial code
 loaded at the edge where conv turns the buses on by logic_bench (1789
-failures).
+failures). The tenth, a bias enable switch drawn in the filter leg instead of
+under the diode, reads 12.36 µA of standby current, but standby_current
+fails without it too, so sign-off cannot count it caught, and it stands in
+`signoff/pending` until that row is met again.
 
-Every row of the converter keeps at least 20 % margin at every locked corner
-but one: comparator_offset reads 0.258 LSB sigma at ff_hot against 0.3 LSB,
-14 % under its limit, since the latch's cross-coupled pair went from 8/0.3 to
+Every row of the converter is met but standby_current, which reads 2.47 µA at
+tt against its 2 µA (Standby, below). Every row that is met keeps at least
+20 % margin at every locked corner but one: comparator_offset reads 0.258 LSB
+sigma at ff_hot against 0.3 LSB, 14 % under its limit, since the latch's cross-coupled pair went from 8/0.3 to
 8/0.15 to decide within 5 ns on its drawn wiring. It stands in
 `signoff/pending`. The next tightest is preamp_overshoot at ff_hot (78.5 mV,
 22 %). The cells' own rows keep
@@ -108,45 +114,50 @@ corners one after another, so the two faults on the model bench take about
 ### Supply current by block
 
 The power bench reads each supply over two whole frames at tt, 1.8 V and
-27 C. The drawn preamplifier and bias are extracted with their devices
-renumbered, so their shares are read from kit-device copies of their load and
-reference resistors, each driven with the drop across its original. The bench
-also reads the preamplifier over clocks 10 to 17, while it is on, which is
-what it would draw with its tail on all frame long. The earlier sources held
-the tail on for the whole frame, and their CI run split only the supplies:
+27 C, with the control as kit cells extracted from the kit's layout. The drawn
+preamplifier and bias are extracted with their devices renumbered, so their
+shares are read from kit-device copies of their load and reference resistors,
+each driven with the drop across its original. The bench also reads the
+preamplifier over clocks 10 to 17, while it is on, which is what it would
+draw with its tail on all frame long. The latch and drivers are VDD less the
+preamplifier and the control, and the array's switching is VREF less the bias.
 
-| Block | Supply | Earlier CI run, tail always on | CI run with the array alone drawn | This run, every cell drawn |
-|---|---|---|---|---|
-| Preamplifier | VDD | | 66.1 µA (116.2 µA while on) | 68.6 µA (121.1 µA while on) |
-| Latch and drivers | VDD | | 13.9 µA | 25.1 µA |
-| Preamplifier, latch and drivers | VDD | 123.1 µA | 80.1 µA | 93.7 µA |
-| Control as kit cells, with the gated clock tree | VDD | 15.9 µA | 20.6 µA | 25.0 µA |
-| Clock pin | CLK | 3.0 µA | 0.3 µA | 0.3 µA |
-| Bias branch | VREF | | 9.8 µA | 9.8 µA |
-| Bias branch and array switching | VREF | 33.5 µA | 33.4 µA | 33.5 µA |
-| Total | | 175.4 µA | 134.4 µA | 152.5 µA |
+| Block | Supply | Plan | CI run |
+|---|---|---|---|
+| Preamplifier | VDD | 80 µA | 64.6 µA (106.3 µA while on) |
+| Latch and drivers | VDD | 10 µA | 25.2 µA |
+| Control as kit cells, with the gated clock tree | VDD | 20 µA | 46.7 µA |
+| Clock pin | CLK | included above | 0.5 µA |
+| Bias branch | VREF | 10 µA | 9.8 µA |
+| Array switching | VREF | 12 µA | 23.7 µA |
+| Total | | 132 µA | 170.5 µA |
 
-The preamplifier is on for 12 of the 20 clocks. It draws 121.1 µA while on
-and 68.6 µA on average, so the duty cycle takes about 50 µA off the total.
-Drawing the cells added 18.1 µA, 11.2 µA of it in the latch and drivers, which
-the bench does not split, and 4.4 µA in the control. The drivers' drawn
-wiring (2.7 pF in all, with input tracks up to 480 µm long that the control
-drives) and the latch's larger clock inverters are the likely causes, and
-neither has been measured on its own. The aim was 130 µA, and the converter
-now reaches 152.5 µA (`signoff/pending`). With sndr_typical at 61.24 dB the
-Walden figure of merit is 233.0 fJ/step.
+The control is the largest share after the preamplifier, at more than twice
+its plan. About half of its current charges the drain and source junctions
+and the wiring inside its cells, which the kit's plain cell netlists lack
+(`doc/failures.rst`). The preamplifier is on for 12 of the 20 clocks, so its
+duty cycle takes about 42 µA off the total. The aim was 130 µA, and the
+converter reaches 170.5 µA (`signoff/pending`). With sndr_typical at 61.24 dB
+the Walden figure of merit is 260.4 fJ/step.
+
+The preamplifier's share is the least settled figure of the bench. The same
+deck with the kit's plain cell netlists read 68.6 µA (121.1 µA while on) under
+sign-off, where NBIAS climbed from 0.684 to 0.698 V through the second frame,
+and 63.9 µA (105.8 µA) with NBIAS flat at 0.684 V when ngspice ran it
+without sign-off's start-up file.
+The cause is not traced (`signoff/pending`).
 
 ### Other runs, outside CI
 
-- Standby at ff_hot (`make standby`, extracted array, control as kit cells,
-  on the sources before the wider input TGs, not rerun): 8.29 µA, of which 7.92 µA from VDD (the control 1.74 µA and the analog
-  blocks' leakage 6.18 µA), 0.37 µA of clock-pin charge and under 0.1 nA
-  from VREF. The standby_current row holds the tt figure alone.
-- Convergence of the kit-cell decks (`make convergence`, on the sources
-  before the wider input TGs): the power deck at
-  half its step and reltol reads the same codes and 133.37 µA against
-  132.63 µA, and the standby deck 1.207 µA against 1.190 µA (table under
-  Control as kit cells).
+- Standby at ff_hot (`make standby` on these sources, every cell extracted,
+  control as extracted kit cells): 10.42 µA, of which 9.86 µA from VDD (the
+  control 2.81 µA and the analog blocks' leakage 7.06 µA), 0.55 µA of
+  clock-pin charge and 0.35 nA from VREF. The standby_current row holds the
+  tt figure alone.
+- Convergence of the kit-cell decks (`make convergence` on these sources):
+  the power deck at half its step and reltol reads the same codes and
+  168.78 µA against 170.47 µA, and the standby deck 2.450 µA against
+  2.475 µA (table under Control as kit cells).
 - Ripple with the control as kit cells (`make ripple-gates`, 0.1 ns maximum
   step and reltol 5e-4), on the control before EN and its clock gate: 512 at
   all nine phases, 0 LSB, at tt, ss_cold and ff_hot. Each corner took about
@@ -184,12 +195,13 @@ Walden figure of merit is 233.0 fJ/step.
   cell moved it was not run down.
 
 Every row that is not met or not built is listed with its reason in
-`signoff/pending`, which CI prints. Every row of the specification and every
-project row is met. The entries are the CI run's time over its 60-minute
-bound, comparator_offset's margin at ff_hot, the margins of two cell rows,
-the supply current's 130 µA aim, the standby deck's convergence, the kit-cell
-ripple record not rerun on this control, and the model's gap to the whole
-converter on a sine near fs/2.
+`signoff/pending`, which CI prints. Every row of the specification is met, and
+every project row but standby_current. The entries are standby_current and
+the planted fault aimed at it, the CI run's time over its 60-minute bound,
+comparator_offset's margin at ff_hot, the margins of two cell rows, the
+supply current's 130 µA aim, the preamplifier's current in the power deck,
+which differs between runs, the kit-cell ripple record not rerun on this
+control, and the model's gap to the whole converter on a sine near fs/2.
 
 ## Blocks
 
@@ -400,41 +412,44 @@ cells with 47 flops and the clock gate.
 `sky130_fd_sc_hd__tt_025C_1v80`, without the lpflow and probe cells, and ties
 constants to `conb_1`. `scripts/gates_to_spice.py` then writes
 `build/gates/control.spice`, one `.subckt control` of kit cell instances with
-the ports of the Icarus control plus VPWR and VGND. Both files are built, not
-committed.
+the ports of the Icarus control plus VPWR and VGND, and
+`build/gates/kit_cells.toml`, an entry for each kit cell that it uses. Both
+netlists are built, not committed. The cell entries are committed as
+`signoff/kit_cells.toml`, which `signoff/borsar.toml` includes, and `make
+gates` stops if the two differ.
 
 | Netlist | Cells | Registers | MOSFETs |
 |---|---|---|---|
 | control with DAC-force mode, EN and the clock gate | 188 | 50 | 2401 |
 
-Sign-off takes the cells' transistors from the kit's own
-`sky130_fd_sc_hd.spice`. Its sizes read as `w=420000u l=150000u`, which the
-kit's `.option scale=1.0u` turns into 0.42 × 0.15 µm, so they pass through
-unchanged. The kit's cells carry no junction areas or perimeters, so their
-drain and source junctions are left out. We take them as the kit gives them.
+Each entry has sign-off extract its cell from the kit's own GDS with Magic,
+capacitance only, as it extracts the drawn cells. The simulated cells
+therefore carry their drain and source junctions and the wiring inside each
+cell, which the kit's plain `sky130_fd_sc_hd.spice` lacks. The routes between
+the cells are not in the netlist, because the control is not yet placed in
+the macro, so the control's current is still low by their share.
 
 The power bench runs the whole converter with these cells over the reset
 frame and two input frames, 988 and 330, the largest DATA change of the
 sequence, and both convert to their ideal codes. Every deck with the kit cells
 runs at a 0.1 ns maximum step and reltol 5e-4, because the kit flops need
 several time steps on every 1 ns clock edge (`doc/failures.rst`). The power
-and standby decks at half of both (`make convergence`) give the same codes, a
-supply current within 0.6 % and a standby current within 1.4 %. The standby
-figure misses the 1 % criterion for kit-cell decks, and it stands in
-`signoff/pending`. The kit cells' own current moves by 1.3 to 1.9 % between
-the two settings, as it did before the clock gate:
+and standby decks at half of both (`make convergence` on these sources) give
+the same codes, a supply current within 0.99 % and a standby current within
+0.98 %, inside the 1 % criterion for kit-cell decks. The control's own
+current moves by 0.4 % in the power deck and by 1.1 % in standby:
 
 | Deck at tt | Maximum step | reltol | Codes | Supply | Control | Time points | CPU |
 |---|---|---|---|---|---|---|---|
-| `power` (earlier CI run) | 0.1 ns | 5e-4 | 988, 330 | 132.63 µA | 20.76 µA | 29916 | 30 min |
-| `power` (CI run of these sources) | 0.1 ns | 5e-4 | 988, 330 | 134.40 µA | 20.59 µA | 30048 | 31 min |
-| `power_half` | 0.05 ns | 2.5e-4 | 988, 330 | 133.37 µA | 20.48 µA | 56137 | 69 min |
-| `standby` | 0.1 ns | 5e-4 | | 1.190 µA | 0.846 µA | 5005 | 3.5 min |
-| `standby_half` | 0.05 ns | 2.5e-4 | | 1.207 µA | 0.862 µA | 9817 | 6.4 min |
+| `power` | 0.1 ns | 5e-4 | 988, 330 | 170.47 µA | 46.67 µA | 27444 | 37 min |
+| `power_half` | 0.05 ns | 2.5e-4 | 988, 330 | 168.78 µA | 46.50 µA | 52349 | 70 min |
+| `standby` | 0.1 ns | 5e-4 | | 2.475 µA | 1.958 µA | 4955 | 5.6 min |
+| `standby_half` | 0.05 ns | 2.5e-4 | | 2.450 µA | 1.937 µA | 9754 | 10.6 min |
 
 The CPU times were taken beside other simulations on 8 cores, so they read
-high. The ripple bench with the kit cells runs at the same settings and takes
-90 to 95 min of CPU a corner, so it stays outside CI (`make ripple-gates`).
+high. The ripple bench with the kit cells runs at the same settings and took
+90 to 95 min of CPU a corner with the kit's plain cell netlists, so it stays
+outside CI (`make ripple-gates`).
 The standby decks run without device bypass, because with it the few nA that
 VREF carries in standby read as 0.03 µA at one setting and 0.23 µA at the
 other.
@@ -482,10 +497,18 @@ with the tail switch open.
 | Event | Response |
 |---|---|
 | EN falls | switches open, VALID and DATA 0, tail and bias off, within gate delays |
-| EN low | 1.19 µA from VDD, VREF and CLK at tt with CLK running (standby bench) |
+| EN low | 2.47 µA from VDD, VREF and CLK at tt with CLK running (standby bench), over the 2 µA of standby_current |
 | EN rises | the bias branch turns on, and the first frame starts at the third rising CLK edge |
 | First frame | converts but is not strobed, while NBIAS settles from VREF and the tail's gate joins it |
 | Second frame | strobed at its clock 19 |
+
+With CLK running the macro draws 2.47 µA in standby at tt (standby bench,
+every cell extracted, control as extracted kit cells). The control takes
+1.96 µA of it, for the synchroniser's two flops and the clock gate that CLK
+still toggles and the leakage of all 188 cells, which the bench does not
+split. The clock pin adds 0.48 µA, the analog blocks' leakage 0.03 µA and
+VREF 0.12 nA. This misses the 2 µA of the project row standby_current, which
+stands in `signoff/pending`. At ff_hot the figure is 10.42 µA (Other runs).
 
 A frame that EN cuts short is never strobed. The top plates float in standby
 at the level that the last trial left, at most 1.44 V in the wake bench with
