@@ -148,8 +148,10 @@ decision against the held input in every frame:
    TEST_DECISION is 1 when the held input lies at or above the transition of
    TEST_CODE, that is when the input's own code is TEST_CODE or higher.
 
-The first frame in DAC-force mode is not strobed. A code far from the input
-lifts a top plate above the supply: TEST_CODE 1023 against the centre of code
+The first frame in DAC-force mode is not strobed. With TEST_MODE already high
+when RST_N is released or EN rises, the first frame is a normal one, so the
+first strobed TEST_DECISION comes in the third frame. A code far from the
+input lifts a top plate above the supply: TEST_CODE 1023 against the centre of code
 0 takes TOPP to 2.21 V at ss_cold and 2.15 V at ff, 85 C and 1.62 V, and
 TEST_CODE 0 against the centre of code 1023 does the same to TOPN (dac_force
 bench, extracted array). The array returns to code 512 at the next clock,
