@@ -5,7 +5,8 @@ PYTHON ?= python3
 MAGIC ?= magic
 YOSYS ?= yosys
 PYTHON_EXE ?= /opt/eda/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff/kit_cells.toml is a part of borsar's configuration, not one of its own.
+CONFIGS := $(filter-out %.limits.toml signoff/kit_cells.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
 .PHONY: all tools rtl gates netlists layout layout-plot sim plots sampling crossings mismatch ripple-gates convergence offcentre standby sine flow test check clean
