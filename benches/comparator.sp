@@ -51,7 +51,10 @@ save v(xlat.lpi) v(xlat.lni)
 * OFFSET RAMP
 * The decision is read 2 ns before each reset, so a glitch near metastability can't count as a flip.
 * The threshold is the mean of the midpoints at the flips up and down (240 comparisons, 0.05 LSB apart).
-tran 0.2n 9.6u
+* The records are read on a 0.2 ns grid, and the largest step is 1 ns, with ngspice's error control
+* refining the clock edges: against a 0.2 ns largest step, three tt samples read the same offsets
+* within 1e-5 LSB and the same regeneration times, with 30 % less CPU.
+tran 0.2n 9.6u 0 1n
 meas tran i_vdd_avg avg vdd#branch from=0 to=9.6u
 meas tran i_vref_avg avg vref_source#branch from=0 to=9.6u
 meas tran q_clk integ vclk#branch from=59.5n to=62n

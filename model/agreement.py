@@ -24,12 +24,13 @@ def transistor_codes(folder):
         link = folder / name
         if not link.exists():
             link.symlink_to(ROOT / name)
+    # The deck is the dc bench's, solved with KLU like it.
     text = block_parameters.simulate("converter", (
         "borsar agreement: transistor converter on the eight DC inputs\n"
         f".include {header}\n.include {netlist}\n"
         ".include benches/dc_inputs.inc\n.include benches/converter.inc\n"
         f".model ctl d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/control.vvp\"] delay=200p\n"
-        ".options method=gear\n"
+        ".options method=gear klu\n"
         f".csparam frames={INPUTS}\n"
         ".include benches/frames.inc\n.end\n"), folder)
     frames = {}
@@ -45,10 +46,11 @@ def transistor_codes(folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        values = block_parameters.parameters(folder / "blocks")
+        # The block decks run beside the transistor converter.
+        values, transistor = block_parameters.side_by_side([
+            (block_parameters.parameters, (folder / "blocks",)), (transistor_codes, (folder,))])
         parameter_file = folder / "parameters.txt"
         block_parameters.write_parameters(values, parameter_file)
-        transistor = transistor_codes(folder)
 
         # The model converts the inputs that the transistor sources held at each sampling instant.
         # Its noise is off, because the transistors are silent in transient.

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,16 +58,19 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ["SIGNOFF_VREF"])
     try:
-        values = block_parameters.parameters(folder / "blocks")
+        # The block decks and the sampling network's decks run side by side, and so do the records.
+        # The sampling network's decks are the longest, so they are started first.
+        lag, values = block_parameters.side_by_side([
+            (tracking.tracking, (folder / "blocks", vref)),
+            (block_parameters.parameters, (folder / "blocks",))])
         parameter_file = folder / "parameters.txt"
         block_parameters.write_parameters(values, parameter_file)
-        lag = tracking.tracking(folder / "blocks", vref)
         lag_file = folder / "lag.txt"
         tracking.write_lag(lag, lag_file)
-        outputs = run_model.run_frames(folder, parameter_file, sine_frames(vref), seed=SEED,
-                                       ripple=True, name="sine", lag=lag_file)
-        nyquist = run_model.run_frames(folder, parameter_file, sine_frames(vref, NYQUIST_BIN), seed=SEED,
-                                       ripple=True, name="nyquist", lag=lag_file)
+        outputs, nyquist = block_parameters.side_by_side([
+            (partial(run_model.run_frames, seed=SEED, ripple=True, name=name, lag=lag_file),
+             (folder, parameter_file, sine_frames(vref, signal_bin)))
+            for name, signal_bin in (("sine", SIGNAL_BIN), ("nyquist", NYQUIST_BIN))])
     except (block_parameters.ParameterError, run_model.ModelError) as error:
         print(f"model: {error}")
         return 1

@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -21,6 +23,13 @@ BOLTZMANN = 1.380649e-23
 BISECTION_STEPS = 16
 RIPPLE_PERIODS = 2
 CHARGE_AMPS = 1e-6
+
+# A bench run's block decks are independent runs, each from its own operating point, so they run
+# side by side, each ngspice on one thread. An ngspice of the array or sampling decks holds about
+# 0.85 GB, so three at once keep the six model and agreement runs that signoff may start together
+# within about 16 GB.
+SIDE_BY_SIDE = 3
+SLOTS = threading.BoundedSemaphore(SIDE_BY_SIDE)
 
 
 class ParameterError(RuntimeError):
@@ -45,7 +54,7 @@ def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as stream:
+    with SLOTS, open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, check=False)
     output = log.read_text(errors="replace")
@@ -75,6 +84,25 @@ def run_deck(name, text, folder):
     return values
 
 
+def side_by_side(tasks):
+    """Runs (function, arguments) tasks in threads and returns their results in order. Every task
+    ends before the first error is raised."""
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in tasks]
+    return [future.result() for future in futures]
+
+
+def run_decks(decks, folder):
+    """Runs (name, text) decks side by side and returns their 'parameter' lines together."""
+    values = {}
+    for (name, _), part in zip(decks, side_by_side([(run_deck, (name, text, folder)) for name, text in decks])):
+        repeated = sorted(set(values) & set(part))
+        if repeated:
+            raise ParameterError(f"{name}: {', '.join(repeated)} is read by another deck too")
+        values.update(part)
+    return values
+
+
 def require(values, names, deck):
     missing = [name for name in names if name not in values]
     if missing:
@@ -99,10 +127,10 @@ def array_runs():
     return runs + [(name, above - 1, above) for name, above in GAIN_CARRIES.items()]
 
 
-def array_control(vref):
+def array_control(vref, runs=None):
     lsb = 2 * vref / 1024
     lines = [".control", "set num_threads=1", "save v(topp) v(topn)"]
-    for name, below, above in array_runs():
+    for name, below, above in array_runs() if runs is None else runs:
         lines.append(f"\n* CARRY {name}, CODES {below} AND {above}")
         lines.append(f"alterparam vd_sample = {(above - 512) * lsb:.9g}")
         for index in range(10):
@@ -129,9 +157,12 @@ def array_control(vref):
 
 
 def array_parameters(folder, vref):
-    text = (deck_head("borsar model: array carries") + (BLOCKS / "array_steps.sp").read_text()
-            + array_control(vref) + ".end\n")
-    return array_values(run_deck("array_steps", text, folder), vref)
+    """The array runs in two decks of alternate carries."""
+    runs = array_runs()
+    decks = [(f"array_steps_{part}", deck_head("borsar model: array carries")
+              + (BLOCKS / "array_steps.sp").read_text() + array_control(vref, runs[part::2]) + ".end\n")
+             for part in range(2)]
+    return array_values(run_decks(decks, folder), vref)
 
 
 def array_values(values, vref):
@@ -263,11 +294,18 @@ def phase_control(run, ripple, origin, mean, lsb):
     return lines
 
 
-def comparator_control(vdd, vref):
+# The comparator's runs in three decks: the two ramps, then two phase runs, then the last phase
+# run and the noise estimate, which follows it as it would in one deck (span 0, ripple 0).
+COMPARATOR_DECKS = ((0, 1), (2, 3), (4, "noise"))
+
+
+def comparator_control(vdd, vref, runs=(0, 1, 2, 3, 4, "noise")):
     lsb = 2 * vref / 1024
     mean = min(max(vdd, 1.67), 1.93)
     lines = [".control", "set num_threads=1", "save v(decision) v(topn) v(topp) v(vdd)"]
     for run, direction in enumerate((1, -1)):
+        if run not in runs:
+            continue
         lines.append(f"\n* RUN {run}: RAMP")
         for name, value in (("direction", direction), ("span", 1), ("ripple", 0), ("vsupply", vdd),
                             ("ripple_origin", 0)):
@@ -276,30 +314,33 @@ def comparator_control(vdd, vref):
         lines.append(FLIP_CLASSES.format(run=run, cycles=LSB_STEPS_PER_RAMP))
         lines.append("destroy all")
     for run, (_, ripple, origin) in enumerate(PHASE_RUNS, start=2):
-        lines += phase_control(run, ripple, origin, mean, lsb)
+        if run in runs:
+            lines += phase_control(run, ripple, origin, mean, lsb)
 
     # The latch is clocked, so .noise can't see it. Behind a preamp gain of about 12 its share is
     # small, and the estimate is the preamp's over its own band, plate resistors included.
-    lines += ["\n* NOISE ESTIMATE",
-              "alterparam ripple = 0", f"alterparam vsupply = {vdd:.6g}"]
-    lines += [f"alterparam level_{phase_class} = 0" for phase_class in range(4)]
-    lines += ["reset", "op",
-              "ac dec 20 1meg 10g",
-              "let gain = mag(v(pre_p) - v(pre_n))/mag(v(topn) - v(topp))",
-              "meas ac gain_low find gain at=1meg",
-              "echo \"parameter preamp_gain $&gain_low\"",
-              "set preamp_gain_low = \"$&gain_low\"",
-              "noise v(pre_p, pre_n) vramp_n dec 20 1k 10g",
-              "let noise_input = onoise_total/$preamp_gain_low",
-              "echo \"parameter comparator_noise $&noise_input\"",
-              ".endc"]
+    if "noise" in runs:
+        lines += ["\n* NOISE ESTIMATE",
+                  "alterparam span = 0", "alterparam ripple = 0", f"alterparam vsupply = {vdd:.6g}"]
+        lines += [f"alterparam level_{phase_class} = 0" for phase_class in range(4)]
+        lines += ["reset", "op",
+                  "ac dec 20 1meg 10g",
+                  "let gain = mag(v(pre_p) - v(pre_n))/mag(v(topn) - v(topp))",
+                  "meas ac gain_low find gain at=1meg",
+                  "echo \"parameter preamp_gain $&gain_low\"",
+                  "set preamp_gain_low = \"$&gain_low\"",
+                  "noise v(pre_p, pre_n) vramp_n dec 20 1k 10g",
+                  "let noise_input = onoise_total/$preamp_gain_low",
+                  "echo \"parameter comparator_noise $&noise_input\""]
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
 def comparator_parameters(folder, vdd, vref):
-    text = (deck_head("borsar model: comparator threshold, ripple and noise")
-            + (BLOCKS / "comparator_ripple.sp").read_text() + comparator_control(vdd, vref) + ".end\n")
-    return comparator_values(run_deck("comparator_ripple", text, folder))
+    decks = [(f"comparator_ripple_{part}", deck_head("borsar model: comparator threshold, ripple and noise")
+              + (BLOCKS / "comparator_ripple.sp").read_text() + comparator_control(vdd, vref, runs) + ".end\n")
+             for part, runs in enumerate(COMPARATOR_DECKS)]
+    return comparator_values(run_decks(decks, folder))
 
 
 def comparator_values(values):
@@ -343,8 +384,9 @@ def parameters(folder):
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
 
-    result = array_parameters(folder, vref)
-    result.update(comparator_parameters(folder, vdd, vref))
+    array, comparator = side_by_side([(array_parameters, (folder, vref)),
+                                      (comparator_parameters, (folder, vdd, vref))])
+    result = {**array, **comparator}
     result["temperature"] = float(environment("SIGNOFF_TEMP"))
     return result
 

@@ -13,9 +13,9 @@ class ModelError(RuntimeError):
     pass
 
 
-def compile_model(folder):
+def compile_model(folder, name="model"):
     folder = Path(folder)
-    binary = folder / "model.vvp"
+    binary = folder / f"{name}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in SOURCES],
                             capture_output=True, text=True, check=False)
     if result.returncode != 0:
@@ -33,7 +33,7 @@ def run_frames(folder, parameters, frames, seed=1, ripple=False, quiet=False, na
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    binary = compile_model(folder)
+    binary = compile_model(folder, name)
     stimulus = folder / f"{name}.stimulus"
     codes = folder / f"{name}.codes"
     lines = []

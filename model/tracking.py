@@ -51,13 +51,14 @@ def runs(vref):
     return result
 
 
-def control(vref, accuracy="normal"):
+def control(vref, accuracy="normal", part=None):
+    """The runs of the deck, or with PART 0 or 1 alternate runs, for two decks side by side."""
     step, reltol = STEPS[accuracy]
     lines = [".control", "set num_threads=1", "save v(topp) v(topn)"]
     if reltol:
         lines.append(f"option reltol={reltol}")
     # ngspice prints six digits, so each plate is printed in mV about VREF.
-    for name, level, slope, code in runs(vref):
+    for name, level, slope, code in runs(vref) if part is None else runs(vref)[part::2]:
         lines += [f"\n* RUN {name}, CODE {code}",
                   f"alterparam vd_level = {level:.9g}",
                   f"alterparam vd_slope = {slope:.9g}"]
@@ -116,9 +117,12 @@ def tracking_values(values, vref):
 
 
 def tracking(folder, vref, accuracy="normal"):
-    text = (block_parameters.deck_head("borsar model: tracking lag of the sampling network")
-            + (BLOCKS / "sampling_lag.sp").read_text() + control(vref, accuracy) + ".end\n")
-    values = block_parameters.run_deck(f"sampling_lag_{accuracy}", text, Path(folder))
+    """The runs in two decks side by side, each run from its own operating point."""
+    decks = [(f"sampling_lag_{accuracy}_{part}",
+              block_parameters.deck_head("borsar model: tracking lag of the sampling network")
+              + (BLOCKS / "sampling_lag.sp").read_text() + control(vref, accuracy, part) + ".end\n")
+             for part in range(2)]
+    values = block_parameters.run_decks(decks, Path(folder))
     return tracking_values(values, vref)
 
 
