@@ -633,3 +633,12 @@ Found after every cell was drawn
      - Every kit cell is extracted from the kit's layout.
      - Power and standby benches. standby_current misses
        (``signoff/pending``).
+   * - Q
+     - With the machine slower than when the budget was set, the model
+       bench's block decks, run in turn, passed its 15-minute time-out, and
+       each model-bench fault reran three corners in turn, so CI passed two
+       hours.
+     - serious
+     - The block decks run side by side, three at a time; long benches set
+       ``minutes = 45``.
+     - CI's wall time in its log.

@@ -567,3 +567,6 @@ two halves, the comparator deck in three), and the agreement's converter deck
 runs beside them. The model bench at tt took 7.8 min and printed the same
 parameters, 61.241 dB and 0.032 LSB as before. The whole-converter benches set
 ``minutes = 45``.
+The first CI run of this change lost the model bench at ff_hot: the sampling
+network's decks, now started beside the block decks, wrote into the blocks
+folder before it was made. Every deck now makes its folder first.

@@ -51,6 +51,9 @@ def deck_head(title):
 
 def simulate(name, text, folder):
     """Runs one deck with ngspice in the run folder and returns its log."""
+    # Decks that run side by side may be the first to write into the folder.
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
