@@ -557,16 +557,17 @@ Model and agreement benches past their time-outs
 
 A CI run did not end within its two hours. On this machine the model bench's
 three block decks, run one after another, took over 15 min at tt, its
-``minutes``, so at every corner the bench was stopped before it printed, and
-the agreement bench reached 30 min, its own limit, because its block decks ran
-before its converter deck. Each planted fault on the model bench reruns the
-bench at three corners in turn, which held the fault runs for over an hour.
-The block decks are independent runs, each from its own operating point, so
-they now run side by side, three at a time (the array and sampling decks in
-two halves, the comparator deck in three), and the agreement's converter deck
-runs beside them. The model bench at tt took 7.8 min and printed the same
+``minutes``, so the bench was stopped before it printed, and the agreement
+bench neared its own 30 min, because its block decks ran before its converter
+deck. Each planted fault on the model bench reruns the bench at three corners
+in turn, so the two faults aimed at model rows each took three such runs. The
+block decks are independent runs, each from its own operating point, so they
+now run side by side, three at a time (the array and sampling decks in two
+halves, the comparator deck in three), and the agreement's converter deck runs
+beside them. The model bench at tt took 7.8 min and printed the same
 parameters, 61.241 dB and 0.032 LSB as before. The whole-converter benches set
 ``minutes = 45``.
+
 The first CI run of this change lost the model bench at ff_hot: the sampling
 network's decks, now started beside the block decks, wrote into the blocks
 folder before it was made. Every deck now makes its folder first.
