@@ -108,15 +108,16 @@ eased.
        extracts every finger as a device of its own. The decoupling and the
        preamplifier's pair are now drawn in fewer, longer fingers, and
        every transient deck without .noise solves with KLU
-       (``doc/failures.rst``). The CI run of these sources took 67 min on
-       8 cores, with borsar's spec runs at 2440 s (the dc deck 8.4 min at
-       ss_cold, the power deck 20 min, the agreement bench 17 min) and its
-       planted faults at 1507 s, because each fault reruns its row's corners
-       one after another and the two on the model bench take about 8 min a
-       corner. That is over the 60-minute bound, and it stands in
-       ``signoff/pending``. Every whole-converter deck keeps the budget of
-       finding L: at most 3657 accepted time points a frame (dc at
-       ss_cold).
+       (``doc/failures.rst``). The CI run of commit 71bc7f1 took 46 min on
+       8 cores, with borsar's spec runs at 2128 s (the dc deck 6.5 to 9.6 min,
+       the power deck 20 min, the agreement bench 9 to 11 min a corner) and
+       its planted faults at 618 s (the model bench 2.5 to 3 min a corner,
+       its block decks three at a time). The first run with those decks side
+       by side took 102 min (4587 s and 1483 s) on the machine at about half
+       that speed, so the 60-minute bound holds only at the faster speed, and
+       it stands in ``signoff/pending``. Every whole-converter deck keeps
+       the budget of finding L: at most 3657 accepted time points a frame
+       (dc at ss_cold).
    * - 3
      - In DAC-force mode, TEST_CODE 1023 against a negative full-scale input
        lifts the P top plate to about 2.36 V at 1.62 V supply, which

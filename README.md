@@ -102,14 +102,13 @@ at ss_cold. The carries and full-scale rows ask that every code centre convert
 to its own code, because the static error budget leaves 0.5 LSB for offset and
 gain together.
 
-The CI run took 67 min on 8 cores (borsar's spec runs 2440 s, its planted
-faults 1507 s, the seven cell configurations beside them), alone on the
-machine but for its last 6 min, when `make crossings` began at low priority
-beside the fault runs,
-over the 60-minute bound of review finding 2. The cells' extractions turn each
-finger into a device of its own, and each planted fault reruns its row's
-corners one after another, so the two faults on the model bench take about
-8 min a corner. This stands in `signoff/pending`.
+The CI run of commit 71bc7f1 took 46 min on 8 cores (borsar's spec runs
+2128 s, its planted faults 618 s, the seven cell configurations beside them),
+alone on the machine: inside the 60-minute bound of review finding 2 and over
+its 30-minute aim. The power deck is its longest run, about 20 min. The first
+run with the model's block decks side by side took 102 min (4587 s and
+1483 s) on the same machine at about half that speed, so the bound holds only
+at the faster speed. This stands in `signoff/pending`.
 
 ### Supply current by block
 
