@@ -51,7 +51,7 @@ def deck_head(title):
 
 def simulate(name, text, folder):
     """Runs one deck with ngspice in the run folder and returns its log."""
-    # Decks that run side by side may be the first to write into the folder.
+    # Only here is a deck written, so the folder is made here, by whichever deck starts first.
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -383,7 +383,6 @@ def comparator_values(values):
 # ALL
 def parameters(folder):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
 

@@ -146,7 +146,6 @@ def report(result):
 def main():
     accuracy = "half" if "--half" in sys.argv[1:] else "normal"
     folder = Path(environment("SIGNOFF_DIR")) / "blocks"
-    folder.mkdir(parents=True, exist_ok=True)
     try:
         result = tracking(folder, float(environment("SIGNOFF_VREF")), accuracy)
     except ParameterError as error:
